@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 SHELL      := /bin/bash
 SIGNOFF    ?= signoff
-JOBS       ?= 5
+JOBS       ?= 7
 VENV       := build/venv
 PACKAGES   := numpy scipy pytest matplotlib
 

@@ -89,7 +89,9 @@ cwire_q15  q15 0 10f
 .save v(xdut.xarr.xcol12.bl) v(xdut.xarr.xcol12.blb) v(xdut.xarr.xcol13.bl) v(xdut.xarr.xcol13.blb) v(xdut.xarr.xcol14.bl) v(xdut.xarr.xcol14.blb) v(xdut.xarr.xcol15.bl) v(xdut.xarr.xcol15.blb)
 
 * Transient
-.tran 25p {stop_time} 0 25p
+* A 50 ps maximum step halves the run against 25 ps and reads access 23 ps
+* later at tt, so the step is kept at 50 ps.
+.tran 50p {stop_time} 0 50p
 
 .control
 set num_threads=1

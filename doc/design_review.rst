@@ -1,0 +1,164 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Findings against the plan and their cover
+.. ----------------------------------------------------------------------------
+
+=====================
+linetag design review
+=====================
+
+1. Scope
+========
+
+The plan was reviewed before design by reviewers who had only the
+specification and the plan. A second reading of the plan and the
+specification, with no simulation, added three cases (rows 12 to 14). Each
+row gives the failing case, its severity, the fix taken and the test or run
+that covers it. A run named "signoff run" is the whole sign-off that CI runs,
+on the schematic with estimated wire loads, at the five locked corners unless
+the row says otherwise.
+
+2. Findings
+===========
+
+The table below lists every finding with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With inputs registered on the clock edge the old predecode line falls
+       after a clock-started DEN at ss_cold, so the previous row fires with
+       the new one and its word is overwritten.
+     - fatal
+     - Inputs are held in transparent-low latches (dlxtn_1), so predecode
+       settles before the edge. DEN rises at least 300 ps after predecode
+       settles with the address at the setup limit.
+     - Row decoder_den_after_predecode (decoder bench). March bench with
+       inputs valid only inside the setup and hold window, rows march and
+       march_one_wordline.
+   * - 2
+     - A budget built on registered inputs is faster than the kit's
+       registers, so an SAE chain sized to it fires before the wordline is
+       up and the split is near 0 mV.
+     - serious
+     - Budget rebuilt around the latch front end. SAE is sized at fs_hot and
+       checked at ss_cold.
+     - Rows access_time and bitline_split (march bench).
+   * - 3
+     - A level DEN holds the wordline on until CLK falls, so the precharge
+       fights 16 selected cells for about 2.9 ns a cycle and the supply
+       current misses 0.9 mA, or a strong reset lets the row fire again.
+     - serious
+     - DEN is a pulse that the fired row's done line ends, DEN low
+       precharges the dynamic node, and DEN is also gated by the internal
+       clock.
+     - Rows march_one_wordline and march_wordline_fired, which count the
+       wordline pulses of every access. Row decoder_low_before_clock_fall.
+       Row supply_current (power bench, tt).
+   * - 4
+     - With WE registered on the edge the WCE lead shrinks from 250 ps at tt
+       to 80 ps at ss_cold.
+     - serious
+     - WE is latched while CLK is low, so WCE settles before the edge. The
+       WCE driver is skewed for a fast rise.
+     - Row wce_lead, measured on every read of the windowed march.
+   * - 5
+     - The kit's sf section makes NMOS fast and PMOS slow, so a corner named
+       for the opposite skew times SAE at the wrong corner and never runs
+       the read SNM at its worst.
+     - serious
+     - Corner sf_hot for read stability and fs_hot for split and write. The
+       corners are locked.
+     - Row read_snm at all five corners. Row bitline_split at fs_hot. Block
+       benches run outside CI at ss 85 C, fs -40 C, ff 1.62 V and ss 1.98 V
+       (Section 3).
+   * - 6
+     - One march may take 20 to 80 minutes and 3.4 GB, against a default
+       limit of 30 minutes a run.
+     - serious
+     - The march was timed at tt and its time and memory are in the README.
+       Its maximum step is explicit and its bench limit is twice the
+       measured time. CI runs signoff with jobs chosen by memory.
+     - README record of the march run. CI log of signoff run.
+   * - 7
+     - A model built only from cell current, bitline load and offset misses
+       the access time by about 97%, because the cell term is 2% of it.
+     - serious
+     - The model bench also simulates clock to wordline, clock to SAE and
+       sense to Q against split.
+     - Not run yet. The model is not built, and row model_agreement stands
+       in the pending list.
+   * - 8
+     - signoff loads mismatch only for rows with samples, so a model fed from
+       the corners alone sees 0 mV offset.
+     - serious
+     - The model bench draws its own fixed-seed mismatch samples at its
+       corner.
+     - Not run yet, for the same reason as row 7.
+   * - 9
+     - Benches changed inputs 2 ns after the edge, so hold was never
+       exercised.
+     - serious
+     - Setup 1.0 ns and hold 0.6 ns. The march drives every input valid only
+       inside that window and inverted outside it.
+     - Row march (bit_errors), every corner. Test of the stimulus generator
+       (tests/test_stimulus.py).
+   * - 10
+     - Standby leakage of about 2.8 uA at ff_hot with standard-threshold
+       periphery.
+     - minor
+     - Periphery devices that are off in standby use pfet_01v8_hvt.
+     - Stretch row standby_leakage (leakage bench, ff_hot).
+   * - 11
+     - The output latches power up alike, so one checkerboard read toggles 8
+       bits one way and the slower edge may never be timed.
+     - minor
+     - The model bench writes a word and its inverse into two rows and needs
+       16 rising and 16 falling timed edges.
+     - Not run yet, for the same reason as row 7. The march already times
+       both edges of every bit, because consecutive reads flip every bit.
+   * - 12
+     - In a checkerboard row data depends on A0 alone, so a decoder that
+       ignores A2 and A3 stores 4 words and still gives no bit error.
+     - serious
+     - The march counts 16 bit errors for every access that does not pulse
+       exactly one wordline, once, on the addressed row.
+     - Row march (bit_errors), rows march_one_wordline and
+       march_wordline_fired. Tests in tests/test_march.py with a wrong,
+       double and missing wordline.
+   * - 13
+     - EN low is never exercised once the array holds data, so an ignored EN
+       would overwrite a tag or change Q unseen.
+     - serious
+     - The march has EN-low cycles with WE high and low in both read phases,
+       with D inverted and the address of a row still to be read. Q must
+       hold, no wordline may rise, and the following reads must be right.
+     - Row march (bit_errors). Row decoder_strays (decoder bench). Tests in
+       tests/test_march.py with a pulse and a Q change in an EN-low cycle.
+   * - 14
+     - The controller's flow is given only a 125 MHz clock, so default port
+       delays hide a 10 ns compare path and relax the hold check.
+     - serious
+     - The flow must give the macro-facing outputs an output delay of 1.0 ns
+       maximum and -0.6 ns minimum, and the Q inputs an input delay of
+       4.0 ns maximum.
+     - Not run yet. The controller and its flow are not built, and the rule
+       stands with them in the pending list.
+
+3. Runs outside CI
+==================
+
+The decoder bench was also run once, on the schematic, at ss and 85 C, ss and
+1.98 V, fs and -40 C, ff and 1.62 V, and ff and -40 C. The column bench was run
+at ss and 85 C, fs and -40 C, ff and 1.62 V, and ss, -40 C and 1.98 V. Every
+decoder run gave one wordline pulse per access on the addressed row, with the
+smallest BDT-fall-to-wordline margin (117 ps) at ff and -40 C, and every column
+run gave no error. These were design runs and are not repeated in CI. The
+read-SNM and offset benches have not been run at these crossings, and no run
+has yet crossed the passives against the transistors.
