@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from linetag.march import between, crossings
+
 # ------------------------------------------------------------------------------
 # Saved vectors
 # ------------------------------------------------------------------------------
@@ -78,21 +80,6 @@ class Result:
 # ------------------------------------------------------------------------------
 # Waveform helpers
 # ------------------------------------------------------------------------------
-def crossings(time, values, level, rising):
-    above = values > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    before, after = values[index], values[index + 1]
-    share = (level - before) / (after - before)
-    return time[index] + share * (time[index + 1] - time[index])
-
-
-def between(instants, start, end):
-    return instants[(instants >= start) & (instants < end)]
-
-
 def first(instants, start, end, what):
     found = between(instants, start, end)
     if len(found) == 0:

@@ -39,13 +39,11 @@ skewed so that its rise leads the BDT fall.
 
 ## 2. Results
 
-The table below holds the figures of the latest full sign-off run. Every
-figure is from the schematic with estimated wire loads; nothing has been
-extracted from a layout yet, and no figure comes from a model.
-
-The run was `.ci/run` on a clean clone of commit cee9f1b (signoff run, five
-locked corners). Rows marked with a corner list give the worst value and where
-it fell.
+The figures below come from one run of `.ci/run` on a clean clone of commit
+cee9f1b, which ran `signoff run` at the five locked corners. Every figure is
+from the schematic with estimated wire loads. No layout has been extracted
+yet, and no figure comes from a model. The first table gives the rows that
+hold at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
@@ -68,8 +66,9 @@ The rows set at one corner are given below.
 | Read access (stretch) | 3.0 ns max | 1.944 ns | ss_cold |
 
 The specification sets the march, access, split and WCE rows on the
-extracted column, and the column is not drawn yet, so these figures are from
-the schematic and the rows stay open in signoff/pending under column_layout.
+extracted column. The column is not drawn yet, so these rows are judged on
+the schematic, and the drawn column stands open in signoff/pending
+(column_layout).
 The standby leakage misses its stretch goal (doc/failures.rst, note 4). The
 plot below is one read of the same tt march (doc/plots/read_cycle_tt.png,
 written by `python3 -m linetag.plot_read`).
@@ -99,16 +98,18 @@ failing item stands in signoff/pending.
 The march is the longest bench. Run alone at tt (`signoff sim
 signoff/linetag.toml march --corner tt`, schematic, 50 ps maximum step), it
 took 23.6 minutes of wall time and 1,414 s of CPU, with a peak of 2.6 GB, for
-14,034 timepoints over 580 ns. Loading the deck alone took about 4 minutes and
-3.3 GB, measured while a CI run shared the machine. With a 25 ps step the same
+14,034 timepoints over 580 ns. Reading the netlist is a few minutes of that. The
+same deck with its analysis removed took 4.0 minutes to read while a CI run
+shared the machine. With a 25 ps step the same
 march took 34.7 minutes and read the access 23 ps shorter (1.231 ns against
 1.254 ns), so the 50 ps step errs on the slow side. The march bench limit is
-48 minutes, twice the measured time; power (11.4 minutes alone) has 24 and
+48 minutes, twice the measured time. Power (11.4 minutes alone) has 24 and
 leakage (5.8 minutes alone) has 12.
 
 The whole CI run, `.ci/run` on a clean clone with an empty HOME, took
-23.5 minutes on 8 cores with `signoff run -j 7`, within the 30-minute aim. Its
-peak is five marches, power and leakage side by side, about 2.6 GB each.
+23.5 minutes on 8 cores with `signoff run -j 7`, within the 30-minute aim. Up
+to seven macro runs (five marches, power and leakage) go side by side, each
+of about 2.6 GB at its peak in the single runs above.
 
 ## 5. Open items
 
