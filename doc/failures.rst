@@ -9,7 +9,7 @@ linetag failures
 Each note gives what failed, its cause and the fix. Every figure is from the
 schematic with estimated wire loads. Notes 1 and 2 come from runs of the
 offset and column benches made during design, which were not kept. Notes 3 and
-4 quote the CI run of commit cee9f1b (signoff run, five corners).
+4 quote the CI run of commit 3a860cc (signoff run, five corners).
 
 1. Offset read too early at ss_cold
 ===================================

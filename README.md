@@ -40,7 +40,7 @@ skewed so that its rise leads the BDT fall.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-cee9f1b, which ran `signoff run` at the five locked corners. Every figure is
+3a860cc, which ran `signoff run` at the five locked corners. Every figure is
 from the schematic with estimated wire loads. No layout has been extracted
 yet, and no figure comes from a model. The first table gives the rows that
 hold at every corner.
@@ -106,8 +106,9 @@ march took 34.7 minutes and read the access 23 ps shorter (1.231 ns against
 48 minutes, twice the measured time. Power (11.4 minutes alone) has 24 and
 leakage (5.8 minutes alone) has 12.
 
-The whole CI run, `.ci/run` on a clean clone with an empty HOME, took
-23.5 minutes on 8 cores with `signoff run -j 7`, within the 30-minute aim. Up
+The whole CI run, `.ci/run` on a clean clone of commit 3a860cc with an empty
+HOME, took 20.5 minutes on 8 cores with `signoff run -j 7`, within the
+30-minute aim. Up
 to seven macro runs (five marches, power and leakage) go side by side, each
 of about 2.6 GB at its peak in the single runs above.
 
