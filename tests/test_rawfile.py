@@ -122,39 +122,19 @@ def test_not_a_raw_file(tmp_path):
         read(path)
 
 
-def test_garbled_header_line(tmp_path, sample):
+@pytest.mark.parametrize("old, new, message", [
+    (b"Flags: real",      b"Flags real",         "garbled header line"),
+    (b"No. Points: 11",   b"No. Points: eleven", "not a number"),
+    (b"No. Variables: 3", b"No. Variables: 4",   "garbled variable line"),
+    (b"Binary:",          b"Values:",            "ASCII"),
+])
+def test_garbled_header(tmp_path, sample, old, new, message):
     names, data = sample
-    content = plot_bytes(names, data).replace(b"Flags: real", b"Flags real")
+    content = plot_bytes(names, data)
+    assert old in content
     path = tmp_path / "run.raw"
-    path.write_bytes(content)
-    with pytest.raises(RawFileError, match="garbled header line"):
-        read(path)
-
-
-def test_garbled_point_count(tmp_path, sample):
-    names, data = sample
-    content = plot_bytes(names, data).replace(b"No. Points: 11", b"No. Points: eleven")
-    path = tmp_path / "run.raw"
-    path.write_bytes(content)
-    with pytest.raises(RawFileError, match="not a number"):
-        read(path)
-
-
-def test_too_few_variable_lines(tmp_path, sample):
-    names, data = sample
-    content = plot_bytes(names, data).replace(b"No. Variables: 3", b"No. Variables: 4")
-    path = tmp_path / "run.raw"
-    path.write_bytes(content)
-    with pytest.raises(RawFileError, match="garbled variable line"):
-        read(path)
-
-
-def test_ascii_file(tmp_path, sample):
-    names, data = sample
-    content = plot_bytes(names, data).replace(b"Binary:", b"Values:")
-    path = tmp_path / "run.raw"
-    path.write_bytes(content)
-    with pytest.raises(RawFileError, match="ASCII"):
+    path.write_bytes(content.replace(old, new))
+    with pytest.raises(RawFileError, match=message):
         read(path)
 
 

@@ -70,8 +70,9 @@ extracted column. The column is not drawn yet, so these rows are judged on
 the schematic, and the drawn column stands open in signoff/pending
 (column_layout).
 The standby leakage misses its stretch goal (doc/failures.rst, note 4). The
-plot below is one read of the same tt march (doc/plots/read_cycle_tt.png,
-written by `python3 -m linetag.plot_read`).
+plot below is one read of the tt march of the CI run of commit cee9f1b, whose
+figures equal those of 3a860cc row for row (schematic, written by
+`python3 -m linetag.plot_read` into doc/plots/read_cycle_tt.png).
 
 ![Read of row 1 at tt](doc/plots/read_cycle_tt.png)
 
