@@ -38,6 +38,7 @@ class Result:
     access_ns: float = 0.0
     bitline_split_mv: float = 0.0
     wce_lead_ps: float = 0.0
+    bdt_wordline_ps: float = 0.0
     findings: list = field(default_factory=list)
 
     def figures(self):
@@ -48,7 +49,8 @@ class Result:
                 ("wordline_pulses_max", f"{self.wordline_pulses_max:d}"),
                 ("access_ns", f"{self.access_ns:.4f}"),
                 ("bitline_split_mv", f"{self.bitline_split_mv:.1f}"),
-                ("wce_lead_ps", f"{self.wce_lead_ps:.1f}")]
+                ("wce_lead_ps", f"{self.wce_lead_ps:.1f}"),
+                ("bdt_wordline_ps", f"{self.bdt_wordline_ps:.1f}")]
 
 
 # ------------------------------------------------------------------------------
@@ -135,6 +137,7 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
     access_times = []
     splits = []
     leads = []
+    precharge_gaps = []
     last_read = None
 
     for index, (cycle, word) in enumerate(zip(cycles, expected_words(cycles))):
@@ -154,6 +157,15 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
                                    f"high at the sample {still_high}")
         if cycle.enable:
             pulse_counts.append(len(rows))
+
+        # BDT fall ahead of the addressed wordline
+        falls = between(bdt_falls, start, end)
+        if cycle.enable:
+            fired = between(wordline_rises[cycle.address], start, end)
+            if len(falls) == 0:
+                failures.append(f"{name}: BDT never falls")
+            elif len(fired):
+                precharge_gaps.append(fired[0] - falls[0])
 
         # Held output
         levels = [int(value_at(time, output, sample) > half) for output in outputs]
@@ -200,9 +212,7 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
                 splits.append(split if (word >> bit) & 1 else -split)
 
         # WCE lead over BDT
-        falls = between(bdt_falls, start, end)
         if len(falls) == 0:
-            failures.append(f"{name}: BDT never falls")
             continue
         earlier = edges[index - 1] if index > 0 else time[0]
         rises = wce_rises[(wce_rises > earlier) & (wce_rises < falls[0])]
@@ -218,6 +228,8 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
         failures.append(f"{result.bits_compared} bits compared, fewer than {minimum_bits}")
     if not access_times:
         failures.append("no Q transition was timed")
+    if not precharge_gaps:
+        failures.append("no wordline rise was timed against a BDT fall")
     if failures:
         raise MarchError("; ".join(failures))
 
@@ -226,6 +238,7 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
     result.access_ns = max(access_times) / NS
     result.bitline_split_mv = min(splits) * 1e3
     result.wce_lead_ps = min(leads) * 1e12
+    result.bdt_wordline_ps = min(precharge_gaps) * 1e12
     return result
 
 

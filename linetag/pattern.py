@@ -92,8 +92,14 @@ def march():
     schedule.idle()
     schedule.idle()
 
+    # Reads straight after a write
+    # A neighbour one address bit away holds the opposite word, so its read
+    # needs the bitline that the write pulled to ground fully restored.
     for row in range(ROWS):
         schedule.write(row, checkerboard(row))
+        if row == 9:
+            schedule.read(8)
+    schedule.read(ROWS - 1)
 
     for row in range(ROWS):
         schedule.read(row)
@@ -103,6 +109,9 @@ def march():
 
     for row in reversed(range(ROWS)):
         schedule.write(row, inverse(checkerboard(row)))
+        if row == 6:
+            schedule.read(7)
+    schedule.read(0)
 
     for row in reversed(range(ROWS)):
         schedule.read(row)

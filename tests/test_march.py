@@ -169,8 +169,8 @@ IGNORED = [index for index, cycle in enumerate(pattern.march())
 # ------------------------------------------------------------------------------
 def test_schedule_shape():
     cycles = pattern.march()
-    assert len(cycles) == 70
-    assert len(READS) == 32
+    assert len(cycles) == 74
+    assert len(READS) == 36
     assert sum(cycle.enable and cycle.write for cycle in cycles) == 32
     assert sum(not cycle.enable for cycle in cycles) == 6
 
@@ -179,8 +179,8 @@ def test_clean_run_figures():
     result = analyse(march_macro().waves(), pattern.march(), VDD)
 
     assert result.bit_errors == 0
-    assert result.bits_compared == 32 * 16 + 4 * 16 + 16 * 16
-    assert result.reads_timed == 32
+    assert result.bits_compared == 36 * 16 + 26 * 16
+    assert result.reads_timed == 36
     assert result.wordline_pulses_min == 1
     assert result.wordline_pulses_max == 1
     assert result.access_ns == pytest.approx(ACCESS, abs=1e-6)
@@ -188,6 +188,7 @@ def test_clean_run_figures():
         1e3 * DISCHARGE * (SAE_RISE - WORDLINE_ON) / (BDT_RISE - WORDLINE_ON), abs=0.01)
     assert result.wce_lead_ps == pytest.approx(
         1e3 * (BDT_FALL + pattern.SETUP - WCE_DELAY), abs=0.01)
+    assert result.bdt_wordline_ps == pytest.approx(1e3 * (WORDLINE_ON - BDT_FALL), abs=0.01)
     assert result.findings == []
 
 
@@ -197,6 +198,7 @@ def test_figures_print_as_name_equals_number():
     assert lines["bit_errors"] == "0"
     assert lines["access_ns"] == "1.3000"
     assert lines["wce_lead_ps"] == "1150.0"
+    assert lines["bdt_wordline_ps"] == "250.0"
 
 
 # ------------------------------------------------------------------------------
@@ -263,7 +265,7 @@ def test_output_that_never_moves():
 
     # It is wrong in this read and right again in the next.
     assert result.bit_errors == 1
-    assert result.reads_timed == 32
+    assert result.reads_timed == 36
     assert any(f"cycle {read} " in finding for finding in result.findings)
 
 
@@ -297,11 +299,11 @@ def test_output_moves_in_a_write():
 def test_output_moves_in_an_en_low_cycle():
     macro = march_macro()
     cycles = pattern.march()
-    ignored = READS[7] + 1
+    ignored = READS[9] + 1
     assert not cycles[ignored].enable
     edge = macro.edges[ignored]
     name = march.OUTPUTS[4]
-    held = (cycles[READS[7]].data >> 4) & 1 ^ 1
+    held = (cycles[READS[9]].data >> 4) & 1 ^ 1
     macro.add(name, edge + 1.0, 1 - held)
     macro.add(name, edge + 5.0, held)
     macro.add(name, edge + 7.4, 1 - held)
@@ -501,13 +503,54 @@ def test_read_without_bdt_fall_fails():
 
 
 # ------------------------------------------------------------------------------
+# BDT fall ahead of the wordline
+# ------------------------------------------------------------------------------
+WRITES = [index for index, cycle in enumerate(pattern.march()) if cycle.enable and cycle.write]
+
+
+def _move_wordline(macro, index, rise):
+    cycle = macro.cycles[index]
+    edge = macro.edges[index]
+    macro.move(march.WORDLINES[cycle.address], edge + WORDLINE_ON, edge + rise)
+
+
+@pytest.mark.parametrize("first, second", [(0.45, 0.80), (0.80, 0.45)])
+def test_bdt_wordline_worst_in_both_orders(first, second):
+    macro = march_macro()
+    _move_wordline(macro, WRITES[3], first)
+    _move_wordline(macro, READS[20], second)
+
+    result = analyse(macro.waves(), pattern.march(), VDD)
+
+    assert result.bdt_wordline_ps == pytest.approx(1e3 * (0.45 - BDT_FALL), abs=0.01)
+
+
+def test_bdt_wordline_is_negative_when_the_wordline_leads():
+    macro = march_macro()
+    _move_wordline(macro, WRITES[10], BDT_FALL - 0.12)
+
+    result = analyse(macro.waves(), pattern.march(), VDD)
+
+    assert result.bdt_wordline_ps == pytest.approx(-120.0, abs=0.01)
+
+
+def test_write_without_bdt_fall_fails():
+    macro = march_macro()
+    edge = macro.edges[WRITES[7]]
+    macro.remove(march.BDT, edge + BDT_FALL)
+    macro.remove(march.BDT, edge + BDT_RISE)
+    with pytest.raises(MarchError, match=f"cycle {WRITES[7]} .*BDT never falls"):
+        analyse(macro.waves(), pattern.march(), VDD)
+
+
+# ------------------------------------------------------------------------------
 # Runs that cannot be measured
 # ------------------------------------------------------------------------------
 def test_missing_clock_edge_fails():
     macro = march_macro()
     macro.remove(march.CLOCK, macro.edges[-1])
     macro.remove(march.CLOCK, macro.edges[-1] + pattern.HIGH_TIME)
-    with pytest.raises(MarchError, match="69 rising clock edges"):
+    with pytest.raises(MarchError, match="73 rising clock edges"):
         analyse(macro.waves(), pattern.march(), VDD)
 
 
@@ -515,7 +558,7 @@ def test_clock_glitch_fails():
     macro = march_macro()
     macro.add(march.CLOCK, macro.edges[3] + 5.0, 1)
     macro.add(march.CLOCK, macro.edges[3] + 5.5, 0)
-    with pytest.raises(MarchError, match="71 rising clock edges"):
+    with pytest.raises(MarchError, match="75 rising clock edges"):
         analyse(macro.waves(), pattern.march(), VDD)
 
 
@@ -594,12 +637,13 @@ def test_post_prints_figures(tmp_path):
     assert run.returncode == 0, run.stderr
     printed = figures(run.stdout)
     assert printed["bit_errors"] == "0"
-    assert printed["bits_compared"] == "832"
+    assert printed["bits_compared"] == "992"
     assert float(printed["access_ns"]) == pytest.approx(ACCESS)
     assert float(printed["wce_lead_ps"]) == pytest.approx(1150.0)
     assert set(printed) == {"bit_errors", "bits_compared", "reads_timed",
                             "wordline_pulses_min", "wordline_pulses_max",
-                            "access_ns", "bitline_split_mv", "wce_lead_ps"}
+                            "access_ns", "bitline_split_mv", "wce_lead_ps",
+                            "bdt_wordline_ps"}
 
 
 def test_post_reports_bit_errors(tmp_path):

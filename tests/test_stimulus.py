@@ -135,30 +135,48 @@ def test_sources_follow_the_supply_ramp(bench):
 # ------------------------------------------------------------------------------
 def test_march_schedule():
     cycles = pattern.march()
-    assert len(cycles) == 70
+    assert len(cycles) == 74
     assert all(not cycle.enable for cycle in cycles[:2])
 
-    writes = cycles[2:18]
+    writes = [cycle for cycle in cycles[2:20] if cycle.write]
     assert [cycle.address for cycle in writes] == list(range(16))
-    assert all(cycle.enable and cycle.write for cycle in writes)
+    assert all(cycle.enable for cycle in writes)
     assert writes[5].data == 0x5555 and writes[6].data == 0xAAAA
 
-    reads = cycles[18:36]
+    # Reads straight after a write, of a neighbour and of the same row
+    assert cycles[11] == pattern.Cycle(1, 1, 9, 0x5555)
+    assert cycles[12] == pattern.Cycle(1, 0, 8, 0x5555)
+    assert cycles[18] == pattern.Cycle(1, 1, 15, 0x5555)
+    assert cycles[19] == pattern.Cycle(1, 0, 15, 0xAAAA)
+
+    reads = cycles[20:38]
     assert [cycle.address for cycle in reads] == list(range(8)) + [8, 9] + list(range(8, 16))
     assert reads[8] == pattern.Cycle(0, 1, 8, 0x5555)
     assert reads[9] == pattern.Cycle(0, 0, 9, 0xAAAA)
     assert reads[0] == pattern.Cycle(1, 0, 0, 0x5555)
 
-    inverse = cycles[36:52]
+    inverse = [cycle for cycle in cycles[38:56] if cycle.write]
     assert [cycle.address for cycle in inverse] == list(range(15, -1, -1))
     assert inverse[0] == pattern.Cycle(1, 1, 15, 0xAAAA)
+    assert cycles[47] == pattern.Cycle(1, 1, 6, 0x5555)
+    assert cycles[48] == pattern.Cycle(1, 0, 7, 0x5555)
+    assert cycles[54] == pattern.Cycle(1, 1, 0, 0x5555)
+    assert cycles[55] == pattern.Cycle(1, 0, 0, 0xAAAA)
 
-    reads = cycles[52:70]
+    reads = cycles[56:74]
     assert [cycle.address for cycle in reads] == ([15, 14, 13, 12, 11, 10, 9, 8, 7, 6]
                                                   + list(range(7, -1, -1)))
     assert reads[8] == pattern.Cycle(0, 1, 7, 0x5555)
     assert reads[9] == pattern.Cycle(0, 0, 6, 0xAAAA)
     assert reads[0] == pattern.Cycle(1, 0, 15, 0x5555)
+
+
+# Every read but the first flips every bit of Q, so each one is timed.
+def test_march_reads_alternate():
+    words = [pattern.inverse(cycle.data) for cycle in pattern.march()
+             if cycle.enable and not cycle.write]
+    assert len(words) == 36
+    assert all(first ^ second == pattern.WORD_MASK for first, second in zip(words, words[1:]))
 
 
 def test_checkerboard():
@@ -198,7 +216,7 @@ def test_standby_window_starts_40_ns_after_the_last_edge():
 
 
 def test_march_stop_time():
-    assert parameters(committed("march"))["stop_time"] == pytest.approx(580.0)
+    assert parameters(committed("march"))["stop_time"] == pytest.approx(612.0)
 
 
 # ------------------------------------------------------------------------------
