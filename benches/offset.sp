@@ -83,40 +83,43 @@ set num_threads=1
 save v(vdd) v(q)
 
 * Range check
+* A 10 ps step moved one sample's offset by one bisection step (0.16 mV) against
+* 2 ps, in less than half the time.
 * Both ends must decide opposite ways, or the offset lies outside the range.
 * Scalars are kept in shell variables, since every tran opens a new plot.
 set low = -80m
 set high = 80m
 alterparam split = $low
 reset
-tran 2p 5.5n
+tran 10p 5.5n
 let decided_low = v(q)[length(v(q)) - 1] gt v(vdd)[0] / 2
 set decided_low = "$&decided_low"
 alterparam split = $high
 reset
-tran 2p 5.5n
+tran 10p 5.5n
 let decided_high = v(q)[length(v(q)) - 1] gt v(vdd)[0] / 2
 let outside = $decided_low + 1 - decided_high
-if outside gt 0
-  echo "Error: the offset lies outside the search range of 80 mV"
-end
 
 * Bisection
-repeat 10
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alterparam split = $middle
-  reset
-  tran 2p 5.5n
-  let decided = v(q)[length(v(q)) - 1] gt v(vdd)[0] / 2
-  if decided
-    set high = "$middle"
-  else
-    set low = "$middle"
+* An offset outside the range gives no figure, so the sample fails.
+if outside gt 0
+  echo "Error: the offset lies outside the search range of 80 mV"
+else
+  repeat 10
+    let middle = ($low + $high) / 2
+    set middle = "$&middle"
+    alterparam split = $middle
+    reset
+    tran 10p 5.5n
+    let decided = v(q)[length(v(q)) - 1] gt v(vdd)[0] / 2
+    if decided
+      set high = "$middle"
+    else
+      set low = "$middle"
+    end
   end
+  let offset_mv = ($low + $high) / 2 * 1000
+  echo "offset_mv = $&offset_mv"
 end
-
-let offset_mv = ($low + $high) / 2 * 1000
-echo "offset_mv = $&offset_mv"
 .endc
 .end
