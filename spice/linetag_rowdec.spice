@@ -26,12 +26,14 @@ xdone   bdoneb donen vss vss vdd vdd done sky130_fd_sc_hd__nand2_1
 xdonen  done clki vss vss vdd vdd donen sky130_fd_sc_hd__nand2_1
 
 * Decode enable
-* Two inverters delay DEN until after the BDT fall, to keep every wordline low
+* Four inverters delay DEN until after the BDT fall, to keep every wordline low
 * while the bitlines are still precharged.
 xdenb   clki enl donen vss vss vdd vdd denb sky130_fd_sc_hd__nand3_2
 xdelay1 denb vss vss vdd vdd den_delay1 sky130_fd_sc_hd__inv_2
 xdelay2 den_delay1 vss vss vdd vdd den_delay2 sky130_fd_sc_hd__inv_1
-xden    den_delay2 vss vss vdd vdd den sky130_fd_sc_hd__inv_8
+xdelay3 den_delay2 vss vss vdd vdd den_delay3 sky130_fd_sc_hd__inv_1
+xdelay4 den_delay3 vss vss vdd vdd den_delay4 sky130_fd_sc_hd__inv_1
+xden    den_delay4 vss vss vdd vdd den sky130_fd_sc_hd__inv_8
 
 * Done line
 xdoneline den doneb bdone vdd vss linetag_done
