@@ -3,8 +3,14 @@
 # ------------------------------------------------------------------------------
 SHELL      := /bin/bash
 SIGNOFF    ?= signoff
-JOBS       ?= 7
 VENV       := build/venv
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Sign-off jobs
+# A macro run peaks near 3 GB, so the jobs are the lesser of the cores and the
+# available memory in 3 GB parts, and at least one.
+JOBS       ?= $(shell cores=$$(nproc); parts=$$(awk '/^MemAvailable/ {print int($$2 / 3145728)}' /proc/meminfo); \
+                jobs=$$(( cores < parts ? cores : parts )); echo $$(( jobs > 0 ? jobs : 1 )))
 PACKAGES   := numpy scipy pytest matplotlib
 
 # Post scripts run as python3, so the project's venv goes first on PATH.
@@ -15,9 +21,9 @@ NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist venv sim test pytest signoff clean
+.PHONY: all netlist layout venv sim test pytest signoff clean
 
-all: netlist venv
+all: netlist layout venv
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -33,6 +39,17 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; cat $@.log; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout: build/layout/linetag_column.mag
+
+# The column script sources every cell script and writes build/layout.
+build/layout/linetag_column.mag: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	$(MAGIC) layout/linetag_column.tcl < /dev/null > $(@D)/magic.log 2>&1 || { cat $(@D)/magic.log; exit 1; }
+	@test -s $@ || { echo "no $@"; cat $(@D)/magic.log; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Python
 # ------------------------------------------------------------------------------
 venv: $(VENV)/.done
@@ -45,15 +62,16 @@ $(VENV)/.done:
 # ------------------------------------------------------------------------------
 # Simulation and sign-off
 # ------------------------------------------------------------------------------
-sim: netlist venv
+sim: netlist layout venv
 	$(SIGNOFF) sim signoff/linetag.toml march --corner tt
 
 pytest: netlist venv
 	python3 -m pytest -q tests
 
 # Every configuration is run whole; pending rows are printed by signoff itself.
-signoff: netlist venv
+signoff: netlist layout venv
 	@cat signoff/pending
+	@echo "signoff jobs: $(JOBS)"
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
@@ -64,9 +82,26 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------------------------
+# Leakage of one cell at the fast hot corner
+# ------------------------------------------------------------------------------
+.PHONY: leakage-split
+
+leakage-split: netlist layout venv
+	$(SIGNOFF) sim signoff/linetag.toml cell_leakage --corner ff_hot
+
+# ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
 .PHONY: stimulus
 
 stimulus:
 	python3 -m linetag.stimulus
+
+# ------------------------------------------------------------------------------
+# Layout plot
+# ------------------------------------------------------------------------------
+.PHONY: layout-plot
+
+# The kit's KLayout Python is the one with the klayout module.
+layout-plot: layout
+	$${PYTHON_EXE:-python3} linetag/plot_layout.py

@@ -99,15 +99,16 @@ vdin   din_pin 0 pwl(
 
 * Stored data at the start
 * Rows 5 and 6 start opposite to their first writes, so both writes flip a cell.
-.ic v(xdut.xcell0.q)={vdd} v(xdut.xcell0.qb)=0 v(xdut.xcell1.q)=0 v(xdut.xcell1.qb)={vdd}
-+ v(xdut.xcell2.q)={vdd} v(xdut.xcell2.qb)=0 v(xdut.xcell3.q)=0 v(xdut.xcell3.qb)={vdd}
-+ v(xdut.xcell4.q)={vdd} v(xdut.xcell4.qb)=0 v(xdut.xcell5.q)=0 v(xdut.xcell5.qb)={vdd}
-+ v(xdut.xcell6.q)={vdd} v(xdut.xcell6.qb)=0 v(xdut.xcell7.q)=0 v(xdut.xcell7.qb)={vdd}
-+ v(xdut.xcell8.q)={vdd} v(xdut.xcell8.qb)=0 v(xdut.xcell9.q)=0 v(xdut.xcell9.qb)={vdd}
-+ v(xdut.xcell10.q)={vdd} v(xdut.xcell10.qb)=0 v(xdut.xcell11.q)=0 v(xdut.xcell11.qb)={vdd}
-+ v(xdut.xcell12.q)={vdd} v(xdut.xcell12.qb)=0 v(xdut.xcell13.q)=0 v(xdut.xcell13.qb)={vdd}
-+ v(xdut.xcell14.q)={vdd} v(xdut.xcell14.qb)=0 v(xdut.xcell15.q)=0 v(xdut.xcell15.qb)={vdd}
-.ic v(xdut.xsense.state)=0 v(xdut.xsense.state_b)={vdd}
+* The inner nets carry the names of the extracted column (xcell0_q for xcell0.q).
+.ic v(xdut.xcell0_q)={vdd} v(xdut.xcell0_qb)=0 v(xdut.xcell1_q)=0 v(xdut.xcell1_qb)={vdd}
++ v(xdut.xcell2_q)={vdd} v(xdut.xcell2_qb)=0 v(xdut.xcell3_q)=0 v(xdut.xcell3_qb)={vdd}
++ v(xdut.xcell4_q)={vdd} v(xdut.xcell4_qb)=0 v(xdut.xcell5_q)=0 v(xdut.xcell5_qb)={vdd}
++ v(xdut.xcell6_q)={vdd} v(xdut.xcell6_qb)=0 v(xdut.xcell7_q)=0 v(xdut.xcell7_qb)={vdd}
++ v(xdut.xcell8_q)={vdd} v(xdut.xcell8_qb)=0 v(xdut.xcell9_q)=0 v(xdut.xcell9_qb)={vdd}
++ v(xdut.xcell10_q)={vdd} v(xdut.xcell10_qb)=0 v(xdut.xcell11_q)=0 v(xdut.xcell11_qb)={vdd}
++ v(xdut.xcell12_q)={vdd} v(xdut.xcell12_qb)=0 v(xdut.xcell13_q)=0 v(xdut.xcell13_qb)={vdd}
++ v(xdut.xcell14_q)={vdd} v(xdut.xcell14_qb)=0 v(xdut.xcell15_q)=0 v(xdut.xcell15_qb)={vdd}
+.ic v(xdut.xsense_state)=0 v(xdut.xsense_state_b)={vdd}
 
 * ------------------------------------------------------------------------------
 * Measurement
