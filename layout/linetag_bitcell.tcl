@@ -2,27 +2,19 @@
 # linetag_bitcell.tcl    Six-transistor bitcell layout
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] linetag_shapes.tcl]
+
 namespace eval linetag_bitcell {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable width    4.80
     variable height   1.875
     variable wordline {0.00 0.53 4.80 0.76}
+    namespace import ::linetag_shapes::*
 }
 
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-proc linetag_bitcell::rect {layer x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    paint $layer
-}
-
-proc linetag_bitcell::pin {name layer x0 y0 x1 y1 index} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    label $name c $layer
-    port make $index
-}
 
 # Row k sits at y, and every odd row is flipped about its own centre line, so
 # that rows share the supply edge at the top of the cell and keep the bitline

@@ -2,12 +2,14 @@
 # linetag_column.tcl    Sixteen cells over precharge, write and sense
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] linetag_shapes.tcl]
+
 namespace eval linetag_column {
     variable root   [file dirname [file dirname [file normalize [info script]]]]
     variable output [file join $root build layout]
-    variable width  4.80
     variable gap    1.40
     variable tracks {0.75 1.50 2.40 3.30 4.05}
+    namespace import ::linetag_shapes::*
 }
 
 # ------------------------------------------------------------------------------
@@ -22,20 +24,9 @@ addpath $linetag_column::output
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-proc linetag_column::rect {layer x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    paint $layer
-}
-
 proc linetag_column::place {cell x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     getcell $cell
-}
-
-proc linetag_column::pin {name layer x0 y0 x1 y1 index} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    label $name c $layer
-    port make $index
 }
 
 proc linetag_column::tag {name layer x0 y0 x1 y1} {

@@ -2,47 +2,13 @@
 # linetag_write_driver.tcl    Write driver layout
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] linetag_shapes.tcl]
+
 namespace eval linetag_write_driver {
     variable root   [file dirname [file dirname [file normalize [info script]]]]
     variable width  4.80
     variable height 5.65
-}
-
-# ------------------------------------------------------------------------------
-# Helpers
-# ------------------------------------------------------------------------------
-
-proc linetag_write_driver::rect {layer x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    paint $layer
-}
-
-# Paint a shape and its mirror about the column centre line.
-proc linetag_write_driver::pair {layer x0 y0 x1 y1} {
-    variable width
-    rect $layer $x0 $y0 $x1 $y1
-    rect $layer [expr {$width - $x1}] $y0 [expr {$width - $x0}] $y1
-}
-
-# Fill a region with 0.17 um cuts at 0.34 um pitch, centred.
-proc linetag_write_driver::cuts {layer x0 y0 x1 y1} {
-    set nx [expr {int(($x1 - $x0 - 0.17) / 0.34 + 1e-6) + 1}]
-    set ny [expr {int(($y1 - $y0 - 0.17) / 0.34 + 1e-6) + 1}]
-    set sx [expr {round(100 * ($x0 + $x1 - 0.17 - ($nx - 1) * 0.34)) / 200.0}]
-    set sy [expr {round(100 * ($y0 + $y1 - 0.17 - ($ny - 1) * 0.34)) / 200.0}]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            set x [expr {$sx + 0.34 * $i}]
-            set y [expr {$sy + 0.34 * $j}]
-            rect $layer $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
-        }
-    }
-}
-
-proc linetag_write_driver::pin {name layer x0 y0 x1 y1 index} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    label $name c $layer
-    port make $index
+    namespace import ::linetag_shapes::*
 }
 
 # ------------------------------------------------------------------------------
