@@ -43,10 +43,13 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # ------------------------------------------------------------------------------
 layout: build/layout/linetag_column.mag
 
-# The column script sources every cell script and writes build/layout.
+# The column script sources every cell script and writes build/layout. Magic
+# exits with status 0 after a script error, so its log is read as well.
 build/layout/linetag_column.mag: $(wildcard layout/*.tcl)
 	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $(@D)/*.gds
 	$(MAGIC) layout/linetag_column.tcl < /dev/null > $(@D)/magic.log 2>&1 || { cat $(@D)/magic.log; exit 1; }
+	@! grep -i '^error' $(@D)/magic.log || { echo "error in layout/linetag_column.tcl"; exit 1; }
 	@test -s $@ || { echo "no $@"; cat $(@D)/magic.log; exit 1; }
 
 # ------------------------------------------------------------------------------
