@@ -3,7 +3,6 @@
 * offset.sp    Sense amplifier offset on its column load
 * ------------------------------------------------------------------------------
 .param vdd=1.8
-.param split=0
 
 * ------------------------------------------------------------------------------
 * Supply
@@ -70,8 +69,12 @@ vsae  sae_pin  0 pwl(0 0 2.5n 0 2.6n {vdd})
 * precharge is off, and has settled within 10 time constants when SAE rises. A
 * positive split lowers BLB, so a right read of it gives Q high. Q is read 3 ns
 * after SAE rises, about when CLK would fall, so that a slow decision still counts.
-vsplit_bl  split_bl  0 pwl(0 {vdd} 1.1n {vdd} 1.2n {vdd - max(0, -split)})
-vsplit_blb split_blb 0 pwl(0 {vdd} 1.1n {vdd} 1.2n {vdd - max(0, split)})
+* The drops are DC sources that the search alters, so the circuit is read once.
+vstep      step      0 pwl(0 0 1.1n 0 1.2n 1)
+vdrop_bl   drop_bl   0 0
+vdrop_blb  drop_blb  0 0
+bsplit_bl  split_bl  0 v = v(vdd) - v(step) * v(drop_bl)
+bsplit_blb split_blb 0 v = v(vdd) - v(step) * v(drop_blb)
 rsplit_bl  split_bl  bl  5k
 rsplit_blb split_blb blb 5k
 
@@ -89,13 +92,13 @@ save v(vdd) v(q)
 * Scalars are kept in shell variables, since every tran opens a new plot.
 set low = -80m
 set high = 80m
-alterparam split = $low
-reset
+alter vdrop_bl = 80m
+alter vdrop_blb = 0
 tran 10p 5.5n
 let decided_low = v(q)[length(v(q)) - 1] gt v(vdd)[0] / 2
 set decided_low = "$&decided_low"
-alterparam split = $high
-reset
+alter vdrop_bl = 0
+alter vdrop_blb = 80m
 tran 10p 5.5n
 let decided_high = v(q)[length(v(q)) - 1] gt v(vdd)[0] / 2
 let outside = $decided_low + 1 - decided_high
@@ -108,8 +111,10 @@ else
   repeat 10
     let middle = ($low + $high) / 2
     set middle = "$&middle"
-    alterparam split = $middle
-    reset
+    let drop_bl = max(0, -$middle)
+    let drop_blb = max(0, $middle)
+    alter vdrop_bl = $&drop_bl
+    alter vdrop_blb = $&drop_blb
     tran 10p 5.5n
     let decided = v(q)[length(v(q)) - 1] gt v(vdd)[0] / 2
     if decided

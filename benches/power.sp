@@ -81,7 +81,11 @@ cwire_q15  q15 0 10f
 .save i(vdd_macro)
 
 * Transient
-.tran 25p {stop_time} 0 25p
+* KLU matched the default solver to 5 pV over the first 120 ns of the extracted
+* march at tt, and took 27% less time once the netlist was read.
+.option klu
+* A 50 ps step read 0.515 mA against 0.514 mA at 25 ps, extracted, at tt.
+.tran 50p {stop_time} 0 50p
 
 * Supply current
 .meas tran supply_ma avg par('-1000*i(vdd_macro)') from={power_from} to={power_to}
