@@ -11,7 +11,8 @@ linetag design review
 
 The plan was reviewed before design by reviewers who had only the
 specification and the plan. A second reading of the plan and the
-specification, with no simulation, added three cases (rows 12 to 14). Each
+specification, with no simulation, added three cases (rows 12 to 14). A
+review of the first macro and its CI run added rows 15 to 19. Each
 row gives the failing case, its severity, the fix taken and the test or run
 that covers it. A run named "signoff run" is the whole sign-off that CI runs,
 on the schematic with estimated wire loads, at the five locked corners unless
@@ -150,15 +151,117 @@ The table below lists every finding with its cover.
        4.0 ns maximum.
      - Not run yet. The controller and its flow are not built, and the rule
        stands with them in the pending list.
+   * - 15
+     - The march read a row only after all 16 writes, so a read straight
+       after a write, with a bitline that the write pulled to 0 V and that
+       only the BDT rise restores, happened twice and never on a neighbour.
+     - serious
+     - The march reads row 8 right after writing row 9 and row 15 right
+       after writing it, and in the inverse phase row 7 right after writing
+       row 6 and row 0 right after writing it (74 cycles). Rows 8 and 7 hold
+       the opposite word, so the read needs the bitline that the write pulled
+       low. Every read still flips every bit of Q.
+     - Row march (bit_errors) on the extracted column at all five corners.
+       Tests of the schedule in tests/test_stimulus.py.
+   * - 16
+     - The offset bench echoed an error when the offset lay outside its
+       +-80 mV range, then printed the clamped end of the range as a figure.
+     - serious
+     - Outside the range the bench prints no figure, so the sample fails.
+     - A scratch run of the offset bench with the BL-side input device of a
+       copy of the sense amplifier at 0.5 um instead of 2.0 um (signoff sim,
+       tt, nominal): ngspice printed the range error, no offset_mv was
+       printed, and signoff sim exited with status 1.
+   * - 17
+     - Sign-off ran with 7 jobs fixed in the Makefile, which overloads a CI
+       machine with 2 cores.
+     - minor
+     - The jobs are the lesser of the cores and the available memory in
+       3 GB parts, chosen when make runs.
+     - CI log line "signoff jobs". README record of the CI CPU time and the
+       time that it implies on 2 cores.
+   * - 18
+     - The BDT fall led the wordline rise by 124 ps at ff_hot in the decoder
+       bench, with a stand-in array, and the extracted loads move both edges.
+       A wordline that rises while the precharge is on lets the selected cell
+       fight the precharge.
+     - serious
+     - DEN is delayed by two more inverters, which gives 186 ps at ff_hot in
+       the decoder bench with the extracted wiring loads. The march measures
+       the lead on every access of the extracted array.
+     - Row march_bdt_before_wordline (min 0 ps) at all five corners, with the
+       extracted column. Row decoder_bdt_before_wordline.
+   * - 19
+     - The leakage bench gave one total, so the gap to the 2 uA goal had no
+       cause in numbers.
+     - minor
+     - The cell_leakage bench measures one cell in standby.
+     - cell_leakage bench: 3.74 nA a cell at ff_hot, so 0.96 uA of the
+       3.29 uA total is the 256 cells and 2.33 uA the periphery (failure
+       note 4).
 
 3. Runs outside CI
 ==================
 
 The decoder bench was also run once, on the schematic, at ss and 85 C, ss and
 1.98 V, fs and -40 C, ff and 1.62 V, and ff and -40 C. The column bench was run
-at ss and 85 C, fs and -40 C, ff and 1.62 V, and ss, -40 C and 1.98 V. Every
-decoder run gave one wordline pulse per access on the addressed row, with the
-smallest BDT-fall-to-wordline margin (117 ps) at ff and -40 C, and every column
-run gave no error. These were design runs and are not repeated in CI. The
-read-SNM and offset benches have not been run at these crossings, and no run
-has yet crossed the passives against the transistors.
+on the schematic at ss and 85 C, fs and -40 C, ff and 1.62 V, and ss, -40 C and
+1.98 V. Every decoder run gave one wordline pulse per access on the addressed
+row, with the smallest BDT-fall-to-wordline margin (117 ps) at ff and -40 C,
+and every column run gave no error. These were design runs of the first
+macro, before DEN was delayed (row 18), and are not repeated in CI.
+
+The read-SNM and offset benches were then run once each with signoff sim at
+the crossings below, on the schematic, with 20 cell samples and 30
+sense-amplifier samples. Each crossing keeps its corner's section and moves
+one of supply or temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25
+
+   * - Crossing
+     - Read SNM, worst sample (mV)
+     - Offset sigma (mV)
+   * - ss, 1.62 V, 85 C
+     - 348.3
+     - 6.87
+   * - fs, 1.62 V, -40 C
+     - 394.1
+     - 6.88
+   * - ff, 1.62 V, 85 C
+     - 291.6
+     - 6.73
+   * - sf, 1.62 V, -40 C
+     - 276.8
+     - 6.49
+
+The column bench was run once with signoff sim on the extracted column at
+the three crossings below, with the kit's buffers and flip-flop from their
+SPICE. Every run gave no column error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Crossing
+     - Errors
+     - Split at SAE (mV)
+     - SAE to Q (ns)
+   * - ss, 1.62 V, 85 C
+     - 0
+     - 802
+     - 0.633
+   * - fs, 1.62 V, -40 C
+     - 0
+     - 1013
+     - 0.518
+   * - ff, 1.62 V, 85 C
+     - 0
+     - 1293
+     - 0.418
+
+No block stopped working or missed a limit at these crossings, so no case was
+added as a row. Passives were not crossed against the transistors, because
+the column and its benches contain no kit resistor or capacitor, and the
+extracted wiring is capacitance only.

@@ -6,10 +6,13 @@
 linetag failures
 ================
 
-Each note gives what failed, its cause and the fix. Every figure is from the
+Each note gives what failed, its cause and the fix. Notes 1 to 4 are from the
 schematic with estimated wire loads. Notes 1 and 2 come from runs of the
 offset and column benches made during design, which were not kept. Notes 3 and
-4 quote the CI run of commit 3a860cc (signoff run, five corners).
+4 quote the CI run of commit 3a860cc (signoff run, five corners). Notes 5 to 9
+come from the DRC and LVS runs of signoff on each cell while the column was
+drawn, and note 10 from decoder bench runs on the schematic. Those runs were
+not kept.
 
 1. Offset read too early at ss_cold
 ===================================
@@ -49,3 +52,73 @@ The leakage bench gives 3.29 uA at ff_hot against the 2 uA stretch goal. The
 periphery still has standard-threshold devices that are off in standby, among
 them the kit cells of the control (latches, clock buffer, BDT drivers) and the
 sense amplifier's output-latch PMOS of note 2. This is not fixed yet.
+
+The cell_leakage bench puts one cell, with both bitlines at the supply and its
+wordline low, at 3.74 nA at ff_hot (signoff sim, schematic). The 256 cells
+therefore take 0.96 uA of the 3.29 uA, and the periphery the other 2.33 uA.
+The periphery is where the gap to the goal lies, because even a leakage-free
+periphery would leave the array well under 2 uA.
+
+5. Bitcell nwell and tap
+========================
+
+The first bitcell, 1.755 um tall, ran its p-diffusion and n-tap to the top
+edge that mirrored neighbours share. Alone, the cell then had no nwell beyond
+them, and Magic reported diff/tap.8 and diff/tap.10 (nwell enclosure of 0.18 um).
+A tap butted to the side of the p-diffusion also left an exposed corner
+(nsd.5b). The p-diffusion now ends 0.38 um below the edge and the n-tap stands
+alone 0.27 um from it, which made the cell 1.875 um tall. The n-diffusion also
+touched the edge at first, so Magic grew its implant 0.125 um beyond the cell
+and the area read 9.6 instead of 9.0 um2. It now stops 0.135 um short.
+
+6. Precharge diffusion steps
+============================
+
+The first precharge failed three rules where the NOR's diffusion changes width
+between gates: a 0.14 um sliver of p-diffusion beside a gate (diff/tap.1),
+n-diffusion extending less than 0.25 um past a gate next to a width step
+(poly.7), and a p-tap implant that merged with the PMOS implant into a shape
+narrower than 0.38 um in the KLayout deck (psdm.2). The NOR gates were spread
+to a 0.70 um pitch so each step sits 0.275 um from both gates, and the p-tap
+was moved away. The two VSS tracks were also joined only through the
+substrate, which LVS reported as an open. A metal1 strip now joins them.
+
+7. Write driver contacts
+========================
+
+The poly contact of the data inverter sat 0.19 um from the PMOS diffusion
+(licon.9 with psdm.5a, 0.235 um), and the bit-select poly contact sat too close
+to the p-tap. The PMOS moved up 0.05 um, the cell grew to 5.65 um, and the
+p-tap was split around the contact. Local interconnect ended too close to two
+contacts (li.5, 0.08 um enclosure) and was widened.
+
+8. Sense amplifier local interconnect
+=====================================
+
+The gate-contact pads of the tail device came within 0.125 um of the tail's
+source and drain straps (li.3), and the tall pads on the latch's input gate
+contacts came within 0.065 um of the sense and sense_b straps. The tail row
+was raised 0.10 um, and each input pad was merged with its own strap. The
+bottom substrate tap was 0.215 um from the poly contact of the Q inverter
+(licon.9), so the tap was lowered and the whole cell raised 0.15 um.
+
+9. Subcell placement in Magic
+=============================
+
+In the first stacking script, getcell placed nothing and reported no error,
+although the subcell had just been drawn in the same session. Magic finds
+subcells only on its search path, so the column script now adds build/layout
+to it. Box coordinates without a unit were read in internal units and put a
+cell at twice its intended height, so every coordinate carries um.
+
+10. BDT fall close to the wordline rise at ff_hot
+=================================================
+
+The decoder bench gave the BDT fall a lead of only 124 ps over the wordline
+rise at ff_hot. At 50% BDT, each column's inverter has yet to turn the
+precharge devices off, so a selected cell would start its read against the
+precharge. Two more inv_1 stages were added to the DEN delay, which gave
+170 ps with the old array stand-in and 186 ps with the extracted wiring loads
+at ff_hot, and 359 ps at ss_cold. The wordline rises about 50 ps later at
+ff_hot, and with the extracted wiring loads the wordline leads SAE by 227 ps
+at fs_hot, where the cell is weakest.
