@@ -161,8 +161,9 @@ The table below lists every finding with its cover.
        row 6 and row 0 right after writing it (74 cycles). Rows 8 and 7 hold
        the opposite word, so the read needs the bitline that the write pulled
        low. Every read still flips every bit of Q.
-     - Row march (bit_errors) on the extracted column at all five corners.
-       Tests of the schedule in tests/test_stimulus.py.
+     - Row march (bit_errors) on the extracted column at all five corners,
+       0 errors in the CI run of 66b4c7a. Tests of the schedule in
+       tests/test_stimulus.py.
    * - 16
      - The offset bench echoed an error when the offset lay outside its
        +-80 mV range, then printed the clamped end of the range as a figure.
@@ -171,15 +172,18 @@ The table below lists every finding with its cover.
      - A scratch run of the offset bench with the BL-side input device of a
        copy of the sense amplifier at 0.5 um instead of 2.0 um (signoff sim,
        tt, nominal): ngspice printed the range error, no offset_mv was
-       printed, and signoff sim exited with status 1.
+       printed, and signoff sim exited with status 1. The same run was
+       repeated, with the same result, after the search moved to altered DC
+       sources.
    * - 17
      - Sign-off ran with 7 jobs fixed in the Makefile, which overloads a CI
        machine with 2 cores.
      - minor
      - The jobs are the lesser of the cores and the available memory in
        3 GB parts, chosen when make runs.
-     - CI log line "signoff jobs". README record of the CI CPU time and the
-       time that it implies on 2 cores.
+     - CI log line "signoff jobs" (7 on 8 cores and 23 GB). README record of
+       the CI CPU time (127 minutes) and the time that it implies on 2
+       cores.
    * - 18
      - The BDT fall led the wordline rise by 124 ps at ff_hot in the decoder
        bench, with a stand-in array, and the extracted loads move both edges.
@@ -187,18 +191,20 @@ The table below lists every finding with its cover.
        fight the precharge.
      - serious
      - DEN is delayed by two more inverters, which gives 186 ps at ff_hot in
-       the decoder bench with the extracted wiring loads. The march measures
-       the lead on every access of the extracted array.
+       the decoder bench with the extracted wiring loads. The march times
+       this edge pair on every access of the extracted array.
      - Row march_bdt_before_wordline (min 0 ps) at all five corners, with the
-       extracted column. Row decoder_bdt_before_wordline.
+       extracted column: 282 ps at ff_hot, the least, in the CI run of
+       66b4c7a. Row decoder_bdt_before_wordline.
    * - 19
      - The leakage bench gave one total, so the gap to the 2 uA goal had no
        cause in numbers.
      - minor
      - The cell_leakage bench measures one cell in standby.
-     - cell_leakage bench: 3.74 nA a cell at ff_hot, so 0.96 uA of the
-       3.29 uA total is the 256 cells and 2.33 uA the periphery (failure
-       note 4).
+     - cell_leakage bench (make leakage-split, not in CI): 3.74 nA a cell
+       at ff_hot, so 0.96 uA of the 3.29 uA of the CI run of 3a860cc is the
+       256 cells and 2.33 uA the periphery. With the extracted column the
+       total is 3.26 uA (linetag failures, section 4).
 
 3. Runs outside CI
 ==================

@@ -54,10 +54,11 @@ them the kit cells of the control (latches, clock buffer, BDT drivers) and the
 sense amplifier's output-latch PMOS of note 2. This is not fixed yet.
 
 The cell_leakage bench puts one cell, with both bitlines at the supply and its
-wordline low, at 3.74 nA at ff_hot (signoff sim, schematic). The 256 cells
-therefore take 0.96 uA of the 3.29 uA, and the periphery the other 2.33 uA.
-The periphery is where the gap to the goal lies, because even a leakage-free
-periphery would leave the array well under 2 uA.
+wordline low, at 3.74 nA at ff_hot (`make leakage-split`, schematic). The 256
+cells therefore take 0.96 uA of the 3.29 uA, and the periphery the other
+2.33 uA. With the extracted column (CI run of commit 66b4c7a) the total is
+3.26 uA and the periphery 2.30 uA. The gap to the goal lies in the periphery,
+since the array alone stays well under 2 uA.
 
 5. Bitcell nwell and tap
 ========================

@@ -18,8 +18,10 @@ def main():
     parser = argparse.ArgumentParser(description="Plot one read cycle of a march run")
     parser.add_argument("raw", help="march.raw of a march run")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--cycle", type=int, default=19, help="schedule index of a read cycle")
+    parser.add_argument("--cycle", type=int, default=21, help="schedule index of a read cycle")
     parser.add_argument("--column", type=int, default=0)
+    parser.add_argument("--netlist", default="extracted column",
+                        help="what was simulated, for the title")
     arguments = parser.parse_args()
 
     cycles = pattern.march()
@@ -50,7 +52,7 @@ def main():
         axes.plot(shown, np.asarray(waves[name])[window], label=label, linewidth=1.2)
     axes.set_xlabel("time after the CLK source edge (ns)")
     axes.set_ylabel("V")
-    axes.set_title(f"Read of row {cycle.address}, march at tt, schematic")
+    axes.set_title(f"Read of row {cycle.address}, march at tt, {arguments.netlist}")
     axes.grid(True, linewidth=0.4)
     axes.legend(loc="center right", fontsize=7, ncol=1)
     figure.tight_layout()

@@ -40,85 +40,180 @@ skewed so that its rise leads the BDT fall.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-3a860cc, which ran `signoff run` at the five locked corners. Every figure is
-from the schematic with estimated wire loads. No layout has been extracted
-yet, and no figure comes from a model. The first table gives the rows that
-hold at every corner.
+66b4c7a, which ran `signoff run` at the five locked corners with the
+extracted column in all 16 columns of every macro bench (march, power and
+leakage) and in the column bench. The control, decoder and kit cells are
+simulated from their schematics and SPICE, and signoff labels every such
+figure "on the schematic" because not every cell is drawn. The cells.spice
+of each march, power, leakage and column run of that CI run was read and
+holds the extracted column ("extracted by Magic", 545 capacitors). Beside
+each extracted figure stands the schematic figure of release 0.1, from the
+CI run of commit 3a860cc, with estimated wire loads. No figure comes from a
+model. The first table gives the rows that hold at every corner.
+
+| Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | sf_hot sch | sf_hot ext | fs_hot sch | fs_hot ext |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| March bit errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Wordline pulses per enabled access (min, max) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| Read access, CLK pin to Q (ns) | 4.0 max | 1.254 | 1.332 | 1.944 | 2.103 | 0.995 | 1.047 | 1.499 | 1.611 | 1.543 | 1.653 |
+| Bitline split at SAE (mV) | 100 min | 1213 | 585 | 1265 | 653 | 1319 | 663 | 1232 | 617 | 750 | 347 |
+| WCE rise ahead of BDT fall (ps) | 150 min | 1015 | 1030 | 978 | 1013 | 1026 | 1040 | 993 | 1020 | 1061 | 1078 |
+| BDT fall ahead of the wordline rise (ps) | 0 min | | 330 | | 505 | | 282 | | 413 | | 385 |
+| Column bench errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The march of release 0.1 compared 832 bits and timed 32 reads. The march of
+this release reads rows straight after writes as well, and compared 992 bits
+and timed 36 reads at every corner. The BDT row is new with the extracted
+march. The rows below are judged on the schematic in both runs, because they
+simulate the cell, the sense amplifier or the control and decoder alone. The
+read SNM figures equal those of release 0.1. The decoder bench now has two
+more DEN delay stages and the extracted wiring as its array load, and its
+figures are from this run.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| March bit errors (832 bits compared, 32 reads timed) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Wordline pulses per enabled access (min, max) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| Read access, CLK pin to Q (ns) | 4.0 max | 1.254 | 1.944 | 0.995 | 1.499 | 1.543 |
-| Bitline split at SAE (mV) | 100 min | 1213 | 1265 | 1319 | 1232 | 750 |
-| WCE rise ahead of BDT fall (ps) | 150 min | 1015 | 978 | 1026 | 993 | 1061 |
 | Read SNM, worst of 20 samples (mV) | 100 min | 356 | 367 | 313 | 249 | 369 |
-| Column bench errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | Decoder bench wrong rows and stray edges | 0 | 0 | 0 | 0 | 0 | 0 |
+| Decoder bench, BDT fall ahead of the wordline rise (ps) | 0 min | 231 | 359 | 186 | 289 | 279 |
 
-The rows set at one corner are given below.
+The rows set at one or two corners are given below.
 
-| Row | Limit | Figure | Corner |
-|---|---|---|---|
-| Sense amplifier offset sigma, 30 samples | 12 mV max | 6.84 mV | tt |
-| Average supply current, writes and reads alternating | 0.9 mA max | 0.482 mA | tt |
-| Standby leakage (stretch) | 2 uA max | 3.29 uA, missed | ff_hot |
-| Read access (stretch) | 3.0 ns max | 1.944 ns | ss_cold |
+| Row | Limit | Release 0.1, schematic | This run | Corner |
+|---|---|---|---|---|
+| Sense amplifier offset sigma, 30 samples | 12 mV max | 6.84 mV | 6.85 mV (schematic) | tt |
+| Sense amplifier offset sigma, 30 samples (own row) | 12 mV max | | 6.65 mV and 6.94 mV (schematic) | ss_cold, fs_hot |
+| Average supply current, writes and reads alternating | 0.9 mA max | 0.482 mA | 0.515 mA (extracted) | tt |
+| Standby leakage (stretch) | 2 uA max | 3.29 uA, missed | 3.26 uA, missed (extracted) | ff_hot |
+| Read access (stretch) | 3.0 ns max | 1.944 ns | 2.103 ns (extracted) | ss_cold |
 
-The specification sets the march, access, split and WCE rows on the
-extracted column. The column is not drawn yet, so these rows are judged on
-the schematic, and the drawn column stands open in signoff/pending
-(column_layout).
-The standby leakage misses its stretch goal (doc/failures.rst, note 4). The
-plot below is one read of the tt march of the CI run of commit cee9f1b, whose
-figures equal those of 3a860cc row for row (schematic, written by
-`python3 -m linetag.plot_read` into doc/plots/read_cycle_tt.png).
+Every binding row is met on the extracted column. The split fell by about
+half and the access grew by up to 0.16 ns against release 0.1, for two
+reasons. DEN now passes two more inverters, so the BDT fall leads the
+wordline by at least 186 ps in the decoder bench and 282 ps in the march at
+ff_hot (linetag failures, section 10), and the wordline rises later while SAE
+does not. The extracted wordline also carries 1.4 fF of wire a column
+against the 0.6 fF estimated. The smallest split, 347 mV at fs_hot, is still
+3.5 times the limit.
+
+The standby leakage misses its stretch goal. One cell takes 3.74 nA at
+ff_hot (`make leakage-split`, schematic), so the 256 cells take 0.96 uA and
+the periphery the other 2.30 uA of the 3.26 uA (linetag failures, section 4).
+The plot below is one read of the tt march of the CI run of commit 66b4c7a
+(extracted column, written by `python3 -m linetag.plot_read
+build/signoff/linetag/spec/march/tt/march.raw doc/plots/read_cycle_tt.png`).
 
 ![Read of row 1 at tt](doc/plots/read_cycle_tt.png)
 
-## 3. Running it
+## 3. Layout
+
+One column is drawn in Magic by the scripts under layout/, which `make
+layout` runs into build/layout. From the bottom, the column holds the sense
+amplifier, the write driver, the precharge with the bit-select NOR and 16
+cells, each block 4.80 um wide. BL, BLB, VDD and two VSS lines run through
+every block on metal2, wordlines and the control lines cross it on metal1,
+and the cells use li1 inside. A 1.40 um gap separates the sense amplifier
+from the write driver and the precharge from the cells. The cells are
+mirrored in pairs, so neighbours share the supply edge with its nwell and
+supply metal. They share no diffusion contact, because the bitline edge keeps
+half the spacing rules so that one cell passes DRC alone. The latch pairs of
+the sense amplifier are two identical devices of the same orientation with
+dummy poly at both ends, and sense and sense_b are wired alike (2.69 fF and
+2.58 fF of wiring).
+
+signoff/linetag_column.toml (kind analog) gives SIGNOFF PASS in the CI run of
+commit 66b4c7a: every leaf and the column have no violation in Magic's full
+rules and the kit's KLayout deck, the column matches its SPICE in netgen
+(138 devices, 23 ports), and the column bench on the extracted column gives
+no error at tt, ss_cold and ff_hot. The sizes are given below.
+
+| Cell | Width x height (um) | Area (um2) |
+|---|---|---|
+| linetag_bitcell | 4.80 x 1.875 | 9.00 |
+| linetag_precharge | 4.80 x 6.70 | 32.16 |
+| linetag_write_driver | 4.80 x 5.65 | 27.12 |
+| linetag_sense_amp | 4.80 x 17.55 | 84.24 |
+| linetag_column | 4.80 x 62.70 | 300.96 |
+
+The extracted wiring capacitance of one column is given below (`signoff
+extract`, capacitance only). Junction and gate capacitance are in the device
+models and come on top.
+
+| Net | Wiring (fF) | Estimate of release 0.1 (fF) |
+|---|---|---|
+| BL | 13.26 | 12 |
+| BLB | 12.21 | 12 |
+| Each wordline, per column | 1.38 to 1.42 | 0.6 |
+| BDT | 1.57 | 4 |
+| WCE | 1.32 | 4 |
+| SAE | 3.87 | 4 |
+| Whole column | 110.4 | |
+
+The plot below is the column turned a quarter, sense amplifier at the left
+(`make layout-plot`, which runs linetag/plot_layout.py with the kit's
+KLayout Python in PYTHON_EXE).
+
+![Column layout](doc/plots/column_layout.png)
+
+Two faults are planted in copies by signoff and caught in the CI run. A
+write-driver script that paints the bitline via with rect instead of pair
+leaves the BLB write stack open, which LVS reports
+(tests/faults/write_driver_missing_via.patch). A bitcell whose pull-downs are
+drawn at the access width reads a worst SNM of 73 mV at sf_hot, which row
+read_snm catches (tests/faults/bitcell_weak_pulldown.patch).
+
+## 4. Running it
 
 Two commands do all of the set-up, from a clone with nothing beside it:
 
 | Command | What it does |
 |---|---|
-| `make sim` | Netlists the schematics, makes the Python venv and runs the march at tt, printing its figures |
+| `make sim` | Netlists the schematics, draws the column, makes the Python venv and runs the march at tt, printing its figures |
 | `make test` | Runs pytest, then `signoff run` on every configuration in signoff/ |
 
-CI runs `.ci/run`, which checks the tools and calls `make test`.
+CI runs `.ci/run`, which checks the tools and calls `make test`. Three more
+targets are not part of CI: `make layout-plot` draws the layout plot, `make
+leakage-split` runs the one-cell leakage bench at ff_hot, and `make
+stimulus` writes the PWL sources of the macro benches again.
 
-The project needs these tools on PATH: ngspice 45, xschem, GNU make,
-Python 3.11 with venv and pip (the Makefile installs numpy, scipy, pytest and
-matplotlib from PyPI into build/venv), and `signoff`, the project's sign-off
-tool. PDK_ROOT must hold sky130A. The last line of a `signoff run` is its
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item stands in signoff/pending.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, netgen,
+KLayout, GNU make, Python 3.11 with venv and pip (the Makefile installs
+numpy, scipy, pytest and matplotlib from PyPI into build/venv), and
+`signoff`, the project's sign-off tool. PDK_ROOT must hold sky130A. The last
+line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-## 4. Run times
+## 5. Run times
 
-The march is the longest bench. Run alone at tt (`signoff sim
-signoff/linetag.toml march --corner tt`, schematic, 50 ps maximum step), it
-took 23.6 minutes of wall time and 1,414 s of CPU, with a peak of 2.6 GB, for
-14,034 timepoints over 580 ns. Reading the netlist is a few minutes of that. The
-same deck with its analysis removed took 4.0 minutes to read while a CI run
-shared the machine. With a 25 ps step the same
-march took 34.7 minutes and read the access 23 ps shorter (1.231 ns against
-1.254 ns), so the 50 ps step errs on the slow side. The march bench limit is
-48 minutes, twice the measured time. Power (11.4 minutes alone) has 24 and
-leakage (5.8 minutes alone) has 12.
+The march is the longest bench. Run alone at tt on the extracted column with
+the default solver (`signoff sim signoff/linetag.toml march --corner tt`,
+50 ps maximum step), it took 35.3 minutes of wall time and 2,118 s of CPU,
+with a peak of 2.6 GB, for 14,871 timepoints over 612 ns. The schematic march
+of release 0.1 took 1,414 s for 580 ns. Reading the netlist takes about
+4 minutes of each macro run, because each kit transistor brings its own
+copy of 48 binned models. The KLU solver then gave the same waveforms to
+5 pV over the first 120 ns and took 27% less time after reading, so the
+macro benches use it. In the CI run the five marches ran side by side with
+KLU and took 19.5 to 20.3 minutes each. The march bench limit is 70 minutes,
+twice the run with the default solver. The offset search now alters two DC
+sources instead of reloading the circuit for each step, which cut 30
+samples at tt from 920 s to 223 s of CPU with every sample within one
+bisection step.
 
-The whole CI run, `.ci/run` on a clean clone of commit 3a860cc with an empty
-HOME, took 20.5 minutes on 8 cores with `signoff run -j 7`, within the
-30-minute aim. Up
-to seven macro runs (five marches, power and leakage) go side by side, each
-of about 2.6 GB at its peak in the single runs above.
+The whole CI run, `.ci/run` on a clean clone of commit 66b4c7a with an
+empty HOME, took 21.3 minutes on 8 cores with `signoff run -j 7`, within the
+30-minute aim, and used 7,632 s (127 minutes) of CPU. The jobs are the lesser
+of the cores and the available memory in 3 GB parts. On a machine with 2
+cores the same run needs at least 64 minutes, and an estimated 75 once the
+five marches of 20 minutes are paired, within the 120 allowed. No run on 2
+cores has been made.
 
-## 5. Open items
+## 6. Open items
 
 signoff/pending lists every row and part that is not met or not built yet.
-In short, the column is not drawn, so the rows that the specification sets on
-the extracted column are judged on the schematic. The Python model, the
-March C- self-test controller with its OpenROAD flow, the datasheet and the
-four planted faults are not built. doc/design_review.rst keeps the review of
-the plan with the test or run that covers each finding, and doc/failures.rst
-the design failures met so far.
+In short, the Python model, the March C- self-test controller with its
+OpenROAD flow, the datasheet and the two remaining planted faults (one that
+moves a model figure, one in the logic) are not built, and the standby
+leakage misses its stretch goal. doc/design_review.rst keeps the review of
+the plan and of the first macro with the test or run that covers each
+finding, and the runs made outside CI at the corner crossings.
+doc/failures.rst keeps the design, DRC and LVS failures met so far.
