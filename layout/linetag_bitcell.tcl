@@ -142,9 +142,7 @@ proc linetag_bitcell::draw {} {
     rect mcon  2.315 1.285 2.485 1.455
 
     # metal2 tracks and vias
-    foreach x {0.75 1.50 2.40 3.30 4.05} {
-        rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $top
-    }
+    tracks 0 $top
     rect via   0.620 0.130 0.880 0.390
     rect via   3.920 0.130 4.180 0.390
     rect via   1.370 0.130 1.630 0.390

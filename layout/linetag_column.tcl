@@ -8,7 +8,6 @@ namespace eval linetag_column {
     variable root   [file dirname [file dirname [file normalize [info script]]]]
     variable output [file join $root build layout]
     variable gap    1.40
-    variable tracks {0.75 1.50 2.40 3.30 4.05}
     namespace import ::linetag_shapes::*
 }
 
@@ -34,14 +33,6 @@ proc linetag_column::tag {name layer x0 y0 x1 y1} {
     label $name c $layer
 }
 
-# The five metal2 tracks cross each gap between blocks.
-proc linetag_column::bridge {bottom top} {
-    variable tracks
-    foreach x $tracks {
-        rect m2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
-    }
-}
-
 # ------------------------------------------------------------------------------
 # Column
 # ------------------------------------------------------------------------------
@@ -61,13 +52,13 @@ proc linetag_column::draw {} {
     set charge_bottom [expr {$write_bottom + $::linetag_write_driver::height}]
     set charge_top    [expr {$charge_bottom + $::linetag_precharge::height}]
     place linetag_sense_amp    0 0
-    bridge $sense_height $write_bottom
+    tracks $sense_height $write_bottom
     place linetag_write_driver 0 $write_bottom
     place linetag_precharge    0 $charge_bottom
 
     # Cells, mirrored in pairs
     set cell_bottom [expr {$charge_top + $gap}]
-    bridge $charge_top $cell_bottom
+    tracks $charge_top $cell_bottom
     set cell_height $::linetag_bitcell::height
     for {set row 0} {$row < 16} {incr row} {
         linetag_bitcell::place_row $row [expr {$cell_bottom + $row * $cell_height}]

@@ -111,9 +111,7 @@ proc linetag_precharge::draw {} {
     rect mcon 2.095 6.18 2.265 6.35
 
     # metal2 tracks and the bit-select riser
-    foreach x {0.75 1.50 2.40 3.30 4.05} {
-        rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
-    }
+    tracks 0 $height
     rect m2 1.82 0 2.08 4.63
     pair via 0.62 1.10 0.88 1.36
     rect via 2.27 0.67 2.53 0.93

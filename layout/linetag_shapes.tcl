@@ -9,8 +9,9 @@ if {[namespace exists linetag_shapes]} {
 }
 
 namespace eval linetag_shapes {
-    variable pitch 4.80
-    namespace export rect pair cuts pin
+    variable pitch  4.80
+    variable tracks {0.75 1.50 2.40 3.30 4.05}
+    namespace export rect pair cuts pin tracks
 }
 
 proc linetag_shapes::rect {layer x0 y0 x1 y1} {
@@ -44,4 +45,12 @@ proc linetag_shapes::pin {name layer x0 y0 x1 y1 index} {
     box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     label $name c $layer
     port make $index
+}
+
+# BL, VSS, VDD, VSS and BLB on metal2, 0.30 um wide, through every block
+proc linetag_shapes::tracks {bottom top} {
+    variable tracks
+    foreach x $tracks {
+        rect m2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
+    }
 }

@@ -89,9 +89,7 @@ proc linetag_write_driver::draw {} {
     rect mcon 2.53 4.895 2.70 5.065
 
     # metal2 tracks and the bit-select riser
-    foreach x {0.75 1.50 2.40 3.30 4.05} {
-        rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
-    }
+    tracks 0 $height
     rect m2 1.82 0.70 2.08 $height
     pair via 0.62 2.01 0.88 2.27
     pair via 1.37 2.01 1.63 2.27
