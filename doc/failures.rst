@@ -110,7 +110,12 @@ In the first stacking script, getcell placed nothing and reported no error,
 although the subcell had just been drawn in the same session. Magic finds
 subcells only on its search path, so the column script now adds build/layout
 to it. Box coordinates without a unit were read in internal units and put a
-cell at twice its intended height, so every coordinate carries um.
+cell at twice its intended height, so every coordinate carries um. Later, the
+shared painting helpers were sourced by each cell script, and the second
+definition deleted the commands that the first script had imported, so the
+bitcell failed to draw. Magic still exited with status 0 and an old column
+was kept. The helper file is now read once, and make layout deletes the old
+cells first and fails on any error in the Magic log.
 
 10. BDT fall close to the wordline rise at ff_hot
 =================================================

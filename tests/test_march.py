@@ -160,6 +160,7 @@ def read_indices(cycles):
 
 
 READS = read_indices(pattern.march())
+WRITES = [index for index, cycle in enumerate(pattern.march()) if cycle.enable and cycle.write]
 IGNORED = [index for index, cycle in enumerate(pattern.march())
            if not cycle.enable and index > 1]
 
@@ -493,21 +494,19 @@ def test_wce_rise_before_the_previous_access_is_not_taken():
         analyse(macro.waves(), pattern.march(), VDD)
 
 
-def test_read_without_bdt_fall_fails():
+@pytest.mark.parametrize("cycle", [READS[31], WRITES[7]])
+def test_access_without_bdt_fall_fails(cycle):
     macro = march_macro()
-    edge = macro.edges[READS[31]]
+    edge = macro.edges[cycle]
     macro.remove(march.BDT, edge + BDT_FALL)
     macro.remove(march.BDT, edge + BDT_RISE)
-    with pytest.raises(MarchError, match="BDT never falls"):
+    with pytest.raises(MarchError, match=f"cycle {cycle} .*BDT never falls"):
         analyse(macro.waves(), pattern.march(), VDD)
 
 
 # ------------------------------------------------------------------------------
 # BDT fall ahead of the wordline
 # ------------------------------------------------------------------------------
-WRITES = [index for index, cycle in enumerate(pattern.march()) if cycle.enable and cycle.write]
-
-
 def _move_wordline(macro, index, rise):
     cycle = macro.cycles[index]
     edge = macro.edges[index]
@@ -532,15 +531,6 @@ def test_bdt_wordline_is_negative_when_the_wordline_leads():
     result = analyse(macro.waves(), pattern.march(), VDD)
 
     assert result.bdt_wordline_ps == pytest.approx(-120.0, abs=0.01)
-
-
-def test_write_without_bdt_fall_fails():
-    macro = march_macro()
-    edge = macro.edges[WRITES[7]]
-    macro.remove(march.BDT, edge + BDT_FALL)
-    macro.remove(march.BDT, edge + BDT_RISE)
-    with pytest.raises(MarchError, match=f"cycle {WRITES[7]} .*BDT never falls"):
-        analyse(macro.waves(), pattern.march(), VDD)
 
 
 # ------------------------------------------------------------------------------

@@ -96,7 +96,7 @@ against the 0.6 fF estimated. The smallest split, 347 mV at fs_hot, is still
 3.5 times the limit.
 
 The standby leakage misses its stretch goal. One cell takes 3.74 nA at
-ff_hot (`make leakage-split`, schematic), so the 256 cells take 0.96 uA and
+ff_hot (`make leakage-split`, schematic, bitlines held by the precharge), so the 256 cells take 0.96 uA and
 the periphery the other 2.30 uA of the 3.26 uA (linetag failures, section 4).
 The plot below is one read of the tt march of the CI run of commit 66b4c7a
 (extracted column, written by `python3 -m linetag.plot_read
@@ -118,7 +118,7 @@ supply metal. They share no diffusion contact, because the bitline edge keeps
 half the spacing rules so that one cell passes DRC alone. The latch pairs of
 the sense amplifier are two identical devices of the same orientation with
 dummy poly at both ends, and sense and sense_b are wired alike (2.69 fF and
-2.58 fF of wiring).
+2.58 fF of extracted wiring in the column of commit 66b4c7a).
 
 signoff/linetag_column.toml (kind analog) gives SIGNOFF PASS in the CI run of
 commit 66b4c7a: every leaf and the column have no violation in Magic's full
@@ -135,7 +135,7 @@ no error at tt, ss_cold and ff_hot. The sizes are given below.
 | linetag_column | 4.80 x 62.70 | 300.96 |
 
 The extracted wiring capacitance of one column is given below (`signoff
-extract`, capacitance only). Junction and gate capacitance are in the device
+extract` on the column of commit 66b4c7a, capacitance only). Junction and gate capacitance are in the device
 models and come on top.
 
 | Net | Wiring (fF) | Estimate of release 0.1 (fF) |
@@ -196,8 +196,8 @@ macro benches use it. In the CI run the five marches ran side by side with
 KLU and took 19.5 to 20.3 minutes each. The march bench limit is 70 minutes,
 twice the run with the default solver. The offset search now alters two DC
 sources instead of reloading the circuit for each step, which cut 30
-samples at tt from 920 s to 223 s of CPU with every sample within one
-bisection step.
+samples at tt (schematic, `signoff sim`) from 920 s to 223 s of CPU with
+every sample within one bisection step.
 
 The whole CI run, `.ci/run` on a clean clone of commit 66b4c7a with an
 empty HOME, took 21.3 minutes on 8 cores with `signoff run -j 7`, within the
