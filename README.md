@@ -204,7 +204,7 @@ empty HOME, took 21.3 minutes on 8 cores with `signoff run -j 7`, within the
 30-minute aim, and used 7,632 s (127 minutes) of CPU. A second run on commit
 c5433a3, whose layouts are the same, gave the same figures row for row in
 23.7 minutes and 8,586 s (143 minutes) of CPU, and a third on commit 1d7f2dc
-did so in 19.1 minutes and 6,818 s (114 minutes). The jobs are the lesser of the
+did so in 19.1 minutes and 6,813 s (114 minutes). The jobs are the lesser of the
 cores and the available memory in 3 GB parts. On a machine with 2 cores the
 same run needs at least 72 minutes, and an estimated 85 once the five
 marches of about 20 minutes are paired, within the 120 allowed. No run on 2
