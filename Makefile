@@ -93,6 +93,14 @@ leakage-split: netlist layout venv
 	$(SIGNOFF) sim signoff/linetag.toml cell_leakage --corner ff_hot
 
 # ------------------------------------------------------------------------------
+# Read model at tt
+# ------------------------------------------------------------------------------
+.PHONY: model
+
+model: netlist layout venv
+	$(SIGNOFF) sim signoff/linetag.toml model --corner tt
+
+# ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
 .PHONY: stimulus
@@ -108,3 +116,36 @@ stimulus:
 # The kit's KLayout Python is the one with the klayout module.
 layout-plot: layout
 	$${PYTHON_EXE:-python3} linetag/plot_layout.py
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+.PHONY: plots
+
+# Drawn from the spec folder of a whole signoff run of signoff/linetag.toml.
+RUN ?= build/signoff/linetag/spec
+
+plots: venv
+	python3 -m linetag.plot_read $(RUN)/march/tt/march.raw doc/plots/read_cycle_tt.png
+	python3 -m linetag.plot_datasheet corners $(RUN) doc/plots/access_split_corners.png
+	python3 -m linetag.plot_datasheet butterfly $(RUN) doc/plots/butterfly.png
+	python3 -m linetag.plot_datasheet offset $(RUN) doc/plots/offset_spread.png
+	python3 -m linetag.plot_datasheet model $(RUN) doc/plots/model_agreement.png
+
+# ------------------------------------------------------------------------------
+# Self-test controller
+# ------------------------------------------------------------------------------
+.PHONY: bist bist-timing flow
+
+# Icarus benches of the controller, outside sign-off
+bist: venv
+	python3 tb/run_bist.py
+
+# The macro model's Q delay is the read model's slowest access in a signoff run
+# that ran the model bench at every corner.
+bist-timing: venv
+	python3 -m linetag.bist_timing $(RUN)
+
+# Stock OpenROAD flow of the controller, outside sign-off
+flow:
+	python3 flow/run_flow.py

@@ -12,7 +12,9 @@ offset and column benches made during design, which were not kept. Notes 3 and
 4 quote the CI run of commit 3a860cc (signoff run, five corners). Notes 5 to 9
 come from the DRC and LVS runs of signoff on each cell while the column was
 drawn, and note 10 from decoder bench runs on the schematic. Those runs were
-not kept.
+not kept. Notes 11 to 13 come from design runs of the model bench with
+signoff sim, notes 14 and 15 from the controller's Icarus benches, and notes
+16 and 17 from runs of the controller's OpenROAD flow with signoff sim.
 
 1. Offset read too early at ss_cold
 ===================================
@@ -128,3 +130,81 @@ precharge. Two more inv_1 stages were added to the DEN delay, which gave
 at ff_hot, and 359 ps at ss_cold. The wordline rises about 50 ps later at
 ff_hot, and with the extracted wiring loads the wordline leads SAE by 227 ps
 at fs_hot, where the cell is weakest.
+
+11. SAE coupling onto BL in the column
+======================================
+
+The model bench's one-column read at ss_cold resolved a 1 from 65 mV of
+split but needed 95 mV for a 0, and failed a 0 at 34 mV. The extracted
+column couples 1.11 fF from SAE to BL and only 0.10 fF to BLB, because the
+SAE line of the sense amplifier passes closer to the BL side. The rising SAE
+lifts BL as the latch starts, which acts as a systematic offset against a 0.
+In the macro the split at SAE is at least 347 mV, so no read is at risk, and
+the tt macro read shows the same effect as a smaller split on reads of 0
+(621 mV against 727 mV). The layout is not changed. The model takes as its
+required split the larger of the offset requirement and the smallest split
+that the nominal column resolved, so this offset is counted.
+
+12. Sense run too short at ss_cold
+==================================
+
+The first sense-to-Q run of the model bench held SAE high for 1.2 ns and
+left 1.0 ns between reads. At ss_cold, reads of 213 and 140 mV then failed,
+because small splits had not resolved before SAE fell and the latch kept a
+lean to its last decision into the next read. SAE is now held for 2.6 ns,
+close to a macro read, with 3.5 ns of recovery. The trapezoidal rule also
+stopped with a time step too small on the SAE edge, so the sense deck uses
+gear integration.
+
+13. Simulator results taken at face value
+=========================================
+
+Three faults of the model bench's first cut would have let a wrong figure
+through. An `.option seed` placed after the header was ignored, because
+ngspice keeps the first seed that it reads, so every mismatch draw was the
+same. The seed now comes ahead of the header, and the bench fails unless the
+16 cell currents differ and seed 1 repeats exactly. ngspice also exits with
+status 0 after an aborted transient, so every log is searched for error,
+fatal, aborted and time-step lines. Finally, the macro's top-level SPICE
+includes the schematic column, so the bench drops every subcircuit that the
+sign-off netlist already defines and the extracted column is the one read.
+
+14. Fault selection ignored in Icarus
+=====================================
+
+The first macro model chose its injected fault with a case statement on a
+string. Icarus compiled it into a run-time width error, vvp still exited
+with status 0, no fault was injected and the stuck-at run passed. The name is
+now matched with if statements, and the bench command fails on any error or
+fatal line from vvp.
+
+15. Unknown cells hid the failing bit
+=====================================
+
+With every cell of the macro model starting unknown, the cannot-fall
+transition fault was reported on bit 0, because an unknown bit hides which
+bit mismatched. The model now powers up to a fixed-seed pattern. A plain
+compare of Q would also have let an unknown Q pass, so the controller takes
+its match in an if statement, where an unknown counts as a mismatch.
+
+16. Slow four-input gates at the slow corner
+============================================
+
+The first flow run missed setup by 1.52 ns at ss_n40C_1v60. The mapper had
+used four-input OR and NOR gates, whose four series PMOS take 1.3 to 1.6 ns
+there. They are kept out of the netlist, synthesis maps against the slow
+library, and the port buffers are buf_4 instead of the delay cell that the
+flow chose. The slack then rose to -0.38 ns.
+
+17. Q compare longer than the cycle left after access
+=====================================================
+
+The remaining setup miss of -0.38 ns ran from the Q inputs, which arrive
+4.0 ns after the edge, through the 16-bit compare and the lowest-bit encoder
+into the failure registers. That logic needs about 3.8 ns at the slow corner
+and had 3.4 ns. The difference from the expected word is now registered at
+the first edge after the read and judged at the next, and done waits one
+more cycle. The half-cycle decode into the falling-edge launch registers then
+limited setup to 0.08 ns, so the operation is decoded from the next state
+and registered on the rising edge, which leaves the falling-edge registers a
+register-to-register path. Setup slack is then 0.76 ns at the slow corner.
