@@ -14,7 +14,8 @@ specification and the plan. A second reading of the plan and the
 specification, with no simulation, added three cases (rows 12 to 14). A
 review of the first macro and its CI run added rows 15 to 19. Each
 row gives the failing case, its severity, the fix taken and the test or run
-that covers it. A run named "signoff run" is the whole sign-off that CI runs,
+that covers it. Section 4 lists the planted faults with the figure that
+each moves. A run named "signoff run" is the whole sign-off that CI runs,
 on the schematic with estimated wire loads, at the five locked corners unless
 the row says otherwise.
 
@@ -93,15 +94,24 @@ The table below lists every finding with its cover.
      - serious
      - The model bench also simulates clock to wordline, clock to SAE and
        sense to Q against split.
-     - Not run yet. The model is not built, and row model_agreement stands
-       in the pending list.
+     - Row model_agreement at all five corners. The model bench runs the
+       control and decoder, the cell, the extracted column and its sense
+       amplifier at each corner, and its access lies within 0.13 to 1.35% of
+       the slowest edge of its own extracted macro read in the CI run of
+       4b108c7.
    * - 8
      - signoff loads mismatch only for rows with samples, so a model fed from
        the corners alone sees 0 mV offset.
      - serious
      - The model bench draws its own fixed-seed mismatch samples at its
        corner.
-     - Not run yet, for the same reason as row 7.
+     - Model bench at all five corners, CI run of 4b108c7: 16 fixed-seed
+       draws of the extracted sense amplifier and the schematic cell give
+       an offset sigma of 5.25 to 6.72 mV and a cell current sigma of 4.2 to
+       7.3%. At tt the 16 draws give 5.45 mV against 6.85 mV for the
+       30-sample sense_offset row on the schematic sense amplifier. The
+       difference is about 1.1 times the standard error of a 16-sample sigma
+       (about 18%), and the netlists differ.
    * - 9
      - Benches changed inputs 2 ns after the edge, so hold was never
        exercised.
@@ -122,8 +132,11 @@ The table below lists every finding with its cover.
      - minor
      - The model bench writes a word and its inverse into two rows and needs
        16 rising and 16 falling timed edges.
-     - Not run yet, for the same reason as row 7. The march already times
-       both edges of every bit, because consecutive reads flip every bit.
+     - Model bench: every Q bit must be timed rising and falling or the
+       bench fails. In the CI run of 4b108c7 it timed 32 rising and 24
+       falling edges (24 and 32 at fs_hot) at every corner. The march
+       also times both edges of every bit, because consecutive reads flip
+       every bit.
    * - 12
      - In a checkerboard row data depends on A0 alone, so a decoder that
        ignores A2 and A3 stores 4 words and still gives no bit error.
@@ -149,8 +162,10 @@ The table below lists every finding with its cover.
      - The flow must give the macro-facing outputs an output delay of 1.0 ns
        maximum and -0.6 ns minimum, and the Q inputs an input delay of
        4.0 ns maximum.
-     - Not run yet. The controller and its flow are not built, and the rule
-       stands with them in the pending list.
+     - flow/linetag_bist.sdc gives these delays from the mean clock arrival.
+       Rows flow_setup_slack, flow_hold_slack and flow_violations (flow
+       bench), CI run of 4b108c7: setup slack 0.761 ns at ss_n40C_1v60,
+       hold slack 0.122 ns at ff_n40C_1v95, no violation.
    * - 15
      - The march read a row only after all 16 writes, so a read straight
        after a write, with a bitline that the write pulled to 0 V and that
@@ -271,3 +286,46 @@ No block stopped working or missed a limit at these crossings, so no case was
 added as a row. Passives were not crossed against the transistors, because
 the column and its benches contain no kit resistor or capacitor, and the
 extracted wiring is capacitance only.
+
+4. Planted faults
+=================
+
+Each planted fault is a patch that signoff applies to a copy of the
+project, and each must make its row fail there. The table below gives the
+figure that each fault moves, before and after, and the row that catches it.
+Both figures are from the CI run of 4b108c7, whose fault check planted each
+patch, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 28 20
+
+   * - Fault
+     - Slip
+     - Figure, before and after
+     - Caught by
+   * - bitcell_weak_pulldown
+     - The bitcell pull-downs are drawn at the access width (0.42 um for
+       0.84 um).
+     - Read SNM, worst at sf_hot: 249 mV, 73 mV. Model bench cell current
+       at fs_hot: 78.7 uA, 56.0 uA, and model split 289 mV, 216 mV (both
+       from signoff sim runs of the model bench, without and with the
+       patch).
+     - Row read_snm
+   * - sense_latch_default_size
+     - The latch pull-downs of the sense amplifier keep the symbol's default
+       size (1 um by 0.15 um for 2.0 um by 0.5 um).
+     - Offset sigma at tt, 30 samples: 6.85 mV, 34.9 mV. The model bench's
+       figures do not move (a signoff sim run of it at tt with the patch
+       printed the same figures), because its draws are of the extracted
+       sense amplifier.
+     - Row sense_offset
+   * - write_driver_missing_via
+     - The write driver's bitline via is painted as one rectangle instead
+       of a pair, which leaves the BLB write stack open.
+     - Column LVS: match, no match.
+     - LVS of linetag_column
+   * - bist_descending_off_by_one
+     - The first descending element of the controller walks upward.
+     - Self-test bench wrong verdicts: 0, 36 of 36.
+     - Row bist_bench

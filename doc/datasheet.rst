@@ -1,0 +1,929 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst    linetag macro datasheet
+.. ----------------------------------------------------------------------------
+
+==========================================================
+linetag 16-word by 16-bit tag-directory SRAM, release 0.3
+==========================================================
+
+1. Description
+==============
+
+linetag is a single-port static RAM of 16 words of 16 bits for the tag
+directory of an instruction cache, designed at transistor level on the
+SKY130 PDK (sky130A) with 1.8 V devices. Every access takes one cycle of a
+125 MHz clock. Read data is valid at Q within 4.0 ns of the rising clock edge
+from -40 to 85 C and from 1.62 to 1.98 V, and Q holds until the next read.
+
+The macro is pseudostatic, after the IBM directory macro described in
+"Superfast CMOS SRAM Macros With Copper Interconnects Cut Access Times To
+430 ps" (Electronic Design). Its row decoder is a footed domino gate per row,
+fired by a decode-enable pulse (DEN) that the fired row's own done line ends,
+so the decoder resets itself and no clock phase ends an access. The
+bit-decode true signal (BDT) precharges both bitlines of every column to the
+full supply between accesses. Each column selects itself for a write
+through a NOR of the write-control enable (WCE) and BDT, and the WCE driver
+is skewed so that its rise leads the BDT fall. A cross-coupled latch sense
+amplifier, enabled by SAE from an inverter delay chain timed from the clock,
+drives Q through an output latch.
+
+A March C- self-test controller in synthesisable SystemVerilog comes with the
+macro and is described in section 9.
+
+2. Block diagram
+================
+
+The macro contains the control, the row decoder and an array of 16 columns.
+
+.. code-block:: text
+
+               CLK EN WE A0-A3 D0-D15
+                     |
+      +--------------v---------------+        +------------------------------+
+      | linetag_control              |  BDT   | linetag_array                |
+      |  dlxtn_1 input latches       |------->|  16 x linetag_column         |
+      |  clock buffer (clki)         |  WCE   |   16 x linetag_bitcell (6T)  |
+      |  BDT driver, fired latch     |------->|   linetag_precharge          |
+      |  skewed WCE driver           |  SAE   |     (precharge, BS=NOR)      |
+      |  SAE inverter delay chain    |------->|   linetag_write_driver       |
+      +--+---------------------^-----+  DL    |   linetag_sense_amp          |---> Q0-Q15
+         | AL0-AL3, ENL, clki  | BDONE ------>|                              |
+      +--v---------------------+-----+  WL0-  |                              |
+      | linetag_rowdec               |  WL15  |                              |
+      |  NOR predecode, DEN pulse    |------->|                              |
+      |  16 x linetag_rowgate        |        |                              |
+      |  done line (linetag_done)    |        |                              |
+      +------------------------------+        +------------------------------+
+
+3. Ports
+========
+
+The macro has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 60
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - Clock, 125 MHz, 50% duty. Inputs are latched on the rising edge.
+   * - EN
+     - input
+     - Access enable. A cycle with EN low leaves the array and Q unchanged.
+   * - WE
+     - input
+     - 1 writes D into row A, 0 reads row A.
+   * - A0 to A3
+     - input
+     - Row address.
+   * - D0 to D15
+     - input
+     - Write data.
+   * - Q0 to Q15
+     - output
+     - Read data, held through writes and idle cycles until the next read.
+       Unknown after power-up until the first read.
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V.
+
+4. Timing
+=========
+
+The inputs are held in latches that are transparent while CLK is low, so the
+address is decoded before the rising edge. The timing parameters are given
+below. Setup and hold are the window that the march bench gives every input
+at the macro's pins, with each input inverted outside the window, and no bit
+error was seen at any corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Parameter
+     - Min
+     - Max
+     - Condition
+   * - Clock period
+     - 8.0 ns
+     -
+     - 125 MHz, 50% duty
+   * - Setup of EN, WE, A, D before CLK rise
+     - 1.0 ns
+     -
+     - all corners
+   * - Hold of EN, WE, A, D after CLK rise
+     - 0.6 ns
+     -
+     - all corners
+   * - Access, CLK rise (50%) to Q (50%)
+     -
+     - 4.0 ns
+     - every corner; 2.103 ns at ss_cold, extracted
+
+A read cycle is drawn below. A write is the same, except that WCE is low,
+the write driver pulls one bitline to ground while the wordline is high, and
+SAE stays low, so Q keeps its last read value.
+
+.. code-block:: text
+
+              0 ns                4 ns                8 ns
+   CLK    ____/-------------------\___________________/------
+   EN,A   ====|==XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX=====|==XXX
+         |<-->|<>|
+         setup hold (1.0 ns, 0.6 ns)
+   BDT    ------\________/------------------------------------
+   WL     ________/---\_______________________________________
+   SAE    _________/-------\__________________________________
+   Q      ===========X=========================================
+              |<---->|
+              access (4.0 ns max)
+
+The diagram is drawn at 0.2 ns a character from the edges at tt, except
+that the SAE fall is not to scale. Q changes only in a read and keeps its
+value otherwise.
+
+The plot below is a read of row 1 in the march at tt on the extracted
+column, from the CI run of commit 4b108c7. It is drawn by `python3 -m
+linetag.plot_read RUN/march/tt/march.raw doc/plots/read_cycle_tt.png`,
+where RUN is the spec folder of that run, and `make plots RUN=...` draws it
+with the other plots of this datasheet. The bitline that is not discharged
+rises about 150 mV above VDD while it floats, as the wordline and SAE
+rise.
+
+.. image:: plots/read_cycle_tt.png
+
+The internal edges below are from the decoder bench of the CI run named in
+section 6 (control and decoder on the schematic, with the extracted wiring
+of the array as their load), in ns after the clock edge at the pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 14
+
+   * - Edge (ns after CLK)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_hot
+   * - Internal clock (clki)
+     - 0.134
+     - 0.210
+     - 0.109
+     - 0.159
+     - 0.165
+   * - BDT fall
+     - 0.336
+     - 0.517
+     - 0.269
+     - 0.403
+     - 0.437
+   * - DEN rise
+     - 0.437
+     - 0.678
+     - 0.352
+     - 0.530
+     - 0.541
+   * - Wordline rise
+     - 0.670
+     - 1.042
+     - 0.547
+     - 0.827
+     - 0.827
+   * - SAE rise
+     - 0.861
+     - 1.364
+     - 0.689
+     - 1.047
+     - 1.054
+   * - Wordline low
+     - 1.588
+     - 2.505
+     - 1.280
+     - 1.945
+     - 1.936
+   * - BDT rise
+     - 2.031
+     - 3.298
+     - 1.600
+     - 2.500
+     - 2.412
+
+Every access fires exactly one wordline, once. The margins that the edges
+must keep are given below, each as the least value over the five corners in
+the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16 18
+
+   * - Margin
+     - Required
+     - Least
+     - Corner
+   * - DEN rise after predecode settles
+     - 300 ps
+     - 848 ps
+     - ss_cold
+   * - WCE rise ahead of BDT fall (extracted march)
+     - 150 ps
+     - 1013 ps
+     - ss_cold
+   * - BDT fall ahead of the wordline rise (extracted march)
+     - 0 ps
+     - 282 ps
+     - ff_hot
+   * - Wordline low ahead of BDT rise
+     - 0 ps
+     - 256 ps
+     - ff_hot
+   * - Wordline and DEN low ahead of CLK fall
+     - 0.5 ns
+     - 1.46 ns
+     - ss_cold
+
+5. Operating conditions
+=======================
+
+The macro is specified over the conditions below, which the five locked
+corners bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 15
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+   * - Supply VDD
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - Junction temperature
+     - -40 C
+     - 25 C
+     - 85 C
+   * - Clock frequency
+     -
+     - 125 MHz
+     - 125 MHz
+
+The corners are given below with the role that each plays. In this kit the
+section sf makes the NMOS fast and the PMOS slow, and fs the reverse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 14 48
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temp. (C)
+     - Role
+   * - tt
+     - tt
+     - 1.80
+     - 25
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - access time and headroom
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - leakage, races, WCE lead
+   * - sf_hot
+     - sf
+     - 1.62
+     - 85
+     - read stability (fast access device, weak pull-up)
+   * - fs_hot
+     - fs
+     - 1.62
+     - 85
+     - bitline split and write margin
+
+6. Electrical characteristics
+=============================
+
+The figures below come from three kinds of run, each named in the table.
+"Extracted" figures are from the CI run of commit 4b108c7 (`signoff run`
+at the five locked corners), in which the extracted column stands in all 16
+columns of the array and the control, decoder and kit cells are simulated
+from their schematics and SPICE. "Schematic" figures of the whole macro are
+from the CI run of commit 3a860cc (release 0.1, estimated wire loads), and
+the cell and sense-amplifier rows are on the schematic in the CI run of
+4b108c7. "Model" figures are printed by the model bench in the CI run of
+4b108c7 (section 11). The access and split rows are measured on every read
+of the march, which writes and reads a checkerboard and its inverse with no
+bit error at any corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 11 11 11 11 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_hot
+   * - Access (ns), schematic
+     - 4.0 max
+     - 1.254
+     - 1.944
+     - 0.995
+     - 1.499
+     - 1.543
+   * - Access (ns), extracted
+     - 4.0 max
+     - 1.332
+     - 2.103
+     - 1.047
+     - 1.611
+     - 1.653
+   * - Access (ns), model
+     -
+     - 1.326
+     - 2.117
+     - 1.032
+     - 1.607
+     - 1.642
+   * - Bitline split at SAE (mV), schematic
+     - 100 min
+     - 1213
+     - 1265
+     - 1319
+     - 1232
+     - 750
+   * - Bitline split at SAE (mV), extracted
+     - 100 min
+     - 585
+     - 653
+     - 663
+     - 617
+     - 347
+   * - Bitline split at SAE (mV), model
+     -
+     - 439
+     - 660
+     - 446
+     - 445
+     - 289
+   * - WCE rise ahead of BDT fall (ps), extracted
+     - 150 min
+     - 1030
+     - 1013
+     - 1040
+     - 1020
+     - 1078
+   * - Read SNM, worst of 20 samples (mV), schematic
+     - 100 min
+     - 356
+     - 367
+     - 313
+     - 249
+     - 369
+   * - Sense offset sigma, 30 samples (mV), schematic
+     - 12 max
+     - 6.85
+     - 6.65
+     -
+     -
+     - 6.94
+   * - Sense offset sigma, 16 draws (mV), model bench, extracted
+     -
+     - 5.45
+     - 6.72
+     - 5.25
+     - 5.36
+     - 5.47
+   * - Cell read current (uA), model bench, schematic cell
+     -
+     - 133.4
+     - 89.6
+     - 183.9
+     - 114.9
+     - 78.7
+   * - BL capacitance (fF), model bench, extracted
+     -
+     - 27.4
+     - 26.2
+     - 29.9
+     - 26.3
+     - 29.4
+
+The extracted split is about half the schematic one because release 0.2
+delayed DEN by two more inverters, so the wordline rises later while SAE
+does not, and because the extracted wordline carries more wire than was
+estimated. The smallest split, 347 mV at fs_hot, is 3.5 times the limit. The
+model's split lies 58 to 217 mV below the march's at four corners and 7 mV
+above it at ss_cold, for reasons given in section 11, while its access
+agrees within 1.4%.
+
+The plot below gives the access and the split of the extracted march at
+every corner (`python3 -m linetag.plot_datasheet corners RUN
+doc/plots/access_split_corners.png`).
+
+.. image:: plots/access_split_corners.png
+
+The butterfly curves below are those of the first tt sample and of the
+worst sample of all, sample 18 at sf_hot, in the read condition (`python3
+-m linetag.plot_datasheet butterfly RUN doc/plots/butterfly.png`).
+
+.. image:: plots/butterfly.png
+
+The offset spread below is that of the 30 samples of the sense amplifier at
+the three corners where it is judged (`python3 -m linetag.plot_datasheet
+offset RUN doc/plots/offset_spread.png`).
+
+.. image:: plots/offset_spread.png
+
+7. Supply current and standby leakage
+=====================================
+
+The average supply current with writes and reads alternating at 125 MHz is
+0.515 mA at tt on the extracted column (power bench, CI run of commit
+4b108c7), against a limit of 0.9 mA. Standby leakage with the clock stopped
+is given below at ff_hot, the corner of the stretch row, from the leakage
+bench of the same run. The split into array and periphery comes from the one-cell
+leakage bench (`make leakage-split`, schematic cell, bitlines held by the
+precharge), which gives 3.74 nA a cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Part
+     - Leakage (uA)
+     - Source
+   * - Whole macro
+     - 3.26
+     - leakage bench, extracted column
+   * - 256 cells
+     - 0.96
+     - 256 times the one-cell figure
+   * - Periphery
+     - 2.30
+     - difference of the two
+
+The stretch goal of 2 uA is missed. The periphery still has
+standard-threshold devices that are off in standby, in the kit cells of the
+control (latches, clock buffer, BDT drivers) and in the output latch of
+the sense amplifier, whose PMOS were made standard-threshold to shorten the
+sense-to-Q delay at ss_cold.
+
+8. The technique on SKY130
+==========================
+
+The IBM macro was built in a 0.18 um bulk process with seven levels of
+copper and some tungsten local interconnect, and ran at a 2 GHz cycle with
+430 ps of access over hundreds of rows and 120 bit-select circuits on one
+WCE driver. linetag keeps its four timing ideas and changes the rest, for
+the reasons below.
+
+Local interconnect and metal. SKY130 has titanium-nitride local interconnect
+(li1) under five levels of aluminium. li1 is resistive, so it is used only
+inside a cell (the cross-coupling of the bitcell and the short straps of the
+periphery). Bitlines and supplies run on metal2 and wordlines and control
+lines on metal1. At sixteen rows the whole column, bitline included, is
+62.7 um long, and the bitline's wire resistance of a few tens of ohms is
+small next to the cell's access device, so no copper-like wiring is needed.
+
+Sixteen rows instead of hundreds. A bitline of 16 cells carries 13 fF of
+wiring plus the cells' junctions, so a cell current of about 80 uA pulls it
+down by 100 mV within tens of picoseconds. The bitline is therefore not the
+limit of the access time. The limit is the chain of self-timed edges from
+the clock through the latches, the decoder and the SAE chain, whose delays
+vary by a factor of about two from ff_hot to ss_cold. Because there is one
+word per row, no column multiplexer is used and every column has its own
+sense amplifier.
+
+1.8 V devices. All devices are nfet_01v8 and pfet_01v8, with their hvt
+variants where a periphery device is off in standby. The cell's read current
+spans 79 uA at fs_hot to 184 uA at ff_hot (model bench), and the kit's sf
+and fs sections skew NMOS and PMOS in opposite directions, so read
+stability is judged at sf_hot and the split at fs_hot.
+
+Timing margins. The inputs are held in transparent-low latches so that predecode
+settles before the edge, DEN rises at least 300 ps after predecode settles
+(848 ps at ss_cold in the decoder bench), WE is latched while CLK is low so
+WCE settles before the edge, and the WCE rise leads the BDT fall by about
+1 ns at every corner against 150 ps required. BDT must fall before the
+wordline rises and rise after it falls, and every wordline is low at least
+0.5 ns before CLK falls. The SAE chain is sized at fs_hot, where the cell is
+weakest against the chain, and checked at ss_cold.
+
+9. Self-test controller
+=======================
+
+9.1 Function
+------------
+
+linetag_bist (rtl/linetag_bist.sv) runs March C- over the 16 words when
+start is raised in idle: up w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0,
+up r0. It repeats the march for five data backgrounds (0x0000, 0x5555,
+0x3333, 0x0F0F and 0x00FF, each with its inverse as the written 1), so that
+every pair of bits in a word is written to opposite values and coupling
+between the bits of a word can be found as well as between words. One test is 800 operations
+and ends with done 803 cycles after start. Reset is synchronous and active
+low. The ports are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 62
+
+   * - Port
+     - Dir.
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - 125 MHz clock, the macro's CLK
+   * - rst_n
+     - in
+     - 1
+     - Synchronous reset, active low, held for one rising and one falling edge
+   * - start
+     - in
+     - 1
+     - Starts a test when high in idle
+   * - mem_en, mem_we
+     - out
+     - 1 each
+     - Macro EN and WE
+   * - mem_addr
+     - out
+     - 4
+     - Macro A
+   * - mem_data
+     - out
+     - 16
+     - Macro D
+   * - mem_q
+     - in
+     - 16
+     - Macro Q
+   * - done
+     - out
+     - 1
+     - Test finished
+   * - pass
+     - out
+     - 1
+     - With done, no read mismatched
+   * - fail_addr, fail_bit
+     - out
+     - 4 each
+     - Address and lowest bit of the first mismatching read
+
+EN, WE, A and D are launched on the falling edge of clk, so they change
+4 ns from either rising edge and meet the macro's 1.0 ns setup and 0.6 ns
+hold with about 3 ns to spare. The word read at one rising edge is compared
+in two steps. Its difference from the expected word is registered at the
+next rising edge, when Q has been valid for 4 ns at the worst corner, and the
+verdict is taken one edge later, because the slow corner leaves too little
+of the cycle after the access for the compare and the lowest-bit encoder
+together.
+
+9.2 Verification
+----------------
+
+The controller is simulated in Icarus Verilog against a behavioural model of
+the macro (tb/linetag_macro_model.sv), whose Q is unknown from the rising
+edge of a read until the access time and then holds the word. The access
+time is the read model's slowest, 2117 ps at ss_cold, written into
+tb/linetag_macro_timing.svh by `make bist-timing` from a `signoff sim` run of
+the model bench at the five corners. The macro model also counts every
+change of EN inside the setup and hold window of a rising edge, and of WE,
+A or D inside the window of an enabled edge. The bench runs a
+fault-free test and one test for each injected fault below, and also
+compares every operation with a reference list of March C- operations. A
+verdict is wrong when the fault-free test does not pass, a faulty test
+passes, the test does not finish, an input window is violated, a
+macro-facing output is unknown while EN is high, or the first failure of a
+stuck-at, transition or coupling case does not name the faulty cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - Case
+     - Runs
+     - Fault
+   * - Fault-free
+     - 1
+     - none
+   * - Stuck-at
+     - 4
+     - one bit at 0 or 1, words 0, 5, 10 and 15
+   * - Transition
+     - 2
+     - a bit that cannot rise, a bit that cannot fall
+   * - Address decoder
+     - 5
+     - two addresses on one word, an address on no word, an address on two
+       words
+   * - Coupling
+     - 24
+     - idempotent to 0 and to 1, and inversion, on rising and falling
+       aggressors, for two word pairs (aggressor below and above) and two
+       bit pairs of one word (both orders)
+
+In the CI run of commit 4b108c7 the bench (row bist_bench) gave no wrong
+verdict in 36 cases, and every stuck-at, transition and coupling case named
+its cell. The reset test (row bist_reset) starts every register unknown,
+holds rst_n low, and counts every unknown output bit at each clock edge
+through idle and a whole test (1638 edges). It counted none. A planted fault
+(tests/faults/bist_descending_off_by_one.patch) makes the first descending
+element walk upward, and the bench reports 36 wrong verdicts.
+
+9.3 Implementation
+------------------
+
+flow/run_flow.py takes the controller through the stock OpenROAD flow for
+sky130_fd_sc_hd at 125 MHz, with the slow corner ss_n40C_1v60 and the fast
+corner ff_n40C_1v95, a 5% derate early and late, and the constraints of
+flow/linetag_bist.sdc. These give the macro-facing outputs an output delay of
+1.0 ns maximum and -0.6 ns minimum and the Q inputs an input delay of 4.0 ns
+maximum, counted from the mean clock arrival at the registers. The routed
+design is then timed once per corner with its extracted parasitics. The
+results of the CI run of commit 4b108c7 are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - Setup slack at ss_n40C_1v60
+     - 0.761 ns
+     - 0 min
+   * - Hold slack at ff_n40C_1v95
+     - 0.122 ns
+     - 0 min
+   * - Routing, DRC, antenna and electrical violations, unrouted nets
+     - 0
+     - 0
+   * - Standard cells (fill, decap and taps left out)
+     - 433
+     -
+   * - Standard-cell area
+     - 4,243 um2
+     -
+   * - Die
+     - 96.1 x 96.1 um
+     -
+
+10. Layout
+==========
+
+One column is drawn in Magic by the short Tcl scripts under layout/, which
+`make layout` runs. From the bottom, the column holds the sense amplifier, the
+write driver, the precharge with the bit-select NOR and 16 cells mirrored in
+pairs. Bitlines and supplies run on metal2, wordlines and control lines on
+metal1, and the cells are wired in li1. The column is free of violations in
+Magic's full rules and in the kit's KLayout deck, and matches its SPICE in
+netgen (138 devices, 23 ports), in the CI run of commit 4b108c7
+(signoff/linetag_column.toml). The sizes of the drawn cells are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cell
+     - Width x height (um)
+     - Area (um2)
+   * - linetag_bitcell
+     - 4.80 x 1.875
+     - 9.00
+   * - linetag_precharge
+     - 4.80 x 6.70
+     - 32.16
+   * - linetag_write_driver
+     - 4.80 x 5.65
+     - 27.12
+   * - linetag_sense_amp
+     - 4.80 x 17.55
+     - 84.24
+   * - linetag_column
+     - 4.80 x 62.70
+     - 300.96
+
+Sixteen columns side by side make an array of 76.8 x 62.7 um (4,815 um2).
+The control and the row decoder are not drawn, so the macro has no area
+figure yet. The plot below is the column turned a quarter, sense amplifier
+at the left (`make layout-plot`, which runs linetag/plot_layout.py).
+
+.. image:: plots/column_layout.png
+
+11. Read model
+==============
+
+11.1 Equations
+--------------
+
+linetag/model.py predicts the access of each Q edge from block figures at
+the same corner. After the wordline rises, the read cell discharges one
+bitline as
+
+.. math::
+
+   C_{BL}(V)\,\frac{dV}{dt} = -I_{cell}(V_{WL}(t), V),
+
+where the cell current is a table of one cell against bitline and wordline
+voltage, and the bitline capacitance comes from a current-step run of the
+extracted column. The current falls as the bitline nears ground, so the
+split saturates. The split at SAE is VDD less the bitline voltage at the SAE
+rise. The access is
+
+.. math::
+
+   t_{access} = t_{SAE} + t_{sense}(\Delta V_{SAE}),
+
+where the sense-to-Q delay is interpolated from reads of one extracted
+column at set SAE times. Where the split at SAE is below the split that the
+sense amplifier needs, the access is the time at which the bitline reaches
+that split plus the sense delay there. The split needed is the larger of the
+offset mean plus 7.03 sigma (one failure in 1e12 reads on the offset alone)
+and the smallest split that the nominal column was seen to resolve.
+
+The read fails when the split less the offset falls below zero. The margin
+is
+
+.. math::
+
+   m = \frac{\Delta V_{SAE} - \mu_{os}}{\sqrt{\sigma_{os}^2 + \sigma_{\Delta V}^2}},
+
+where the split sigma follows from the spread of the cell current through
+the discharge equation. A read fails with probability Q(m) of the unit
+normal, and 1e9 reads fail at least once with probability
+1 - (1 - Q(m))^1e9.
+
+11.2 Inputs
+-----------
+
+The model bench (linetag/model_bench.py) runs its blocks at the corner that
+it is given: the control and row decoder with the array as their load
+(clock to wordline and SAE), one schematic cell (read current), the
+extracted column (bitline capacitance, sense delay against split), and 16
+fixed-seed mismatch draws of the cell and of the sense amplifier in the
+extracted column with the kit's mismatch switch. It then reads the whole
+macro on the extracted column for seven cycles (one idle cycle, two writes
+of a word and its inverse into rows 5 and 10, and four reads that alternate
+between them), and fails unless every Q bit is timed rising and falling. The
+figures of the CI run of commit 4b108c7 are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_hot
+   * - Clock to wordline (ns)
+     - 0.689
+     - 1.013
+     - 0.574
+     - 0.840
+     - 0.840
+   * - Clock to SAE (ns)
+     - 0.871
+     - 1.377
+     - 0.701
+     - 1.049
+     - 1.060
+   * - Sense to Q at full split, Q falling (ps)
+     - 422
+     - 703
+     - 308
+     - 512
+     - 531
+   * - Offset mean, 16 draws (mV)
+     - -5.65
+     - -1.61
+     - -12.01
+     - -4.63
+     - -5.98
+   * - Cell current sigma, 16 draws (%)
+     - 5.33
+     - 7.11
+     - 4.19
+     - 5.46
+     - 7.27
+   * - Split needed (mV)
+     - 44.0
+     - 64.6
+     - 92.6
+     - 64.3
+     - 55.5
+   * - Margin (sigma)
+     - 18.3
+     - 12.8
+     - 22.9
+     - 17.7
+     - 13.4
+   * - log10 of failure over 1e9 reads
+     - -65.2
+     - -28.3
+     - -106.3
+     - -60.5
+     - -31.2
+
+11.3 Agreement
+--------------
+
+The model's slowest edge is compared with the slowest of the timed edges of
+the macro read in the same run. The specification's limit on the difference
+is 15% at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_hot
+   * - Model access (ns)
+     - 1.326
+     - 2.117
+     - 1.032
+     - 1.607
+     - 1.642
+   * - Extracted macro read, slowest edge (ns)
+     - 1.328
+     - 2.092
+     - 1.046
+     - 1.605
+     - 1.648
+   * - Difference (%)
+     - 0.16
+     - 1.19
+     - 1.35
+     - 0.13
+     - 0.33
+   * - Edges timed, rising and falling
+     - 32, 24
+     - 32, 24
+     - 32, 24
+     - 32, 24
+     - 24, 32
+
+The access agrees closely because it is set by the clock-to-SAE chain and
+the sense delay, which change little over the large splits of this macro.
+The model's split is lower than the macro's (439 against 622 mV at tt),
+because the bitline starts about 40 mV above VDD once BDT falls, the sense
+nodes leave the bitline as SAE rises, and SAE couples 1.11 fF onto BL and
+only 0.10 fF onto BLB in the extracted column. At tt the close access figure
+is also helped by SAE coming about 6 ps early in the control run. The offset
+sigma of the 16 draws at tt (5.45 mV) is below the 30-sample schematic row
+(6.85 mV). The draws are of the extracted sense amplifier, and a sigma from
+16 samples has a standard error of about 18%.
+
+The plot below is drawn by `python3 -m linetag.plot_datasheet model RUN
+doc/plots/model_agreement.png`.
+
+.. image:: plots/model_agreement.png
+
+12. Open items
+==============
+
+The items below are open. signoff/pending lists the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - Standby leakage, stretch
+     - 3.26 uA at ff_hot against 2 uA (section 7). The periphery's
+       standard-threshold devices that are off in standby are not yet
+       replaced.
+   * - Control and decoder layout
+     - Not drawn. Their figures are from the schematic and the kit's SPICE,
+       with the extracted wiring of the array as their load.
+   * - SAE coupling onto BL
+     - 1.11 fF onto BL against 0.10 fF onto BLB in the extracted column, a
+       systematic offset against reads of 0 that the model counts. It is not
+       a risk at the splits of the macro and is not yet balanced in the
+       layout.
+
+A replica-bitline self-timed sense enable is left to a later release.

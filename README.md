@@ -40,16 +40,19 @@ skewed so that its rise leads the BDT fall.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-66b4c7a, which ran `signoff run` at the five locked corners with the
-extracted column in all 16 columns of every macro bench (march, power and
-leakage) and in the column bench. The control, decoder and kit cells are
-simulated from their schematics and SPICE, and signoff labels every such
-figure "on the schematic" because not every cell is drawn. The cells.spice
-of each march, power, leakage and column run of that CI run was read and
-holds the extracted column ("extracted by Magic", 545 capacitors). Beside
-each extracted figure stands the schematic figure of release 0.1, from the
-CI run of commit 3a860cc, with estimated wire loads. No figure comes from a
-model. The first table gives the rows that hold at every corner.
+4b108c7, which ran `signoff run` at the five locked corners with the
+extracted column in all 16 columns of every macro bench (march, power,
+leakage and the model bench's macro read) and in the column bench. Every
+figure of the march, power, leakage, column, snm, offset and decoder benches
+equals that of the earlier CI runs of commits 66b4c7a and 1d7f2dc, row for
+row. The control, decoder and kit cells are simulated from their schematics
+and SPICE, and signoff labels every such figure "on the schematic" because
+not every cell is drawn. The cells.spice of each march, power, leakage and
+column run was read in the CI run of 66b4c7a and holds the extracted column
+("extracted by Magic", 545 capacitors). Beside each extracted figure stands
+the schematic figure of release 0.1, from the CI run of commit 3a860cc, with
+estimated wire loads. Model figures are marked as such. The first table
+gives the rows that hold at every corner.
 
 | Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | sf_hot sch | sf_hot ext | fs_hot sch | fs_hot ext |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -60,6 +63,19 @@ model. The first table gives the rows that hold at every corner.
 | WCE rise ahead of BDT fall (ps) | 150 min | 1015 | 1030 | 978 | 1013 | 1026 | 1040 | 993 | 1020 | 1061 | 1078 |
 | BDT fall ahead of the wordline rise (ps) | 0 min | | 330 | | 505 | | 282 | | 413 | | 385 |
 | Column bench errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The model bench (row model_agreement) gives the figures below at every
+corner, against the slowest timed edge of its own short read of the
+extracted macro. The datasheet (doc/datasheet.rst, section 11) gives the
+model's equations and its other figures.
+
+| Figure | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| Model access (ns) | | 1.326 | 2.117 | 1.032 | 1.607 | 1.642 |
+| Extracted short read, slowest edge (ns) | | 1.328 | 2.092 | 1.046 | 1.605 | 1.648 |
+| Model against transistors (%) | 15 max | 0.16 | 1.19 | 1.35 | 0.13 | 0.33 |
+| Model split at SAE (mV) | | 439 | 660 | 446 | 445 | 289 |
+| Read margin (sigma), model | | 18.3 | 12.8 | 22.9 | 17.7 | 13.4 |
 
 The march of release 0.1 compared 832 bits and timed 32 reads. The march of
 this release reads rows straight after writes as well, and compared 992 bits
@@ -85,6 +101,11 @@ The rows set at one or two corners are given below.
 | Average supply current, writes and reads alternating | 0.9 mA max | 0.482 mA | 0.515 mA (extracted) | tt |
 | Standby leakage (stretch) | 2 uA max | 3.29 uA, missed | 3.26 uA, missed (extracted) | ff_hot |
 | Read access (stretch) | 3.0 ns max | 1.944 ns | 2.103 ns (extracted) | ss_cold |
+| Self-test bench, wrong verdicts in 36 cases | 0 | | 0 | Icarus |
+| Self-test reset test, unknown outputs | 0 | | 0 | Icarus |
+| Controller setup slack at 125 MHz | 0 ns min | | 0.761 ns | ss_n40C_1v60 |
+| Controller hold slack | 0 ns min | | 0.122 ns | ff_n40C_1v95 |
+| Controller routing, DRC, antenna and electrical violations | 0 | | 0 | |
 
 Every binding row is met on the extracted column. The split fell by about
 half and the access grew by up to 0.16 ns against release 0.1, for two
@@ -98,9 +119,10 @@ against the 0.6 fF estimated. The smallest split, 347 mV at fs_hot, is still
 The standby leakage misses its stretch goal. One cell takes 3.74 nA at
 ff_hot (`make leakage-split`, schematic, bitlines held by the precharge), so the 256 cells take 0.96 uA and
 the periphery the other 2.30 uA of the 3.26 uA (linetag failures, section 4).
-The plot below is one read of the tt march of the CI run of commit 66b4c7a
+The plot below is one read of the tt march of the CI run of commit 4b108c7
 (extracted column, written by `python3 -m linetag.plot_read
-build/signoff/linetag/spec/march/tt/march.raw doc/plots/read_cycle_tt.png`).
+build/signoff/linetag/spec/march/tt/march.raw doc/plots/read_cycle_tt.png`,
+or by `make plots` with the datasheet's other plots).
 
 ![Read of row 1 at tt](doc/plots/read_cycle_tt.png)
 
@@ -154,14 +176,38 @@ KLayout Python in PYTHON_EXE).
 
 ![Column layout](doc/plots/column_layout.png)
 
-Two faults are planted in copies by signoff and caught in the CI run. A
-write-driver script that paints the bitline via with rect instead of pair
-leaves the BLB write stack open, which LVS reports
+Four faults are planted in copies by signoff, and each was caught in the CI
+run of commit 4b108c7. A write-driver script that paints the bitline via
+with rect instead of pair leaves the BLB write stack open, which LVS reports
 (tests/faults/write_driver_missing_via.patch). A bitcell whose pull-downs are
 drawn at the access width reads a worst SNM of 73 mV at sf_hot, which row
-read_snm catches (tests/faults/bitcell_weak_pulldown.patch).
+read_snm catches (tests/faults/bitcell_weak_pulldown.patch). The same patch
+lowers the model bench's cell current at fs_hot from 78.7 uA to 56.0 uA and
+its split from 289 mV to 216 mV (signoff sim runs without and with the
+patch). A sense amplifier whose latch pull-downs keep the symbol's default
+size has an offset sigma of 34.9 mV at tt, which row sense_offset catches
+(tests/faults/sense_latch_default_size.patch). A controller whose first
+descending element walks upward gives 36 wrong verdicts in the self-test
+bench, which row bist_bench catches
+(tests/faults/bist_descending_off_by_one.patch). doc/design_review.rst,
+section 4, lists them.
 
-## 4. Running it
+## 4. Self-test controller
+
+rtl/linetag_bist.sv is a March C- controller in synthesisable SystemVerilog.
+It runs the six elements over the 16 words for five data backgrounds (0x0000,
+0x5555, 0x3333, 0x0F0F and 0x00FF with their inverses), launches EN, WE, A
+and D on the falling clock edge so that they meet the macro's setup and hold
+with about 3 ns to spare, and compares Q one cycle after each read. It
+reports done, pass and the address and lowest bit of the first failing read.
+tb/ holds its Icarus benches around a behavioural model of the macro, whose
+Q delay is the read model's slowest access (2117 ps at ss_cold), and
+flow/run_flow.py takes it through the stock OpenROAD flow for
+sky130_fd_sc_hd. After routing it has 433 standard cells (fill, decap and
+taps left out) in 4,243 um2, on a die of 96.1 x 96.1 um (CI run of commit
+4b108c7). The datasheet, section 9, describes it.
+
+## 5. Running it
 
 Two commands do all of the set-up, from a clone with nothing beside it:
 
@@ -170,19 +216,30 @@ Two commands do all of the set-up, from a clone with nothing beside it:
 | `make sim` | Netlists the schematics, draws the column, makes the Python venv and runs the march at tt, printing its figures |
 | `make test` | Runs pytest, then `signoff run` on every configuration in signoff/ |
 
-CI runs `.ci/run`, which checks the tools and calls `make test`. Three more
-targets are not part of CI: `make layout-plot` draws the layout plot, `make
-leakage-split` runs the one-cell leakage bench at ff_hot, and `make
-stimulus` writes the PWL sources of the macro benches again.
+CI runs `.ci/run`, which checks the tools and calls `make test`. The targets
+below are not part of CI.
+
+| Target | What it does |
+|---|---|
+| `make model` | Runs the model bench at tt |
+| `make bist` | Runs the controller's Icarus benches |
+| `make flow` | Takes the controller through the OpenROAD flow |
+| `make bist-timing RUN=...` | Writes the macro model's access into tb/linetag_macro_timing.svh from a signoff run of the model bench at the five corners |
+| `make plots RUN=...` | Draws the datasheet plots in doc/plots from a whole signoff run (default build/signoff/linetag/spec) |
+| `make layout-plot` | Draws the layout plot |
+| `make leakage-split` | Runs the one-cell leakage bench at ff_hot |
+| `make stimulus` | Writes the PWL sources of the macro benches again |
 
 The project needs these tools on PATH: ngspice 45, xschem, Magic, netgen,
-KLayout, GNU make, Python 3.11 with venv and pip (the Makefile installs
-numpy, scipy, pytest and matplotlib from PyPI into build/venv), and
-`signoff`, the project's sign-off tool. PDK_ROOT must hold sky130A. The last
-line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item stands in signoff/pending.
+KLayout, Icarus Verilog 13 (iverilog, vvp), Yosys, OpenROAD, GNU make,
+Python 3.11 with venv and pip (the Makefile installs numpy, scipy, pytest
+and matplotlib from PyPI into build/venv), and `signoff`, the project's
+sign-off tool. PDK_ROOT must hold sky130A, and FLOW_HOME must hold
+OpenROAD-flow-scripts (default /opt/orfs/flow). The last line of a `signoff
+run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item stands in signoff/pending.
 
-## 5. Run times
+## 6. Run times
 
 The march is the longest bench. Run alone at tt on the extracted column with
 the default solver (`signoff sim signoff/linetag.toml march --corner tt`,
@@ -199,24 +256,31 @@ sources instead of reloading the circuit for each step, which cut 30
 samples at tt (schematic, `signoff sim`) from 920 s to 223 s of CPU with
 every sample within one bisection step.
 
-The whole CI run, `.ci/run` on a clean clone of commit 66b4c7a with an
-empty HOME, took 21.3 minutes on 8 cores with `signoff run -j 7`, within the
-30-minute aim, and used 7,632 s (127 minutes) of CPU. A second run on commit
-c5433a3, whose layouts are the same, gave the same figures row for row in
-23.7 minutes and 8,586 s (143 minutes) of CPU, and a third on commit 1d7f2dc
-did so in 19.1 minutes and 6,813 s (114 minutes). The jobs are the lesser of the
-cores and the available memory in 3 GB parts. On a machine with 2 cores the
-same run needs at least 72 minutes, and an estimated 85 once the five
-marches of about 20 minutes are paired, within the 120 allowed. No run on 2
-cores has been made.
+The model bench, run alone at tt (`signoff sim signoff/linetag.toml model
+--corner tt`), took 5.7 minutes of wall time and 341 s of CPU with a peak of
+2.6 GB. About 150 s of that is the seven-cycle macro read and 146 s the 17
+mismatch runs. Its bench limit is 13 minutes. The controller's Icarus
+benches take about 4 s, and its OpenROAD flow about 1.6 minutes on 2 cores.
 
-## 6. Open items
+The whole CI run, `.ci/run` on a clean clone of commit 4b108c7 with an empty
+HOME, took 27.3 minutes on 8 cores with `signoff run -j 7`, within the
+30-minute aim, and used 10,271 s (171 minutes) of CPU, with a peak of 2.6 GB
+for one process. In that run the five marches took 19.8 to 21.6 minutes
+each, and the five model runs 5.8 to 6.1 minutes each, side by side. The
+earlier CI runs of release 0.2, without the model, controller and flow
+benches, took 19.1 to 23.7 minutes and 114 to 143 minutes of CPU. The jobs
+are the lesser of the cores and the available memory in 3 GB parts. On a
+machine with 2 cores the same run needs at least 86 minutes of CPU for each
+core, an estimated 90 to 100 minutes of wall time, within the 120 allowed
+but with little to spare. No run on 2 cores has been made.
 
-signoff/pending lists every row and part that is not met or not built yet.
-In short, the Python model, the March C- self-test controller with its
-OpenROAD flow, the datasheet and the two remaining planted faults (one that
-moves a model figure, one in the logic) are not built, and the standby
-leakage misses its stretch goal. doc/design_review.rst keeps the review of
-the plan and of the first macro with the test or run that covers each
-finding, and the runs made outside CI at the corner crossings.
-doc/failures.rst keeps the design, DRC and LVS failures met so far.
+## 7. Open items
+
+signoff/pending lists what is not met. Every binding row of the
+specification is met, and every part of it is built. The standby leakage
+misses its stretch goal (3.26 uA at ff_hot against 2 uA), and the control
+and decoder are not drawn. doc/datasheet.rst is the datasheet of the macro
+and its controller. doc/design_review.rst keeps the review of the plan and of
+the first macro with the test or run that covers each finding, the runs
+made outside CI at the corner crossings, and the planted faults.
+doc/failures.rst keeps the design, DRC, LVS and flow failures met so far.
