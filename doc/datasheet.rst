@@ -905,7 +905,7 @@ doc/plots/model_agreement.png`.
 12. Open items
 ==============
 
-The items below are open. signoff/pending lists the same.
+The items below are open. signoff/pending lists the first of them.
 
 .. list-table::
    :header-rows: 1
