@@ -122,7 +122,7 @@ error was seen at any corner.
    * - Access, CLK rise (50%) to Q (50%)
      -
      - 4.0 ns
-     - every corner; 2.103 ns at ss_cold, extracted
+     - every corner; 2.103 ns at ss_cold, extracted (CI run of 4b108c7)
 
 A read cycle is drawn below. A write is the same, except that WCE is low,
 the write driver pulls one bitline to ground while the wordline is high, and
@@ -156,8 +156,8 @@ rise.
 
 .. image:: plots/read_cycle_tt.png
 
-The internal edges below are from the decoder bench of the CI run named in
-section 6 (control and decoder on the schematic, with the extracted wiring
+The internal edges below are from the decoder bench of the CI run of commit
+4b108c7 (control and decoder on the schematic, with the extracted wiring
 of the array as their load), in ns after the clock edge at the pin.
 
 .. list-table::
@@ -489,7 +489,8 @@ The IBM macro was built in a 0.18 um bulk process with seven levels of
 copper and some tungsten local interconnect, and ran at a 2 GHz cycle with
 430 ps of access over hundreds of rows and 120 bit-select circuits on one
 WCE driver. linetag keeps its four timing ideas and changes the rest, for
-the reasons below.
+the reasons below. The figures in this section are from the CI run of commit
+4b108c7, each marked schematic, extracted or model.
 
 Local interconnect and metal. SKY130 has titanium-nitride local interconnect
 (li1) under five levels of aluminium. li1 is resistive, so it is used only
@@ -499,26 +500,29 @@ lines on metal1. At sixteen rows the whole column, bitline included, is
 62.7 um long, and the bitline's wire resistance of a few tens of ohms is
 small next to the cell's access device, so no copper-like wiring is needed.
 
-Sixteen rows instead of hundreds. A bitline of 16 cells carries 13 fF of
-wiring plus the cells' junctions, so a cell current of about 80 uA pulls it
+Sixteen rows instead of hundreds. A bitline of 16 cells carries 13.3 fF of
+extracted wiring plus the cells' junctions, 27.4 fF in all at tt (model
+bench, extracted column), so a cell current of about 80 uA pulls it
 down by 100 mV within tens of picoseconds. The bitline is therefore not the
 limit of the access time. The limit is the chain of self-timed edges from
 the clock through the latches, the decoder and the SAE chain, whose delays
-vary by a factor of about two from ff_hot to ss_cold. Because there is one
+vary by a factor of about two from ff_hot to ss_cold (clock to SAE 0.689 ns
+and 1.364 ns in the decoder bench, schematic). Because there is one
 word per row, no column multiplexer is used and every column has its own
 sense amplifier.
 
 1.8 V devices. All devices are nfet_01v8 and pfet_01v8, with their hvt
 variants where a periphery device is off in standby. The cell's read current
-spans 79 uA at fs_hot to 184 uA at ff_hot (model bench), and the kit's sf
+spans 79 uA at fs_hot to 184 uA at ff_hot (model bench, schematic cell),
+and the kit's sf
 and fs sections skew NMOS and PMOS in opposite directions, so read
 stability is judged at sf_hot and the split at fs_hot.
 
 Timing margins. The inputs are held in transparent-low latches so that predecode
 settles before the edge, DEN rises at least 300 ps after predecode settles
-(848 ps at ss_cold in the decoder bench), WE is latched while CLK is low so
-WCE settles before the edge, and the WCE rise leads the BDT fall by about
-1 ns at every corner against 150 ps required. BDT must fall before the
+(848 ps at ss_cold in the decoder bench, schematic), WE is latched while
+CLK is low so WCE settles before the edge, and the WCE rise leads the BDT
+fall by 1013 to 1078 ps in the extracted march against 150 ps required. BDT must fall before the
 wordline rises and rise after it falls, and every wordline is low at least
 0.5 ns before CLK falls. The SAE chain is sized at fs_hot, where the cell is
 weakest against the chain, and checked at ss_cold.
@@ -721,7 +725,8 @@ netgen (138 devices, 23 ports), in the CI run of commit 4b108c7
      - 4.80 x 62.70
      - 300.96
 
-Sixteen columns side by side make an array of 76.8 x 62.7 um (4,815 um2).
+Sixteen columns side by side make an array of 76.8 x 62.7 um (4,815 um2),
+from the drawn size of one column.
 The control and the row decoder are not drawn, so the macro has no area
 figure yet. The plot below is the column turned a quarter, sense amplifier
 at the left (`make layout-plot`, which runs linetag/plot_layout.py).
@@ -889,10 +894,14 @@ is 15% at every corner.
 The access agrees closely because it is set by the clock-to-SAE chain and
 the sense delay, which change little over the large splits of this macro.
 The model's split is lower than the macro's (439 against 622 mV at tt),
-because the bitline starts about 40 mV above VDD once BDT falls, the sense
-nodes leave the bitline as SAE rises, and SAE couples 1.11 fF onto BL and
-only 0.10 fF onto BLB in the extracted column. At tt the close access figure
-is also helped by SAE coming about 6 ps early in the control run. The offset
+for three reasons. The floating bitlines stand about 45 mV above VDD when the
+wordline rises and 105 mV above it at SAE (tt march, extracted). The sense
+nodes leave the bitline as SAE rises. SAE also couples 1.11 fF onto BL and
+only 0.10 fF onto BLB in the extracted column, so the macro's reads of 0 see
+621 to 630 mV and its reads of 1 see 725 to 735 mV at tt. At tt the close
+access figure is also helped by SAE rising 3 to 5 ps earlier in the control
+run than in the macro read. Every figure of this paragraph is from the CI
+run of commit 4b108c7. The offset
 sigma of the 16 draws at tt (5.45 mV) is below the 30-sample schematic row
 (6.85 mV). The draws are of the extracted sense amplifier, and a sigma from
 16 samples has a standard error of about 18%.
@@ -921,7 +930,8 @@ The items below are open. signoff/pending lists the first of them.
      - Not drawn. Their figures are from the schematic and the kit's SPICE,
        with the extracted wiring of the array as their load.
    * - SAE coupling onto BL
-     - 1.11 fF onto BL against 0.10 fF onto BLB in the extracted column, a
+     - 1.11 fF onto BL against 0.10 fF onto BLB in the extracted column (CI
+       run of 4b108c7), a
        systematic offset against reads of 0 that the model counts. It is not
        a risk at the splits of the macro and is not yet balanced in the
        layout.

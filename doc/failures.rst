@@ -13,7 +13,8 @@ offset and column benches made during design, which were not kept. Notes 3 and
 come from the DRC and LVS runs of signoff on each cell while the column was
 drawn, and note 10 from decoder bench runs on the schematic. Those runs were
 not kept. Notes 11 to 13 come from design runs of the model bench with
-signoff sim, notes 14 and 15 from the controller's Icarus benches, and notes
+signoff sim, and the figures of note 11 were read again in the CI run of
+commit 4b108c7 (its extracted column and the model bench's macro read at tt), notes 14 and 15 from the controller's Icarus benches, and notes
 16 and 17 from runs of the controller's OpenROAD flow with signoff sim.
 
 1. Offset read too early at ss_cold
@@ -141,7 +142,7 @@ SAE line of the sense amplifier passes closer to the BL side. The rising SAE
 lifts BL as the latch starts, which acts as a systematic offset against a 0.
 In the macro the split at SAE is at least 347 mV, so no read is at risk, and
 the tt macro read shows the same effect as a smaller split on reads of 0
-(621 mV against 727 mV). The layout is not changed. The model takes as its
+(621 to 630 mV against 725 to 735 mV for reads of 1). The layout is not changed. The model takes as its
 required split the larger of the offset requirement and the smallest split
 that the nominal column resolved, so this offset is counted.
 
@@ -165,9 +166,12 @@ ngspice keeps the first seed that it reads, so every mismatch draw was the
 same. The seed now comes ahead of the header, and the bench fails unless the
 16 cell currents differ and seed 1 repeats exactly. ngspice also exits with
 status 0 after an aborted transient, so every log is searched for error,
-fatal, aborted and time-step lines. Finally, the macro's top-level SPICE
+fatal, aborted and time-step lines. The macro's top-level SPICE also
 includes the schematic column, so the bench drops every subcircuit that the
 sign-off netlist already defines and the extracted column is the one read.
+Finally, the first control run used a 20 ps step and put the wordline 22 ps
+and SAE 16 ps earlier than the macro read at its 50 ps step, so the control
+run now uses the macro's KLU solver and 50 ps step.
 
 14. Fault selection ignored in Icarus
 =====================================

@@ -201,7 +201,8 @@ and D on the falling clock edge so that they meet the macro's setup and hold
 with about 3 ns to spare, and compares Q one cycle after each read. It
 reports done, pass and the address and lowest bit of the first failing read.
 tb/ holds its Icarus benches around a behavioural model of the macro, whose
-Q delay is the read model's slowest access (2117 ps at ss_cold), and
+Q delay is the read model's slowest access (2117 ps at ss_cold, model, the
+same in the CI run of 4b108c7), and
 flow/run_flow.py takes it through the stock OpenROAD flow for
 sky130_fd_sc_hd. After routing it has 433 standard cells (fill, decap and
 taps left out) in 4,243 um2, on a die of 96.1 x 96.1 um (CI run of commit
@@ -256,8 +257,8 @@ sources instead of reloading the circuit for each step, which cut 30
 samples at tt (schematic, `signoff sim`) from 920 s to 223 s of CPU with
 every sample within one bisection step.
 
-The model bench, run alone at tt (`signoff sim signoff/linetag.toml model
---corner tt`), took 5.7 minutes of wall time and 341 s of CPU with a peak of
+The model bench, run alone at tt on the files of commit 4b108c7 (`signoff
+sim signoff/linetag.toml model --corner tt`), took 5.7 minutes of wall time and 341 s of CPU with a peak of
 2.6 GB. About 150 s of that is the seven-cycle macro read and 146 s the 17
 mismatch runs. Its bench limit is 13 minutes. The controller's Icarus
 benches take about 4 s, and its OpenROAD flow about 1.6 minutes on 2 cores.
