@@ -93,6 +93,14 @@ leakage-split: netlist layout venv
 	$(SIGNOFF) sim signoff/linetag.toml cell_leakage --corner ff_hot
 
 # ------------------------------------------------------------------------------
+# Supply current of each block at tt
+# ------------------------------------------------------------------------------
+.PHONY: power-split
+
+power-split: netlist layout venv
+	$(SIGNOFF) sim signoff/linetag.toml power_split --corner tt
+
+# ------------------------------------------------------------------------------
 # Read model at tt
 # ------------------------------------------------------------------------------
 .PHONY: model
