@@ -41,16 +41,22 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-layout: build/layout/linetag_column.mag
+layout: build/layout/linetag_column.mag build/layout/linetag_array.mag
 
 # The column script sources every cell script and writes build/layout. Magic
 # exits with status 0 after a script error, so its log is read as well.
-build/layout/linetag_column.mag: $(wildcard layout/*.tcl)
+build/layout/linetag_column.mag: $(filter-out layout/linetag_array.tcl,$(wildcard layout/*.tcl))
 	@mkdir -p $(@D)
 	rm -f $(@D)/*.mag $(@D)/*.gds
 	$(MAGIC) layout/linetag_column.tcl < /dev/null > $(@D)/magic.log 2>&1 || { cat $(@D)/magic.log; exit 1; }
 	@! grep -i '^error' $(@D)/magic.log || { echo "error in layout/linetag_column.tcl"; exit 1; }
 	@test -s $@ || { echo "no $@"; cat $(@D)/magic.log; exit 1; }
+
+# The column rule empties build/layout, so the array is drawn after it.
+build/layout/linetag_array.mag: layout/linetag_array.tcl build/layout/linetag_column.mag
+	$(MAGIC) layout/linetag_array.tcl < /dev/null > $(@D)/magic_array.log 2>&1 || { cat $(@D)/magic_array.log; exit 1; }
+	@! grep -i '^error' $(@D)/magic_array.log || { echo "error in layout/linetag_array.tcl"; exit 1; }
+	@test -s $@ || { echo "no $@"; cat $(@D)/magic_array.log; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Python
@@ -109,13 +115,14 @@ stimulus:
 	python3 -m linetag.stimulus
 
 # ------------------------------------------------------------------------------
-# Layout plot
+# Layout plots
 # ------------------------------------------------------------------------------
 .PHONY: layout-plot
 
 # The kit's KLayout Python is the one with the klayout module.
 layout-plot: layout
-	$${PYTHON_EXE:-python3} linetag/plot_layout.py
+	$${PYTHON_EXE:-python3} linetag/plot_layout.py column
+	$${PYTHON_EXE:-python3} linetag/plot_layout.py array
 
 # ------------------------------------------------------------------------------
 # Datasheet plots

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
-# plot_layout.py    PNG of the drawn column
+# plot_layout.py    PNGs of the drawn column and array
 # ------------------------------------------------------------------------------
+import os
 import sys
 from pathlib import Path
 
@@ -8,28 +9,35 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-LAYOUT = ROOT / "build" / "layout" / "linetag_column.gds"
-PLOT = ROOT / "doc" / "plots" / "column_layout.png"
-LAYERS = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / \
+LAYOUTS = ROOT / "build" / "layout"
+PLOTS = ROOT / "doc" / "plots"
+LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
-WIDTH = 2400
-HEIGHT = 260
+# The array's own labels are hidden, because those of 16 columns cover it.
+# Plot     Layout                  Image                 Width  Height  Turned  Text
+FIGURES = {
+    "column": ("linetag_column.gds", "column_layout.png", 2400, 260,    True,   True),
+    "array":  ("linetag_array.gds",  "array_layout.png",   800, 690,    False,  False),
+}
 
 
-def main(arguments):
-    source = Path(arguments[0]) if arguments else LAYOUT
-    target = Path(arguments[1]) if len(arguments) > 1 else PLOT
+def plot(name):
+    source, image, width, height, turned, text = FIGURES[name]
+    source = LAYOUTS / source
+    target = PLOTS / image
     if not source.is_file():
         print(f"plot_layout: no {source}, run make layout first", file=sys.stderr)
         return 1
 
-    # The column is turned a quarter, so the sense amplifier sits at the left.
     layout = db.Layout()
     layout.read(str(source))
     top = layout.top_cell()
     top.flatten(True)
-    top.transform(db.Trans(db.Trans.R270))
+
+    # The column is turned a quarter, so the sense amplifier sits at the left.
+    if turned:
+        top.transform(db.Trans(db.Trans.R270))
 
     view = lay.LayoutView()
     view.show_layout(layout, False)
@@ -37,11 +45,22 @@ def main(arguments):
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true" if text else "false")
     view.zoom_fit()
     target.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(target), WIDTH, HEIGHT)
-    print(f"wrote {target}")
+    view.save_image(str(target), width, height)
+    print(f"wrote {target} ({target.stat().st_size // 1024} kB)")
     return 0
+
+
+def main(arguments):
+    names = arguments or list(FIGURES)
+    unknown = [name for name in names if name not in FIGURES]
+    if unknown:
+        print(f"plot_layout: no plot {' '.join(unknown)}; choose from {' '.join(FIGURES)}",
+              file=sys.stderr)
+        return 2
+    return max(plot(name) for name in names)
 
 
 if __name__ == "__main__":
