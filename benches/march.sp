@@ -83,10 +83,10 @@ cwire_q15  q15 0 10f
 .save v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 .save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
-.save v(xdut.xarr.xcol0.bl) v(xdut.xarr.xcol0.blb) v(xdut.xarr.xcol1.bl) v(xdut.xarr.xcol1.blb) v(xdut.xarr.xcol2.bl) v(xdut.xarr.xcol2.blb) v(xdut.xarr.xcol3.bl) v(xdut.xarr.xcol3.blb)
-.save v(xdut.xarr.xcol4.bl) v(xdut.xarr.xcol4.blb) v(xdut.xarr.xcol5.bl) v(xdut.xarr.xcol5.blb) v(xdut.xarr.xcol6.bl) v(xdut.xarr.xcol6.blb) v(xdut.xarr.xcol7.bl) v(xdut.xarr.xcol7.blb)
-.save v(xdut.xarr.xcol8.bl) v(xdut.xarr.xcol8.blb) v(xdut.xarr.xcol9.bl) v(xdut.xarr.xcol9.blb) v(xdut.xarr.xcol10.bl) v(xdut.xarr.xcol10.blb) v(xdut.xarr.xcol11.bl) v(xdut.xarr.xcol11.blb)
-.save v(xdut.xarr.xcol12.bl) v(xdut.xarr.xcol12.blb) v(xdut.xarr.xcol13.bl) v(xdut.xarr.xcol13.blb) v(xdut.xarr.xcol14.bl) v(xdut.xarr.xcol14.blb) v(xdut.xarr.xcol15.bl) v(xdut.xarr.xcol15.blb)
+.save v(xdut.xarr.xcol0_bl) v(xdut.xarr.xcol0_blb) v(xdut.xarr.xcol1_bl) v(xdut.xarr.xcol1_blb) v(xdut.xarr.xcol2_bl) v(xdut.xarr.xcol2_blb) v(xdut.xarr.xcol3_bl) v(xdut.xarr.xcol3_blb)
+.save v(xdut.xarr.xcol4_bl) v(xdut.xarr.xcol4_blb) v(xdut.xarr.xcol5_bl) v(xdut.xarr.xcol5_blb) v(xdut.xarr.xcol6_bl) v(xdut.xarr.xcol6_blb) v(xdut.xarr.xcol7_bl) v(xdut.xarr.xcol7_blb)
+.save v(xdut.xarr.xcol8_bl) v(xdut.xarr.xcol8_blb) v(xdut.xarr.xcol9_bl) v(xdut.xarr.xcol9_blb) v(xdut.xarr.xcol10_bl) v(xdut.xarr.xcol10_blb) v(xdut.xarr.xcol11_bl) v(xdut.xarr.xcol11_blb)
+.save v(xdut.xarr.xcol12_bl) v(xdut.xarr.xcol12_blb) v(xdut.xarr.xcol13_bl) v(xdut.xarr.xcol13_blb) v(xdut.xarr.xcol14_bl) v(xdut.xarr.xcol14_blb) v(xdut.xarr.xcol15_bl) v(xdut.xarr.xcol15_blb)
 
 * Transient
 * A 50 ps maximum step halves the run against 25 ps and reads access 23 ps

@@ -17,8 +17,8 @@ WCE         = "v(xdut.wce)"
 SAE         = "v(xdut.sae)"
 OUTPUTS     = [f"v(q{bit})" for bit in range(pattern.WORD_BITS)]
 WORDLINES   = [f"v(xdut.wl{row})" for row in range(pattern.ROWS)]
-BITLINES    = [f"v(xdut.xarr.xcol{bit}.bl)" for bit in range(pattern.WORD_BITS)]
-COMPLEMENTS = [f"v(xdut.xarr.xcol{bit}.blb)" for bit in range(pattern.WORD_BITS)]
+BITLINES    = [f"v(xdut.xarr.xcol{bit}_bl)" for bit in range(pattern.WORD_BITS)]
+COMPLEMENTS = [f"v(xdut.xarr.xcol{bit}_blb)" for bit in range(pattern.WORD_BITS)]
 
 MINIMUM_BITS = 512
 NS           = 1e-9

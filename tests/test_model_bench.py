@@ -370,8 +370,8 @@ def macro_waves(cycles, rise=1.2 * NS, fall=1.33 * NS, stuck=None, initial=0):
     vectors = {"clk": clock, "xdut.sae": sae}
     vectors.update({f"q{bit}": output for bit, output in enumerate(outputs)})
     for bit in range(pattern.WORD_BITS):
-        vectors[f"xdut.xarr.xcol{bit}.bl"] = bitlines[bit]
-        vectors[f"xdut.xarr.xcol{bit}.blb"] = complements[bit]
+        vectors[f"xdut.xarr.xcol{bit}_bl"] = bitlines[bit]
+        vectors[f"xdut.xarr.xcol{bit}_blb"] = complements[bit]
     return waves(time, **vectors)
 
 

@@ -83,10 +83,10 @@ cwire_q15  q15 0 10f
 .save v(clk) v(vdd) v(xdut.sae)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .save v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.save v(xdut.xarr.xcol0.bl) v(xdut.xarr.xcol0.blb) v(xdut.xarr.xcol1.bl) v(xdut.xarr.xcol1.blb) v(xdut.xarr.xcol2.bl) v(xdut.xarr.xcol2.blb) v(xdut.xarr.xcol3.bl) v(xdut.xarr.xcol3.blb)
-.save v(xdut.xarr.xcol4.bl) v(xdut.xarr.xcol4.blb) v(xdut.xarr.xcol5.bl) v(xdut.xarr.xcol5.blb) v(xdut.xarr.xcol6.bl) v(xdut.xarr.xcol6.blb) v(xdut.xarr.xcol7.bl) v(xdut.xarr.xcol7.blb)
-.save v(xdut.xarr.xcol8.bl) v(xdut.xarr.xcol8.blb) v(xdut.xarr.xcol9.bl) v(xdut.xarr.xcol9.blb) v(xdut.xarr.xcol10.bl) v(xdut.xarr.xcol10.blb) v(xdut.xarr.xcol11.bl) v(xdut.xarr.xcol11.blb)
-.save v(xdut.xarr.xcol12.bl) v(xdut.xarr.xcol12.blb) v(xdut.xarr.xcol13.bl) v(xdut.xarr.xcol13.blb) v(xdut.xarr.xcol14.bl) v(xdut.xarr.xcol14.blb) v(xdut.xarr.xcol15.bl) v(xdut.xarr.xcol15.blb)
+.save v(xdut.xarr.xcol0_bl) v(xdut.xarr.xcol0_blb) v(xdut.xarr.xcol1_bl) v(xdut.xarr.xcol1_blb) v(xdut.xarr.xcol2_bl) v(xdut.xarr.xcol2_blb) v(xdut.xarr.xcol3_bl) v(xdut.xarr.xcol3_blb)
+.save v(xdut.xarr.xcol4_bl) v(xdut.xarr.xcol4_blb) v(xdut.xarr.xcol5_bl) v(xdut.xarr.xcol5_blb) v(xdut.xarr.xcol6_bl) v(xdut.xarr.xcol6_blb) v(xdut.xarr.xcol7_bl) v(xdut.xarr.xcol7_blb)
+.save v(xdut.xarr.xcol8_bl) v(xdut.xarr.xcol8_blb) v(xdut.xarr.xcol9_bl) v(xdut.xarr.xcol9_blb) v(xdut.xarr.xcol10_bl) v(xdut.xarr.xcol10_blb) v(xdut.xarr.xcol11_bl) v(xdut.xarr.xcol11_blb)
+.save v(xdut.xarr.xcol12_bl) v(xdut.xarr.xcol12_blb) v(xdut.xarr.xcol13_bl) v(xdut.xarr.xcol13_blb) v(xdut.xarr.xcol14_bl) v(xdut.xarr.xcol14_blb) v(xdut.xarr.xcol15_bl) v(xdut.xarr.xcol15_blb)
 
 * Transient
 * KLU and a 50 ps maximum step, as in the march.
