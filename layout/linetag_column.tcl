@@ -56,6 +56,9 @@ proc linetag_column::draw {} {
     place linetag_write_driver 0 $write_bottom
     place linetag_precharge    0 $charge_bottom
 
+    # DIN runs down on metal3 to the bottom edge, over the VDD track
+    rect m3 2.25 0 2.55 $write_bottom
+
     # Cells, mirrored in pairs
     set cell_bottom [expr {$charge_top + $gap}]
     tracks $charge_top $cell_bottom
@@ -82,9 +85,9 @@ proc linetag_column::draw {} {
     }
     pin sae m1 4.40 8.89 4.70 9.21 $index
     incr index
-    pin din m1 0.10 [expr {$write_bottom + 3.53}] 0.40 [expr {$write_bottom + 3.80}] $index
+    pin din m3 2.25 0 2.55 0.30 $index
     incr index
-    pin q   m1 4.40 2.60 4.70 2.83 $index
+    pin q   m2 0.60 0 0.90 0.30 $index
     incr index
 
     # Supplies and bitlines, named in the lower gap

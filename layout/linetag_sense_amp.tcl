@@ -5,10 +5,14 @@
 namespace eval linetag_sense_amp {
     variable root   [file dirname [file dirname [file normalize [info script]]]]
     variable width  4.80
-    variable height 17.55
+    variable height 20.26
     # Every row below is placed in drawing coordinates and lifted by this
     # amount, so that the bottom substrate tap keeps its implant off the edge.
     variable lift   0.15
+    # The tail and everything above it sit this much higher, over the tail
+    # delay inverter.
+    variable raise  2.71
+    variable offset 0
 }
 
 # ------------------------------------------------------------------------------
@@ -17,8 +21,10 @@ namespace eval linetag_sense_amp {
 
 proc linetag_sense_amp::rect {layer x0 y0 x1 y1} {
     variable lift
-    box values [format %.3fum $x0] [format %.3fum [expr {$y0 + $lift}]] \
-        [format %.3fum $x1] [format %.3fum [expr {$y1 + $lift}]]
+    variable offset
+    set base [expr {$lift + $offset}]
+    box values [format %.3fum $x0] [format %.3fum [expr {$y0 + $base}]] \
+        [format %.3fum $x1] [format %.3fum [expr {$y1 + $base}]]
     paint $layer
 }
 
@@ -55,6 +61,12 @@ proc linetag_sense_amp::via {x y} {
     square via1 $x $y 0.13
 }
 
+# Rows drawn after this call sit higher by the given amount.
+proc linetag_sense_amp::shift {amount} {
+    variable offset
+    set offset $amount
+}
+
 proc linetag_sense_amp::pin {name layer x0 y0 x1 y1 index} {
     box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     label $name c $layer
@@ -70,11 +82,13 @@ proc linetag_sense_amp::draw {} {
     variable width
     variable height
     variable lift
+    variable raise
 
     load linetag_sense_amp
     box values -5um -5um 10um 25um
     select area
     delete
+    shift 0
 
     # The latch, isolation and tail devices repeat at a pitch of 1.34 um
     # (source, gate, drain). The bit select gates are mirrored about the
@@ -85,17 +99,15 @@ proc linetag_sense_amp::draw {} {
     set island {{1.255 2.325} {2.595 3.665}}
 
     # ---------------------------------------------------------------------------
-    # Column tracks, wells and substrate taps
+    # Supply tracks, wells and substrate taps
     # ---------------------------------------------------------------------------
 
     set top [expr {$height - $lift}]
-    foreach x {0.75 1.50 2.40 3.30 4.05} {
+    foreach x {1.50 2.40 3.30} {
         rect m2 [expr {$x - 0.15}] [expr {-$lift}] [expr {$x + 0.15}] $top
     }
-    rect m2 0.20 8.74 0.46 17.16
 
     rect nwell 0 2.72 $width 6.76
-    rect nwell 0 13.72 $width 16.68
 
     # bottom substrate tap
     rect psd 0.35 0.17 4.45 0.47
@@ -108,20 +120,9 @@ proc linetag_sense_amp::draw {} {
     via 1.50 0.32
     via 3.30 0.32
 
-    # tap beside the tail
-    rect psd 0.35 9.40 0.95 10.00
-    rect li  0.565 9.535 0.735 9.865
-    square psc 0.65 9.70 0.085
-    mcon 0.65 9.70
-
     # well tap between the logic rows
     rect nsd 2.70 4.20 3.00 4.70
     square nsc 2.85 4.45 0.085
-
-    # well tap beside the pfet latch pair
-    rect nsd 0.33 14.10 0.63 14.70
-    rect li  0.395 14.235 0.565 14.565
-    square nsc 0.48 14.40 0.085
 
     # ---------------------------------------------------------------------------
     # Output latch row (nfets below, pfets above)
@@ -180,8 +181,11 @@ proc linetag_sense_amp::draw {} {
     via 1.50 1.71
     via 3.30 1.71
 
-    rect m1 0 2.45 $width 2.68
+    # q leaves at the bottom edge on metal2
+    rect m1 0.55 2.40 1.05 2.73
     mcon 0.915 2.565
+    via 0.75 2.565
+    rect m2 0.60 [expr {-$lift}] 0.90 2.73
 
     # ---------------------------------------------------------------------------
     # Bit select row (pfets below, nfets above)
@@ -225,10 +229,13 @@ proc linetag_sense_amp::draw {} {
     foreach x {0.485 2.85} { mcon $x 4.45 }
     via 2.40 4.45
 
+    # sae_b to the bit select gates, and up to the tail delay inverter
     gate 2.375 6.92
     gate 3.325 6.92
+    rect m1 0.59 6.79 0.91 7.05
     rect m1 0.77 6.805 3.47 7.035
     foreach x {0.915 2.375 3.325} { mcon $x 6.92 }
+    via 0.75 6.92
 
     rect m1 0.34 7.65 3.69 7.97
     foreach x {0.485 2.16 3.54} { mcon $x 7.81 }
@@ -242,15 +249,76 @@ proc linetag_sense_amp::draw {} {
     rect li 3.435 8.15 3.92  8.49
 
     # ---------------------------------------------------------------------------
-    # Enable line and tail
+    # Enable line
     # ---------------------------------------------------------------------------
 
-    gate 0.70  8.90
+    # SAE enters on metal1 and climbs to the isolation gates on two metal2
+    # risers, one at each side edge, so that BL and BLB see the same SAE wiring.
+    gate 0.70 8.90
+    rect m1 0 8.74 $width 9.06
+    mcon 0.70 8.90
+    foreach x {0.33 4.47} {
+        via $x 8.90
+        rect m2 [expr {$x - 0.13}] 8.74 [expr {$x + 0.13}] [expr {16.56 + $raise}]
+    }
+
+    # sense and sense_b pass up through the delay inverter and the tail
+    foreach x $drain {
+        rect li [expr {$x - 0.085}] 8.235 [expr {$x + 0.085}] [expr {16.505 + $raise}]
+    }
+
+    # ---------------------------------------------------------------------------
+    # Tail delay inverter (nfet below, pfet above)
+    # ---------------------------------------------------------------------------
+
+    # sae_b arrives on metal2 beside the left SAE riser
+    rect m2 0.62 6.76 0.88 9.60
+    rect m1 0.555 9.27 0.91 9.61
+    via 0.75 9.44
+    gate 0.70 9.44
+    mcon 0.70 9.44
+
+    rect ndiff 0.29 9.75 1.11 10.17
+    rect nwell 0 10.51 2.08 11.37
+    rect pdiff 0.29 10.69 1.11 11.11
+    rect nsd   1.485 10.80 1.895 11.18
+    rect poly 0.625 9.605 0.775 10.30
+    rect poly 0.575 10.30 0.825 11.24
+
+    column ndc 0.435 9.75 10.17
+    column pdc 0.435 10.69 11.11
+    column ndc 0.965 9.75 10.17
+    column pdc 0.965 10.69 11.11
+    rect li 0.88 9.795 1.05 11.77
+    rect li 1.605 10.82 1.775 11.16
+    square nsc 1.69 10.99 0.085
+
+    rect m1 0.30 9.80 1.70 10.12
+    mcon 0.435 9.96
+    via 1.50 9.96
+
+    rect m1 0.30 10.74 2.53 11.11
+    mcon 0.435 10.90
+    mcon 1.69 10.99
+    via 2.40 10.90
+
+    # ---------------------------------------------------------------------------
+    # Tail
+    # ---------------------------------------------------------------------------
+
+    shift $raise
+
+    # sae_late to both tail fingers
     gate 1.615 8.90
     gate 2.955 8.90
-    rect m1 0 8.74 $width 9.06
-    foreach x {0.70 1.615 2.955} { mcon $x 8.90 }
-    via 0.33 8.90
+    rect m1 0.80 8.74 3.13 9.06
+    foreach x {0.965 1.615 2.955} { mcon $x 8.90 }
+
+    # tap beside the tail
+    rect psd 0.35 9.40 0.95 10.00
+    rect li  0.565 9.535 0.735 9.865
+    square psc 0.65 9.70 0.085
+    mcon 0.65 9.70
 
     # The tail device is split into one finger under each latch half, so the
     # tail node joins each latch source column directly.
@@ -280,6 +348,13 @@ proc linetag_sense_amp::draw {} {
     # Latch pairs and isolation
     # ---------------------------------------------------------------------------
 
+    rect nwell 0 13.72 $width 16.68
+
+    # well tap beside the pfet latch pair
+    rect nsd 0.33 14.10 0.63 14.70
+    rect li  0.395 14.235 0.565 14.565
+    square nsc 0.48 14.40 0.085
+
     foreach span $island {
         lassign $span x0 x1
         rect ndiff $x0 10.80 $x1 12.80
@@ -298,9 +373,6 @@ proc linetag_sense_amp::draw {} {
     rect poly 0.705 13.77 1.005 15.03
     rect poly 3.915 13.77 4.215 15.03
 
-    foreach x $drain {
-        rect li [expr {$x - 0.085}] 8.235 [expr {$x + 0.085}] 16.505
-    }
     foreach x $source {
         rect li [expr {$x - 0.085}] 15.495 [expr {$x + 0.085}] 17.185
     }
@@ -328,32 +400,37 @@ proc linetag_sense_amp::draw {} {
     foreach x {0.48 1.40 2.74} { mcon $x 14.40 }
     via 2.40 14.40
 
-    # isolation gates to the enable line
-    rect poly 0.195 16.63 3.205 16.78
-    rect poly 0.195 16.54 0.465 16.87
-    rect li 0.245 16.535 0.415 16.875
-    square pc 0.33 16.705 0.085
-    rect m1 0.20 16.56 0.46 17.16
-    mcon 0.33 16.705
-    via 0.33 17.00
+    # isolation gates, fed from both SAE risers
+    rect poly 0.195 16.63 4.605 16.78
+    foreach x {0.33 4.47} {
+        rect poly [expr {$x - 0.135}] 16.54 [expr {$x + 0.135}] 16.87
+        rect li   [expr {$x - 0.085}] 16.535 [expr {$x + 0.085}] 16.875
+        square pc $x 16.705 0.085
+        rect m1   [expr {$x - 0.13}] 16.24 [expr {$x + 0.13}] 16.875
+        mcon $x 16.705
+        via $x 16.40
+    }
 
-    # bitlines
+    # Bitlines end here, at the isolation sources.
     rect m1 0.60 16.94 1.545 17.26
     rect m1 2.595 16.94 4.20 17.26
     foreach x $source { mcon $x 17.10 }
-    via 0.75 17.10
-    via 4.05 17.10
+    foreach x {0.75 4.05} {
+        via $x 17.10
+        rect m2 [expr {$x - 0.15}] 16.94 [expr {$x + 0.15}] [expr {$top - $raise}]
+    }
 
     # ---------------------------------------------------------------------------
     # Ports
     # ---------------------------------------------------------------------------
 
-    set y0 [expr {$height - 0.60}]
-    set y1 [expr {$height - 0.30}]
+    shift 0
+    set y0 [expr {$height - 0.40}]
+    set y1 [expr {$height - 0.15}]
     pin bl  m2 0.60 $y0 0.90 $y1 1
     pin blb m2 3.90 $y0 4.20 $y1 2
     pin sae m1 4.40 [expr {8.74 + $lift}] 4.70 [expr {9.06 + $lift}] 3
-    pin q   m1 4.40 [expr {2.45 + $lift}] 4.70 [expr {2.68 + $lift}] 4
+    pin q   m2 0.60 0 0.90 0.30 4
     pin vdd m2 2.25 $y0 2.55 $y1 5
     pin vss m2 1.35 $y0 1.65 $y1 6
     pin vss m2 3.15 $y0 3.45 $y1 6

@@ -76,7 +76,8 @@ proc linetag_write_driver::draw {} {
     rect pc 2.45 3.58 2.62 3.75
 
     # metal1
-    rect m1 0 3.53 $width 3.80
+    rect m1 2.30 3.53 3.70 3.80
+    rect m1 2.70 3.49 3.00 3.84
     pair m1 0.595 1.97 0.905 2.31
     pair m1 1.37 1.97 1.63 2.31
     rect m1 1.82 0.70 2.08 1.07
@@ -96,11 +97,18 @@ proc linetag_write_driver::draw {} {
     rect via 1.82 0.755 2.08 1.015
     rect via 2.27 4.85 2.53 5.11
 
+    # DIN drops to the bottom edge on metal3, over the VDD track
+    rect m2 2.70 3.49 3.00 4.34
+    rect via 2.72 3.535 2.98 3.795
+    rect via2 2.71 4.01 2.99 4.29
+    rect m3 2.25 3.96 3.04 4.34
+    rect m3 2.25 0 2.55 4.34
+
     # ports
     pin bl  m2 0.60 2.60 0.90 2.90 1
     pin blb m2 3.90 2.60 4.20 2.90 2
     pin bs  m2 1.82 2.60 2.08 2.90 3
-    pin din m1 0.10 3.53 0.40 3.80 4
+    pin din m3 2.25 0 2.55 0.30 4
     pin vdd m2 2.25 2.60 2.55 2.90 5
     pin vss m2 1.35 2.60 1.65 2.90 6
     pin vss m2 3.15 2.60 3.45 2.90 6

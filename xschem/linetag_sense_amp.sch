@@ -117,11 +117,11 @@ spiceprefix=X
 T {Latch PMOS, longer than minimum for matching} 780 220 0 0 0.2 0.2 {}
 N 1420 210 1420 180 {lab=tail}
 N 1420 270 1420 300 {lab=vss}
-N 1380 240 1340 240 {lab=sae}
+N 1380 240 1340 240 {lab=sae_late}
 N 1420 240 1460 240 {lab=vss}
 C {devices/lab_pin.sym} 1420 180 3 0 {name=l_Mtail_top sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1420 300 1 0 {name=l_Mtail_bottom sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1340 240 0 0 {name=l_Mtail_gate sig_type=std_logic lab=sae}
+C {devices/lab_pin.sym} 1340 240 0 0 {name=l_Mtail_gate sig_type=std_logic lab=sae_late}
 C {devices/lab_pin.sym} 1460 240 2 0 {name=l_Mtail_body sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 240 0 0 {name=Mtail
 W=2.0
@@ -131,7 +131,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {Tail, as wide as the input pair} 1480 220 0 0 0.2 0.2 {}
+T {Tail, as wide as the input pair. Its gate is sae_late, not SAE} 1480 220 0 0 0.2 0.2 {}
 N 2120 210 2120 180 {lab=sae_b}
 N 2120 270 2120 300 {lab=vss}
 N 2080 240 2040 240 {lab=sae}
@@ -148,7 +148,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {SAE inverter, drives the four NOR gates} 2180 220 0 0 0.2 0.2 {}
+T {SAE inverter, drives the four NOR gates and the tail delay} 2180 220 0 0 0.2 0.2 {}
 N 20 450 20 420 {lab=vdd}
 N 20 510 20 540 {lab=sae_b}
 N -20 480 -60 480 {lab=sae}
@@ -165,7 +165,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {SAE inverter, drives the four NOR gates} 80 460 0 0 0.2 0.2 {}
+T {SAE inverter, drives the four NOR gates and the tail delay} 80 460 0 0 0.2 0.2 {}
 N 720 450 720 420 {lab=vdd}
 N 720 510 720 540 {lab=set_mid}
 N 680 480 640 480 {lab=sae_b}
@@ -472,3 +472,40 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {Output inverter, drives a flip-flop D pin and 10 fF} 1480 1420 0 0 0.2 0.2 {}
+N 2120 1410 2120 1380 {lab=sae_late}
+N 2120 1470 2120 1500 {lab=vss}
+N 2080 1440 2040 1440 {lab=sae_b}
+N 2120 1440 2160 1440 {lab=vss}
+C {devices/lab_pin.sym} 2120 1380 3 0 {name=l_Msae_late_n_top sig_type=std_logic lab=sae_late}
+C {devices/lab_pin.sym} 2120 1500 1 0 {name=l_Msae_late_n_bottom sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2040 1440 0 0 {name=l_Msae_late_n_gate sig_type=std_logic lab=sae_b}
+C {devices/lab_pin.sym} 2160 1440 2 0 {name=l_Msae_late_n_body sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1440 0 0 {name=Msae_late_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {Tail delay, turns the tail off at once when SAE falls} 2180 1420 0 0 0.2 0.2 {}
+N 20 1650 20 1620 {lab=vdd}
+N 20 1710 20 1740 {lab=sae_late}
+N -20 1680 -60 1680 {lab=sae_b}
+N 20 1680 60 1680 {lab=vdd}
+C {devices/lab_pin.sym} 20 1620 3 0 {name=l_Msae_late_p_top sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1740 1 0 {name=l_Msae_late_p_bottom sig_type=std_logic lab=sae_late}
+C {devices/lab_pin.sym} -60 1680 0 0 {name=l_Msae_late_p_gate sig_type=std_logic lab=sae_b}
+C {devices/lab_pin.sym} 60 1680 2 0 {name=l_Msae_late_p_body sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1680 0 0 {name=Msae_late_p
+W=0.42
+L=0.25
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+T {Tail delay. The tail must turn on only after SAE has turned the isolation
+pair off, or the latch regenerates into the bitlines and kicks back into them.
+This long, narrow PMOS holds sae_late below the nfet threshold until SAE is
+past VDD minus the pfet threshold at every corner. The margin is least at ff_hot} 80 1660 0 0 0.2 0.2 {}
