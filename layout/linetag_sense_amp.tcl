@@ -297,7 +297,9 @@ proc linetag_sense_amp::draw {} {
     mcon 0.435 9.96
     via 1.50 9.96
 
-    rect m1 0.30 10.74 2.53 11.11
+    # The supply and sae_late straps cross both drain columns, so that sense
+    # and sense_b see the same metal.
+    rect m1 0.30 10.74 3.69 11.11
     mcon 0.435 10.90
     mcon 1.69 10.99
     via 2.40 10.90
@@ -311,7 +313,7 @@ proc linetag_sense_amp::draw {} {
     # sae_late to both tail fingers
     gate 1.615 8.90
     gate 2.955 8.90
-    rect m1 0.80 8.74 3.13 9.06
+    rect m1 0.80 8.74 3.69 9.06
     foreach x {0.965 1.615 2.955} { mcon $x 8.90 }
 
     # tap beside the tail
