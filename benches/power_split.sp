@@ -13,13 +13,15 @@ linetag power split bench
 * ------------------------------------------------------------------------------
 * Wire loads of one column
 * ------------------------------------------------------------------------------
-* Wiring of one column, summed from the extracted column of release 0.3 (signoff extract, CI run of 66b4c7a)
-.param wire_bl  = 13.26f
-.param wire_blb = 12.21f
-.param wire_wl  = 1.40f
-.param wire_bdt = 1.57f
-.param wire_wce = 1.32f
-.param wire_sae = 3.87f
+* Wiring of one column, from the extracted array (signoff extract of
+* linetag_array): each bitline of column 0, and a sixteenth of each line that
+* crosses the array.
+.param wire_bl  = 10.07f
+.param wire_blb = 10.27f
+.param wire_wl  = 1.36f
+.param wire_bdt = 1.55f
+.param wire_wce = 1.30f
+.param wire_sae = 3.91f
 
 * ------------------------------------------------------------------------------
 * Column on four supplies
