@@ -51,7 +51,10 @@ vcell_wordline cell_wordline 0 {vdd}
 vcell_bitline  cell_bitline  0 {vdd}
 vcell_bitlineb cell_bitlineb 0 {vdd}
 xcell cell_bitline cell_bitlineb cell_wordline vdd 0 linetag_bitcell
-.nodeset v(xcell.q)=0 v(xcell.qb)={vdd}
+* The operating point alone can settle on the cell's metastable point under
+* some draws, so the stored 0 is set as an initial condition and the current
+* is read at the end of a short transient.
+.ic v(xcell.q)=0 v(xcell.qb)={vdd}
 
 * ------------------------------------------------------------------------------
 * Measurement
@@ -61,9 +64,10 @@ set num_threads=1
 save v(vdd) v(q) v(xcell.q) v(xcell.qb) i(vcell_bitline)
 
 * Cell current, with the cell still holding its 0
-op
-let cell_current = -i(vcell_bitline)
-let cell_stored = v(xcell.qb) - v(xcell.q)
+tran 10p 1n
+let last = length(time) - 1
+let cell_current = -i(vcell_bitline)[last]
+let cell_stored = v(xcell.qb)[last] - v(xcell.q)[last]
 echo "cell_current = $&cell_current"
 echo "cell_stored = $&cell_stored"
 
