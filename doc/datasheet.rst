@@ -122,7 +122,7 @@ error was seen at any corner.
    * - Access, CLK rise (50%) to Q (50%)
      -
      - 4.0 ns
-     - every corner; 2.103 ns at ss_cold, extracted (CI run of 4b108c7)
+     - every corner; 2.391 ns at ss_cold, extracted array (CI run of 9d5bc9c)
 
 A read cycle is drawn below. A write is the same, except that WCE is low,
 the write driver pulls one bitline to ground while the wordline is high, and
@@ -147,18 +147,19 @@ that the SAE fall is not to scale. Q changes only in a read and keeps its
 value otherwise.
 
 The plot below is a read of row 1 in the march at tt on the extracted
-column, from the CI run of commit 4b108c7. It is drawn by `python3 -m
+array, from the CI run of commit 9d5bc9c. It is drawn by `python3 -m
 linetag.plot_read RUN/march/tt/march.raw doc/plots/read_cycle_tt.png`,
 where RUN is the spec folder of that run, and `make plots RUN=...` draws it
 with the other plots of this datasheet. The bitline that is not discharged
-rises about 150 mV above VDD while it floats, as the wordline and SAE
-rise.
+rises up to 98 mV above VDD while it floats, as the wordline rises.
 
 .. image:: plots/read_cycle_tt.png
 
 The internal edges below are from the decoder bench of the CI run of commit
 4b108c7 (control and decoder on the schematic, with the extracted wiring
-of the array as their load), in ns after the clock edge at the pin.
+of the array as their load), in ns after the clock edge at the pin. The
+bench's decks and cells are unchanged since, and its rows gave the same
+least margins in the CI run of 9d5bc9c.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +216,7 @@ of the array as their load), in ns after the clock edge at the pin.
 
 Every access fires exactly one wordline, once. The margins that the edges
 must keep are given below, each as the least value over the five corners in
-the same run.
+the CI run of 9d5bc9c (extracted array in the march).
 
 .. list-table::
    :header-rows: 1
@@ -234,8 +235,8 @@ the same run.
      - 1013 ps
      - ss_cold
    * - BDT fall ahead of the wordline rise (extracted march)
-     - 0 ps
-     - 282 ps
+     - 100 ps
+     - 277 ps
      - ff_hot
    * - Wordline low ahead of BDT rise
      - 0 ps
@@ -315,14 +316,14 @@ section sf makes the NMOS fast and the PMOS slow, and fs the reverse.
 =============================
 
 The figures below come from three kinds of run, each named in the table.
-"Extracted" figures are from the CI run of commit 4b108c7 (`signoff run`
-at the five locked corners), in which the extracted column stands in all 16
-columns of the array and the control, decoder and kit cells are simulated
+"Extracted" figures are from the CI run of commit 9d5bc9c (`signoff run`
+at the five locked corners), in which the macro holds the extraction of the
+drawn 16x16 array and the control, decoder and kit cells are simulated
 from their schematics and SPICE. "Schematic" figures of the whole macro are
 from the CI run of commit 3a860cc (release 0.1, estimated wire loads), and
 the cell and sense-amplifier rows are on the schematic in the CI run of
-4b108c7. "Model" figures are printed by the model bench in the CI run of
-4b108c7 (section 11). The access and split rows are measured on every read
+9d5bc9c. "Model" figures are printed by the model bench in the CI run of
+9d5bc9c (section 11). The access and split rows are measured on every read
 of the march, which writes and reads a checkerboard and its inverse with no
 bit error at any corner.
 
@@ -346,18 +347,18 @@ bit error at any corner.
      - 1.543
    * - Access (ns), extracted
      - 4.0 max
-     - 1.332
-     - 2.103
-     - 1.047
-     - 1.611
-     - 1.653
+     - 1.518
+     - 2.391
+     - 1.176
+     - 1.858
+     - 1.867
    * - Access (ns), model
      -
-     - 1.326
-     - 2.117
-     - 1.032
-     - 1.607
-     - 1.642
+     - 1.523
+     - 2.413
+     - 1.169
+     - 1.861
+     - 1.869
    * - Bitline split at SAE (mV), schematic
      - 100 min
      - 1213
@@ -367,24 +368,31 @@ bit error at any corner.
      - 750
    * - Bitline split at SAE (mV), extracted
      - 100 min
-     - 585
-     - 653
-     - 663
-     - 617
-     - 347
+     - 578
+     - 622
+     - 604
+     - 593
+     - 351
    * - Bitline split at SAE (mV), model
      -
-     - 439
-     - 660
-     - 446
-     - 445
-     - 289
+     - 430
+     - 614
+     - 423
+     - 422
+     - 284
+   * - Sense threshold, split at which Q flips (mV), extracted column
+     - -30 to 30
+     - 6.15
+     - 4.00
+     - 6.15
+     - 5.96
+     - 5.76
    * - WCE rise ahead of BDT fall (ps), extracted
      - 150 min
-     - 1030
+     - 1032
      - 1013
      - 1040
-     - 1020
+     - 1021
      - 1078
    * - Read SNM, worst of 20 samples (mV), schematic
      - 100 min
@@ -395,18 +403,18 @@ bit error at any corner.
      - 369
    * - Sense offset sigma, 30 samples (mV), schematic
      - 12 max
-     - 6.85
-     - 6.65
+     - 6.93
+     - 6.58
      -
      -
-     - 6.94
+     - 7.10
    * - Sense offset sigma, 16 draws (mV), model bench, extracted
      -
-     - 5.45
-     - 6.72
-     - 5.25
-     - 5.36
-     - 5.47
+     - 4.03
+     - 7.28
+     - 3.62
+     - 3.85
+     - 4.02
    * - Cell read current (uA), model bench, schematic cell
      -
      - 133.4
@@ -416,19 +424,20 @@ bit error at any corner.
      - 78.7
    * - BL capacitance (fF), model bench, extracted
      -
-     - 27.4
+     - 24.3
+     - 23.1
+     - 26.7
+     - 23.2
      - 26.2
-     - 29.9
-     - 26.3
-     - 29.4
 
 The extracted split is about half the schematic one because release 0.2
 delayed DEN by two more inverters, so the wordline rises later while SAE
 does not, and because the extracted wordline carries more wire than was
-estimated. The smallest split, 347 mV at fs_hot, is 3.5 times the limit. The
-model's split lies 58 to 217 mV below the march's at four corners and 7 mV
-above it at ss_cold, for reasons given in section 11, while its access
-agrees within 1.4%.
+estimated. The smallest split, 351 mV at fs_hot, is 3.5 times the limit.
+The sense threshold plus six times the largest offset sigma (7.10 mV at
+fs_hot) is 49 mV, within the 100 mV limit of the split. The model's split
+lies 1 to 30% below the march's, for reasons given in section 11, while its
+access agrees within 1.3%.
 
 The plot below gives the access and the split of the extracted march at
 every corner (`python3 -m linetag.plot_datasheet corners RUN
@@ -452,12 +461,44 @@ offset RUN doc/plots/offset_spread.png`).
 =====================================
 
 The average supply current with writes and reads alternating at 125 MHz is
-0.515 mA at tt on the extracted column (power bench, CI run of commit
-4b108c7), against a limit of 0.9 mA. Standby leakage with the clock stopped
-is given below at ff_hot, the corner of the stretch row, from the leakage
-bench of the same run. The split into array and periphery comes from the one-cell
-leakage bench (`make leakage-split`, schematic cell, bitlines held by the
-precharge), which gives 3.74 nA a cell.
+0.530 mA at tt on the extracted array (power bench, CI run of commit
+9d5bc9c), against a limit of 0.9 mA. The supply bench with one supply for
+each block (`make power-split`, tt, commit 9d5bc9c, schematic leaf cells
+with the wires that cross the array lumped from its extraction) divides it
+as below. Its sum is 0.477 mA, because it leaves out the wiring inside the
+cells and the sense amplifiers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Block
+     - Supply (mA)
+     - Share
+   * - Control and clock
+     - 0.198
+     - 41%
+   * - Precharge and bit select
+     - 0.139
+     - 29%
+   * - Sense amplifiers and Q with its load
+     - 0.064
+     - 13%
+   * - Row decoder and wordlines
+     - 0.062
+     - 13%
+   * - Write drivers
+     - 0.010
+     - 2%
+   * - Cells
+     - 0.004
+     - 1%
+
+Standby leakage with the clock stopped is given below at ff_hot, the corner
+of the stretch row, from the leakage bench of the same CI run. The split
+into array and periphery comes from the one-cell leakage bench (`make
+leakage-split`, schematic cell, bitlines held by the precharge), which gives
+3.74 nA a cell.
 
 .. list-table::
    :header-rows: 1
@@ -467,13 +508,13 @@ precharge), which gives 3.74 nA a cell.
      - Leakage (uA)
      - Source
    * - Whole macro
-     - 3.26
-     - leakage bench, extracted column
+     - 3.28
+     - leakage bench, extracted array
    * - 256 cells
      - 0.96
      - 256 times the one-cell figure
    * - Periphery
-     - 2.30
+     - 2.32
      - difference of the two
 
 The stretch goal of 2 uA is missed. The periphery still has
@@ -490,18 +531,18 @@ copper and some tungsten local interconnect, and ran at a 2 GHz cycle with
 430 ps of access over hundreds of rows and 120 bit-select circuits on one
 WCE driver. linetag keeps its four timing ideas and changes the rest, for
 the reasons below. The figures in this section are from the CI run of commit
-4b108c7, each marked schematic, extracted or model.
+9d5bc9c, each marked schematic, extracted or model.
 
 Local interconnect and metal. SKY130 has titanium-nitride local interconnect
 (li1) under five levels of aluminium. li1 is resistive, so it is used only
 inside a cell (the cross-coupling of the bitcell and the short straps of the
 periphery). Bitlines and supplies run on metal2 and wordlines and control
 lines on metal1. At sixteen rows the whole column, bitline included, is
-62.7 um long, and the bitline's wire resistance of a few tens of ohms is
+65.4 um long, and the bitline's wire resistance of a few tens of ohms is
 small next to the cell's access device, so no copper-like wiring is needed.
 
-Sixteen rows instead of hundreds. A bitline of 16 cells carries 13.3 fF of
-extracted wiring plus the cells' junctions, 27.4 fF in all at tt (model
+Sixteen rows instead of hundreds. A bitline of 16 cells carries 10.0 fF of
+extracted wiring plus the cells' junctions, 24.3 fF in all at tt (model
 bench, extracted column), so a cell current of about 80 uA pulls it
 down by 100 mV within tens of picoseconds. The bitline is therefore not the
 limit of the access time. The limit is the chain of self-timed edges from
@@ -606,9 +647,9 @@ together.
 The controller is simulated in Icarus Verilog against a behavioural model of
 the macro (tb/linetag_macro_model.sv), whose Q is unknown from the rising
 edge of a read until the access time and then holds the word. The access
-time is the read model's slowest, 2117 ps at ss_cold, written into
-tb/linetag_macro_timing.svh by `make bist-timing` from a `signoff sim` run of
-the model bench at the five corners. The macro model also counts every
+time is the read model's slowest, 2413 ps at ss_cold, written into
+tb/linetag_macro_timing.svh by `make bist-timing` from the model bench's
+runs at the five corners in the CI run of commit 9d5bc9c. The macro model also counts every
 change of EN inside the setup and hold window of a rising edge, and of WE,
 A or D inside the window of an enabled edge. The bench runs a
 fault-free test and one test for each injected fault below, and also
@@ -644,7 +685,7 @@ stuck-at, transition or coupling case does not name the faulty cell.
        aggressors, for two word pairs (aggressor below and above) and two
        bit pairs of one word (both orders)
 
-In the CI run of commit 4b108c7 the bench (row bist_bench) gave no wrong
+In the CI runs of commits 4b108c7 and 9d5bc9c the bench (row bist_bench) gave no wrong
 verdict in 36 cases, and every stuck-at, transition and coupling case named
 its cell. The reset test (row bist_reset) starts every register unknown,
 holds rst_n low, and counts every unknown output bit at each clock edge
@@ -662,7 +703,8 @@ flow/linetag_bist.sdc. These give the macro-facing outputs an output delay of
 1.0 ns maximum and -0.6 ns minimum and the Q inputs an input delay of 4.0 ns
 maximum, counted from the mean clock arrival at the registers. The routed
 design is then timed once per corner with its extracted parasitics. The
-results of the CI run of commit 4b108c7 are given below.
+results of the CI run of commit 4b108c7 are given below, and the CI run of
+9d5bc9c gave the same.
 
 .. list-table::
    :header-rows: 1
@@ -693,14 +735,23 @@ results of the CI run of commit 4b108c7 are given below.
 10. Layout
 ==========
 
-One column is drawn in Magic by the short Tcl scripts under layout/, which
-`make layout` runs. From the bottom, the column holds the sense amplifier, the
-write driver, the precharge with the bit-select NOR and 16 cells mirrored in
-pairs. Bitlines and supplies run on metal2, wordlines and control lines on
-metal1, and the cells are wired in li1. The column is free of violations in
-Magic's full rules and in the kit's KLayout deck, and matches its SPICE in
-netgen (138 devices, 23 ports), in the CI run of commit 4b108c7
-(signoff/linetag_column.toml). The sizes of the drawn cells are given below.
+The column and the array are drawn in Magic by the short Tcl scripts under
+layout/, which `make layout` runs. From the bottom, the column holds the
+sense amplifier, the write driver, the precharge with the bit-select NOR and
+16 cells mirrored in pairs. Bitlines and supplies run on metal2, wordlines
+and control lines on metal1, and the cells are wired in li1. The bitlines end
+at the sense amplifier's isolation devices, and SAE reaches the isolation
+gates from both side edges, so it couples to BL and BLB alike (0.0505 and
+0.0513 fF, extracted column). DIN enters the column at its bottom edge on
+metal3 and Q leaves it on metal2, so only the wordlines, BDT, WCE, SAE and
+the supplies cross a side edge. The array abuts 16 columns, odd ones
+mirrored, and joins their supply tracks with two metal3 straps above them.
+
+The column and the array are free of violations in Magic's full rules and
+in the kit's KLayout deck. The column matches its SPICE in netgen (140
+devices, 23 ports), and the array matches spice/linetag_array.spice (53
+ports), in the CI run of commit 9d5bc9c (signoff/linetag_column.toml and
+signoff/linetag_array.toml). The sizes of the drawn cells are given below.
 
 .. list-table::
    :header-rows: 1
@@ -719,19 +770,23 @@ netgen (138 devices, 23 ports), in the CI run of commit 4b108c7
      - 4.80 x 5.65
      - 27.12
    * - linetag_sense_amp
-     - 4.80 x 17.55
-     - 84.24
+     - 4.80 x 20.26
+     - 97.25
    * - linetag_column
-     - 4.80 x 62.70
-     - 300.96
+     - 4.80 x 65.41
+     - 313.97
+   * - linetag_array
+     - 76.80 x 67.31
+     - 5,169.4
 
-Sixteen columns side by side make an array of 76.8 x 62.7 um (4,815 um2),
-from the drawn size of one column.
 The control and the row decoder are not drawn, so the macro has no area
-figure yet. The plot below is the column turned a quarter, sense amplifier
-at the left (`make layout-plot`, which runs linetag/plot_layout.py).
+figure yet. The plots below are the column turned a quarter, sense amplifier
+at the left, and the array with its sense amplifiers at the bottom (`make
+layout-plot`, which runs linetag/plot_layout.py).
 
 .. image:: plots/column_layout.png
+
+.. image:: plots/array_layout.png
 
 11. Read model
 ==============
@@ -785,10 +840,10 @@ it is given: the control and row decoder with the array as their load
 extracted column (bitline capacitance, sense delay against split), and 16
 fixed-seed mismatch draws of the cell and of the sense amplifier in the
 extracted column with the kit's mismatch switch. It then reads the whole
-macro on the extracted column for seven cycles (one idle cycle, two writes
+macro on the extracted array for seven cycles (one idle cycle, two writes
 of a word and its inverse into rows 5 and 10, and four reads that alternate
 between them), and fails unless every Q bit is timed rising and falling. The
-figures of the CI run of commit 4b108c7 are given below.
+figures of the CI run of commit 9d5bc9c are given below.
 
 .. list-table::
    :header-rows: 1
@@ -807,47 +862,60 @@ figures of the CI run of commit 4b108c7 are given below.
      - 0.840
      - 0.840
    * - Clock to SAE (ns)
-     - 0.871
-     - 1.377
-     - 0.701
-     - 1.049
-     - 1.060
+     - 0.857
+     - 1.339
+     - 0.688
+     - 1.028
+     - 1.045
    * - Sense to Q at full split, Q falling (ps)
-     - 422
-     - 703
-     - 308
-     - 512
-     - 531
+     - 588
+     - 1014
+     - 378
+     - 740
+     - 681
    * - Offset mean, 16 draws (mV)
-     - -5.65
-     - -1.61
-     - -12.01
-     - -4.63
-     - -5.98
+     - 3.37
+     - 4.66
+     - 3.90
+     - 0.85
+     - 0.97
    * - Cell current sigma, 16 draws (%)
-     - 5.33
-     - 7.11
-     - 4.19
-     - 5.46
-     - 7.27
+     - 8.08
+     - 10.70
+     - 6.38
+     - 8.23
+     - 10.89
    * - Split needed (mV)
-     - 44.0
-     - 64.6
-     - 92.6
-     - 64.3
-     - 55.5
+     - 61.7
+     - 55.9
+     - 111.3
+     - 71.8
+     - 76.2
    * - Margin (sigma)
-     - 18.3
-     - 12.8
-     - 22.9
-     - 17.7
-     - 13.4
+     - 12.4
+     - 8.6
+     - 15.8
+     - 12.0
+     - 9.4
    * - log10 of failure over 1e9 reads
-     - -65.2
-     - -28.3
-     - -106.3
-     - -60.5
-     - -31.2
+     - -26.1
+     - -8.2
+     - -46.7
+     - -23.9
+     - -11.6
+
+The sense-to-Q delay grew by 70 to 310 ps against release 0.3, because the
+latch's tail now turns on only after the isolation is off. The offset mean
+changed sign and the sigma of the 16 draws fell at four corners, with the
+tail delayed and SAE coupled to both bitlines alike. The cell current sigma
+of the 16 draws rose from 4.2 to 7.3% in release 0.3 to 6.4 to 10.9%. The
+draws that a seed gives the cell changed with the two new devices of each
+sense amplifier, and the cell is now held in its state by an initial
+condition (linetag failures, note 23). The cause of the larger spread has
+not been traced, so the margin and failure figures above are taken from
+these draws as they stand. The failure figure treats the frozen mismatch of
+a die as drawn again on every read, which a later release replaces with
+yields (signoff/pending, model_failure_rate).
 
 11.3 Agreement
 --------------
@@ -867,23 +935,23 @@ is 15% at every corner.
      - sf_hot
      - fs_hot
    * - Model access (ns)
-     - 1.326
-     - 2.117
-     - 1.032
-     - 1.607
-     - 1.642
+     - 1.523
+     - 2.413
+     - 1.169
+     - 1.861
+     - 1.869
    * - Extracted macro read, slowest edge (ns)
-     - 1.328
-     - 2.092
-     - 1.046
-     - 1.605
-     - 1.648
+     - 1.513
+     - 2.382
+     - 1.170
+     - 1.849
+     - 1.861
    * - Difference (%)
-     - 0.16
-     - 1.19
-     - 1.35
-     - 0.13
-     - 0.33
+     - 0.69
+     - 1.30
+     - 0.06
+     - 0.66
+     - 0.44
    * - Edges timed, rising and falling
      - 32, 24
      - 32, 24
@@ -893,18 +961,16 @@ is 15% at every corner.
 
 The access agrees closely because it is set by the clock-to-SAE chain and
 the sense delay, which change little over the large splits of this macro.
-The model's split is lower than the macro's (439 against 622 mV at tt),
-for three reasons. The floating bitlines stand about 45 mV above VDD when the
-wordline rises and 105 mV above it at SAE (tt march, extracted). The sense
-nodes leave the bitline as SAE rises. SAE also couples 1.11 fF onto BL and
-only 0.10 fF onto BLB in the extracted column, so the macro's reads of 0 see
-621 to 630 mV and its reads of 1 see 725 to 735 mV at tt. At tt the close
-access figure is also helped by SAE rising 3 to 5 ps earlier in the control
-run than in the macro read. Every figure of this paragraph is from the CI
-run of commit 4b108c7. The offset
-sigma of the 16 draws at tt (5.45 mV) is below the 30-sample schematic row
-(6.85 mV). The draws are of the extracted sense amplifier, and a sigma from
-16 samples has a standard error of about 18%.
+The model's split is lower than the macro's (430 against 613 mV at tt in
+the model bench's own read of the extracted array). The floating bitlines
+stand above VDD when the wordline rises, and the sense nodes leave the
+bitline as SAE rises, and the model holds neither effect. In release 0.3
+SAE also coupled 1.11 fF onto BL and 0.10 fF onto BLB, which the repaired
+sense amplifier no longer does. The offset sigma of the 16 draws at tt
+(4.03 mV) is below the 30-sample schematic row (6.93 mV). The draws are of
+the extracted sense amplifier, and a sigma from 16 samples has a standard
+error of about 18%. Every figure of this paragraph is from the CI run of
+commit 9d5bc9c.
 
 The plot below is drawn by `python3 -m linetag.plot_datasheet model RUN
 doc/plots/model_agreement.png`.
@@ -914,7 +980,7 @@ doc/plots/model_agreement.png`.
 12. Open items
 ==============
 
-The items below are open. signoff/pending lists the first of them.
+The items below are open, and signoff/pending lists each of them.
 
 .. list-table::
    :header-rows: 1
@@ -923,17 +989,23 @@ The items below are open. signoff/pending lists the first of them.
    * - Item
      - State
    * - Standby leakage, stretch
-     - 3.26 uA at ff_hot against 2 uA (section 7). The periphery's
+     - 3.28 uA at ff_hot against 2 uA (section 7). The periphery's
        standard-threshold devices that are off in standby are not yet
        replaced.
    * - Control and decoder layout
      - Not drawn. Their figures are from the schematic and the kit's SPICE,
-       with the extracted wiring of the array as their load.
-   * - SAE coupling onto BL
-     - 1.11 fF onto BL against 0.10 fF onto BLB in the extracted column (CI
-       run of 4b108c7), a
-       systematic offset against reads of 0 that the model counts. It is not
-       a risk at the splits of the macro and is not yet balanced in the
-       layout.
+       with estimated wire loads on the decoder's predecode lines, DEN and
+       the internal clock.
+   * - SAE chain
+     - Sized for the schematic decoder. The least split is 351 mV at fs_hot
+       against a design target of about 150 mV, and the chain is re-sized
+       once the decoder is drawn.
+   * - Model split and failure rate
+     - The model's split lies 1 to 30% below the march, and its failure
+       rate treats frozen mismatch as drawn again on every read.
+   * - Self-test bench
+     - It passes controllers that skip the final r0 compare, end the drain a
+       cycle early, take an unknown Q as a match or misplace a decoder
+       fault.
 
 A replica-bitline self-timed sense enable is left to a later release.

@@ -12,7 +12,11 @@ linetag design review
 The plan was reviewed before design by reviewers who had only the
 specification and the plan. A second reading of the plan and the
 specification, with no simulation, added three cases (rows 12 to 14). A
-review of the first macro and its CI run added rows 15 to 19. Each
+review of the first macro and its CI run added rows 15 to 19, and a review
+of release 0.3 (the layout scripts, netlists, model, controller and the CI
+run's waveforms, with two drawn columns abutted and extracted in Magic)
+added rows 20 to 30. Rows 24, 28, 29 and 30 are repaired in later releases
+and stand in signoff/pending until then. Each
 row gives the failing case, its severity, the fix taken and the test or run
 that covers it. Section 4 lists the planted faults with the figure that
 each moves. A run named "signoff run" is the whole sign-off that CI runs,
@@ -208,9 +212,11 @@ The table below lists every finding with its cover.
      - DEN is delayed by two more inverters, which gives 186 ps at ff_hot in
        the decoder bench with the extracted wiring loads. The march times
        this edge pair on every access of the extracted array.
-     - Row march_bdt_before_wordline (min 0 ps) at all five corners, with the
+     - Row march_bdt_before_wordline at all five corners, with the
        extracted column: 282 ps at ff_hot, the least, in the CI run of
-       66b4c7a. Row decoder_bdt_before_wordline.
+       66b4c7a. Its limit was raised from 0 to 100 ps with the drawn array,
+       on which it reads 277 ps at ff_hot, the least, in the CI run of
+       9d5bc9c. Row decoder_bdt_before_wordline.
    * - 19
      - The leakage bench gave one total, so the gap to the 2 uA goal had no
        cause in numbers.
@@ -220,6 +226,121 @@ The table below lists every finding with its cover.
        at ff_hot, so 0.96 uA of the 3.29 uA of the CI run of 3a860cc is the
        256 cells and 2.33 uA the periphery. With the extracted column the
        total is 3.26 uA (linetag failures, section 4).
+
+   * - 20
+     - Two drawn columns abutted at 4.80 um and extracted in Magic merge
+       c0/din with c1/din and c0/q with c1/q, because the metal1 straps of
+       DIN and Q reach both side edges. Column LVS sees one column and the
+       array's SPICE gives each column its own ports, so no check saw it.
+     - fatal
+     - Only the wordlines, BDT, WCE, SAE and the supplies reach a side edge.
+       DIN enters at the bottom edge on metal3 and Q leaves it on metal2,
+       each at the column's own x.
+     - LVS of the drawn array (signoff/linetag_array.toml), a match in the
+       CI run of 9d5bc9c. Planted fault write_driver_din_full_strap, caught
+       by that LVS in the same run. Scratch Magic runs of two columns
+       abutted plain to plain, plain to mirrored and mirrored to plain,
+       which merge only on the shared nets and have no DRC error.
+   * - 21
+     - SAE couples 1.11 fF into BL and 0.10 fF into BLB, and BL and BLB run
+       as dead stubs down the sense amplifier (13.26 and 12.21 fF of
+       wiring). The idle bitline rose about 150 mV above VDD at tt, and at
+       ss_cold a 0 needed 95 mV of split against 65 mV for a 1.
+     - serious
+     - The bitlines end at the isolation devices, and SAE reaches the
+       isolation gates from both side edges.
+     - Extracted column: BL 10.04 fF and BLB 9.92 fF, SAE into BL 0.0505 fF
+       and into BLB 0.0513 fF (signoff extract, README section 3). The idle
+       bitline rises at most 98 mV above VDD in the tt march of the CI run
+       of 9d5bc9c. Row sense_threshold.
+   * - 22
+     - The latch's tail and its PMOS isolation turn on with the same SAE
+       edge, so the latch regenerates into about 25 fF of bitline while the
+       isolation is still on. The offset bench holds each bitline through
+       5 kohm and cannot see it.
+     - serious
+     - The tail is driven by a second inverter after the sae_b inverter, so
+       it turns on only once the isolation is off. This adds 0.1 to 0.3 ns
+       of sense-to-Q delay.
+     - Own row tail_after_isolation (tail bench, extracted column, SAE
+       from the macro's last two stages into 16 sense amplifiers, thresholds
+       from the models' vth): 175, 363 and 87 ps at tt, ss_cold and ff_hot in
+       the CI run of 9d5bc9c. Row sense_threshold.
+   * - 23
+     - A least-split search that moves SAE until a read fails brackets
+       nothing, because with a fixed offset the favoured datum never
+       misreads.
+     - serious
+     - The sense threshold is searched as a signed split preset on floating
+       bitlines of the extracted column, with SAE from the macro's driver
+       into the load of 16 columns. A search whose ends do not decide
+       prints no figure.
+     - Own row sense_threshold, -30 to 30 mV at all five corners: 4.0 to
+       6.2 mV in the CI run of 9d5bc9c. Scratch copies of the bench at tt
+       (signoff sim): 1 fF more from SAE into BL alone moved the figure from
+       +6.15 mV to -10.06 mV on the repaired column and from -10.45 mV to
+       -25.88 mV on the column of release 0.3, and 10 fF gave the range
+       error and no figure.
+   * - 24
+     - Re-sizing the SAE chain before the decoder is drawn would be undone,
+       because the drawn decoder moves the wordline later while the chain
+       stays schematic. At fs_hot 50 mV of split is only 17 to 20 ps of the
+       wordline-to-SAE interval.
+     - serious
+     - The chain is re-sized once the decoder is drawn and extracted.
+     - Not yet covered. signoff/pending, sae_chain_resize. The least split
+       is 351 mV at fs_hot in the CI run of 9d5bc9c.
+   * - 25
+     - The model bench simulates only its own cell list, and a block that a
+       deck includes directly stays schematic, so a drawn block can be
+       simulated from its schematic unseen.
+     - serious
+     - The drawn array is named in signoff/linetag.toml and in the model
+       bench's cell list in the commit that draws it.
+     - The cells.spice of every march, power and leakage run and of the
+       model run at fs_hot in the CI run of 9d5bc9c was read. Each holds
+       the extracted array (9,919 capacitors), and the model's also holds
+       the extracted column for its block decks.
+   * - 26
+     - Array pins named D0 to D15 fail LVS against spice/linetag_array.spice,
+       and a planted DIN fault then has no passing item to break.
+     - serious
+     - The array's pins carry its SPICE names, dl0 to dl15 and q0 to q15.
+       D0 to D15 stay the names of the top level's pins.
+     - LVS of the drawn array, a match with 53 ports in the CI run of
+       9d5bc9c.
+   * - 27
+     - New configurations could take CI over its budget of 200 CPU minutes
+       and 120 minutes on 2 cores.
+     - serious
+     - The array bench runs one word and its inverse at three corners, and
+       the threshold bench uses lumped loads for the other 15 columns.
+     - README section 6: 161.5 minutes of CPU for the clean-clone CI run of
+       9d5bc9c, of which the array configuration takes about 7.6, and an
+       estimated 85 to 95 minutes on 2 cores, not measured.
+   * - 28
+     - The model's split lies 17 to 33% below the extracted march at four
+       corners, and no row holds it.
+     - serious
+     - The start level of the bitline and the coupling of the wordline and
+       SAE edges go into the model, with an own row on the split.
+     - Not yet covered. signoff/pending, model_split_agreement. In the CI
+       run of 9d5bc9c the model splits 1 to 30% below the march.
+   * - 29
+     - The model's failure rate treats the frozen mismatch of a die as drawn
+       again on every read.
+     - serious
+     - Yields of a bit, word and macro from the draws with their bounds, and
+       a per-read rate from the sense amplifier's noise.
+     - Not yet covered. signoff/pending, model_failure_rate.
+   * - 30
+     - The self-test bench passes controllers that skip the final r0
+       compare, end the drain a cycle early, take an unknown Q as a match or
+       misplace a decoder fault.
+     - serious
+     - Read-flip faults, pass and cycle count checked at done, an unknown-Q
+       case and the expected failing word and bit.
+     - Not yet covered. signoff/pending, bist_bench_mutants.
 
 3. Runs outside CI
 ==================
@@ -293,8 +414,9 @@ extracted wiring is capacitance only.
 Each planted fault is a patch that signoff applies to a copy of the
 project, and each must make its row fail there. The table below gives the
 figure that each fault moves, before and after, and the row that catches it.
-Both figures are from the CI run of 4b108c7, whose fault check planted each
-patch, unless the row says otherwise.
+Every fault was caught again in the CI run of 9d5bc9c. The figures are
+from the CI run of 4b108c7, whose fault check planted each patch, unless the
+row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -320,6 +442,12 @@ patch, unless the row says otherwise.
        printed the same figures), because its draws are of the extracted
        sense amplifier.
      - Row sense_offset
+   * - write_driver_din_full_strap
+     - The write driver's DIN strap runs across the whole cell again, as in
+       release 0.3, so it reaches both side edges.
+     - Array LVS: match, dl0 to dl15 shorted (CI run of 9d5bc9c). Column LVS
+       still matches (a scratch run with the patch applied).
+     - LVS of linetag_array
    * - write_driver_missing_via
      - The write driver's bitline via is painted as one rectangle instead
        of a pair, which leaves the BLB write stack open.

@@ -16,6 +16,9 @@ not kept. Notes 11 to 13 come from design runs of the model bench with
 signoff sim, and the figures of note 11 were read again in the CI run of
 commit 4b108c7 (its extracted column and the model bench's macro read at tt), notes 14 and 15 from the controller's Icarus benches, and notes
 16 and 17 from runs of the controller's OpenROAD flow with signoff sim.
+Notes 18 to 21 come from the DRC, LVS and extraction runs of signoff and
+Magic while the column was repaired and the array drawn, and notes 22 and 23
+from design runs of the benches with signoff sim. Those runs were not kept.
 
 1. Offset read too early at ss_cold
 ===================================
@@ -142,7 +145,8 @@ SAE line of the sense amplifier passes closer to the BL side. The rising SAE
 lifts BL as the latch starts, which acts as a systematic offset against a 0.
 In the macro the split at SAE is at least 347 mV, so no read is at risk, and
 the tt macro read shows the same effect as a smaller split on reads of 0
-(621 to 630 mV against 725 to 735 mV for reads of 1). The layout is not changed. The model takes as its
+(621 to 630 mV against 725 to 735 mV for reads of 1). The layout was not
+changed in that release, and note 19 gives the repair. The model takes as its
 required split the larger of the offset requirement and the smallest split
 that the nominal column resolved, so this offset is counted.
 
@@ -212,3 +216,87 @@ more cycle. The half-cycle decode into the falling-edge launch registers then
 limited setup to 0.08 ns, so the operation is decoded from the next state
 and registered on the rising edge, which leaves the falling-edge registers a
 register-to-register path. Setup slack is then 0.76 ns at the slow corner.
+
+18. DIN and Q shorted between abutted columns
+=============================================
+
+Two columns abutted at 4.80 um and extracted in Magic gave `merge "c0/din"
+"c1/din"` and `merge "c0/q" "c1/q"` in the parent's .ext file. The metal1
+strap of DIN in the write driver and that of Q in the sense amplifier ran
+across the whole cell width. Column LVS sees one column and the array's SPICE
+gives each column its own ports, so no check saw it. DIN now comes up from
+the column's bottom edge on metal3 over the VDD track and drops to a short
+strap through via2 and via1, and Q goes down to the bottom edge on metal2 in
+the place that the BL track left. Only the wordlines, BDT, WCE, SAE, VDD and
+VSS reach a side edge. Two copies abutted plain to plain, plain to mirrored
+and mirrored to plain now merge only on those nets, and the planted fault
+write_driver_din_full_strap puts the old strap back for the array's LVS to
+catch.
+
+19. Unbalanced bitlines and SAE in the sense amplifier
+======================================================
+
+BL and BLB ran as metal2 stubs down the whole sense amplifier, and the SAE
+riser ran 8.4 um beside BL at minimum spacing (note 11). The bitlines now end
+at the sources of the isolation devices, and SAE rises on two metal2 risers
+at the side edges that feed the isolation gate strip from both ends. The
+extracted column then has 10.04 fF of wiring on BL and 9.92 fF on BLB, and
+couples 0.0505 fF from SAE into BL and 0.0513 fF into BLB (signoff extract of
+the repaired column). The threshold search on the extracted column moved
+from -10.6 mV to +6.2 mV at tt with this repair and the delayed tail of the
+sense amplifier, which came in the same change.
+
+20. Rules met while the sense amplifier grew
+============================================
+
+The delayed tail needs an inverter, placed in a new row under the tail. LVS
+first found one nfet and one pfet more in the layout than in the schematic,
+until the schematic gained the inverter. The new well island was 0.78 um
+tall against the 0.84 um of nwell.1 and is now 0.86 um. Magic joined the
+inverter's n implant to that of the well tap and left a 0.27 um sliver
+(nsdm.2), so the tap was moved until the implants stood 0.38 um apart. The
+tap enclosed its contact by 0.105 um (licon.7) and is now 0.41 um wide.
+Metal1, metal2 and metal3 pads were short of Magic's via sizes by 0.025 to
+0.045 um on two sides (met1.4, via.5a, m2.5, m3.4), so the straps, risers
+and pads were lengthened.
+
+21. Labels and cell names in the array
+======================================
+
+A label placed in the array over a column's metal stayed unconnected in
+Magic's hierarchical extraction, so each port label is painted in the array
+as well. Saving the array to a full path renamed the cell to that path, and
+the GDS top cell with it, so KLayout's deck found no linetag_array. The
+script now sets the cell's folder with cellname filepath and saves by name.
+The first run also found no column until the build folder was added to
+Magic's search path, which the log check caught.
+
+22. Bench set-up traps
+======================
+
+An .ic on a net name that the netlist does not hold gives warnings and then
+an .ic syntax error, which voids the run. A schematic array names a cell's
+node xcol3.xcell5.q and the flat extraction xcol3_xcell5_q, and a listed
+parent hides its child's layout, so the array bench was developed on an
+inline copy of the extraction. With only the two written rows preset, the
+other cells of the array settled at their metastable point (0.79 V) in the
+operating point, so the bench presets every cell. In ngspice a vector made
+in the op plot is gone after a tran, so the tail bench passes it on through
+a control variable. Two signoff sim runs of one configuration at once are
+refused unless each has its own --out folder, and signoff sim run outside
+make finds no scipy for the model bench, because the venv is first on PATH
+only under make.
+
+23. Model cell held at its metastable point
+===========================================
+
+With the repaired column the model bench failed at tt with "seed 1: the cell
+flipped when it was read". The mismatch deck found the cell's current from
+an operating point with the wordline on and both bitlines at VDD, and the
+stored 0 was only a .nodeset. The two new devices of each sense amplifier
+change the draws that a seed gives the cell, and under the new draw the
+operating point settled at the metastable point (QB - Q of 48 mV, 14 uA).
+The stored 0 is now an initial condition, and the current is read at the end
+of a 1 ns transient. The bench then gave a model access within 0.69% of its
+own extracted read at tt (signoff sim of the model bench).
+

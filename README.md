@@ -40,155 +40,239 @@ skewed so that its rise leads the BDT fall.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-4b108c7, which ran `signoff run` at the five locked corners with the
-extracted column in all 16 columns of every macro bench (march, power,
-leakage and the model bench's macro read) and in the column bench. Every
-figure of the march, power, leakage, column, snm, offset and decoder benches
-equals that of the earlier CI runs of commits 66b4c7a and 1d7f2dc, row for
-row. The control, decoder and kit cells are simulated from their schematics
-and SPICE, and signoff labels every such figure "on the schematic" because
-not every cell is drawn. The cells.spice of each march, power, leakage and
-column run was read in the CI run of 66b4c7a and holds the extracted column
-("extracted by Magic", 545 capacitors). Beside each extracted figure stands
-the schematic figure of release 0.1, from the CI run of commit 3a860cc, with
-estimated wire loads. Model figures are marked as such. The first table
-gives the rows that hold at every corner.
+9d5bc9c with an empty HOME, which ran `signoff run` on the three
+configurations in signoff/. In the macro benches (march, power, leakage and
+the model bench's macro read) the array is the extraction of the drawn
+16x16 array, with the coupling between its columns. The column, threshold
+and tail benches simulate the extracted column alone. The control, decoder
+and kit cells are simulated from their schematics and SPICE, so signoff
+labels every macro figure "on the schematic", because not every cell is
+drawn. The cells.spice of every march, power and leakage run and of the
+model run at fs_hot was read in this run, and each holds "linetag_array,
+extracted by Magic" with its 9,919 capacitors. The model run also holds the
+extracted column (555 capacitors) for its column, sense and mismatch decks,
+and the threshold run holds only the extracted column.
 
-| Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | sf_hot sch | sf_hot ext | fs_hot sch | fs_hot ext |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| March bit errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Wordline pulses per enabled access (min, max) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| Read access, CLK pin to Q (ns) | 4.0 max | 1.254 | 1.332 | 1.944 | 2.103 | 0.995 | 1.047 | 1.499 | 1.611 | 1.543 | 1.653 |
-| Bitline split at SAE (mV) | 100 min | 1213 | 585 | 1265 | 653 | 1319 | 663 | 1232 | 617 | 750 | 347 |
-| WCE rise ahead of BDT fall (ps) | 150 min | 1015 | 1030 | 978 | 1013 | 1026 | 1040 | 993 | 1020 | 1061 | 1078 |
-| BDT fall ahead of the wordline rise (ps) | 0 min | | 330 | | 505 | | 282 | | 413 | | 385 |
-| Column bench errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-
-The model bench (row model_agreement) gives the figures below at every
-corner, against the slowest timed edge of its own short read of the
-extracted macro. The datasheet (doc/datasheet.rst, section 11) gives the
-model's equations and its other figures.
-
-| Figure | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
-|---|---|---|---|---|---|---|
-| Model access (ns) | | 1.326 | 2.117 | 1.032 | 1.607 | 1.642 |
-| Extracted short read, slowest edge (ns) | | 1.328 | 2.092 | 1.046 | 1.605 | 1.648 |
-| Model against transistors (%) | 15 max | 0.16 | 1.19 | 1.35 | 0.13 | 0.33 |
-| Model split at SAE (mV) | | 439 | 660 | 446 | 445 | 289 |
-| Read margin (sigma), model | | 18.3 | 12.8 | 22.9 | 17.7 | 13.4 |
-
-The march of release 0.1 compared 832 bits and timed 32 reads. The march of
-this release reads rows straight after writes as well, and compared 992 bits
-and timed 36 reads at every corner. The BDT row is new with the extracted
-march. The rows below are judged on the schematic in both runs, because they
-simulate the cell, the sense amplifier or the control and decoder alone. The
-read SNM figures equal those of release 0.1. The decoder bench now has two
-more DEN delay stages and the extracted wiring as its array load, and its
-figures are from this run.
+Each cell of the table below gives the release 0.3 figure first (extracted
+column in each of the 16 columns, CI run of commit 4b108c7) and the release
+0.4 figure second (extracted array, this run).
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| Read SNM, worst of 20 samples (mV) | 100 min | 356 | 367 | 313 | 249 | 369 |
-| Decoder bench wrong rows and stray edges | 0 | 0 | 0 | 0 | 0 | 0 |
-| Decoder bench, BDT fall ahead of the wordline rise (ps) | 0 min | 231 | 359 | 186 | 289 | 279 |
+| March bit errors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Wordline pulses per enabled access (min, max) | 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 |
+| Read access, CLK pin to Q (ns) | 4.0 max | 1.332 / 1.518 | 2.103 / 2.391 | 1.047 / 1.176 | 1.611 / 1.858 | 1.653 / 1.867 |
+| Bitline split at SAE (mV) | 100 min | 585 / 578 | 653 / 622 | 663 / 604 | 617 / 593 | 347 / 351 |
+| WCE rise ahead of BDT fall (ps) | 150 min | 1030 / 1032 | 1013 / 1013 | 1040 / 1040 | 1020 / 1021 | 1078 / 1078 |
+| BDT fall ahead of the wordline rise (ps) | 0 min in 0.3, 100 min now | 330 / 331 | 505 / 500 | 282 / 277 | 413 / 410 | 385 / 384 |
+| Sense threshold, signed split at which Q flips (mV) | -30 to 30 | -10.64 / 6.15 | -7.13 / 4.00 | -19.24 / 6.15 | -8.89 / 5.96 | -11.82 / 5.76 |
+| Model against transistors, access (%) | 15 max | 0.16 / 0.69 | 1.19 / 1.30 | 1.35 / 0.06 | 0.13 / 0.66 | 0.33 / 0.44 |
+| Read SNM, worst of 20 samples (mV), schematic | 100 min | 356 / 356 | 367 / 367 | 313 / 313 | 249 / 249 | 369 / 369 |
+| Column bench errors, extracted column | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 
-The rows set at one or two corners are given below.
+The sense threshold is a row of this release. Its 0.3 figures come from
+design runs of the same bench on the column of commit 10e7efb (`signoff
+sim`, one corner each), not from CI. The access stretch row of 3.0 ns reads
+the same figure as the access row and is met at every corner. The rows
+below are set at one or two corners, or come from the array and column
+configurations.
 
-| Row | Limit | Release 0.1, schematic | This run | Corner |
+| Row | Limit | Release 0.3 | This run | Corner |
 |---|---|---|---|---|
-| Sense amplifier offset sigma, 30 samples | 12 mV max | 6.84 mV | 6.85 mV (schematic) | tt |
-| Sense amplifier offset sigma, 30 samples (own row) | 12 mV max | | 6.65 mV and 6.94 mV (schematic) | ss_cold, fs_hot |
-| Average supply current, writes and reads alternating | 0.9 mA max | 0.482 mA | 0.515 mA (extracted) | tt |
-| Standby leakage (stretch) | 2 uA max | 3.29 uA, missed | 3.26 uA, missed (extracted) | ff_hot |
-| Read access (stretch) | 3.0 ns max | 1.944 ns | 2.103 ns (extracted) | ss_cold |
-| Self-test bench, wrong verdicts in 36 cases | 0 | | 0 | Icarus |
-| Self-test reset test, unknown outputs | 0 | | 0 | Icarus |
-| Controller setup slack at 125 MHz | 0 ns min | | 0.761 ns | ss_n40C_1v60 |
-| Controller hold slack | 0 ns min | | 0.122 ns | ff_n40C_1v95 |
-| Controller routing, DRC, antenna and electrical violations | 0 | | 0 | |
+| Sense amplifier offset sigma, 30 samples, schematic | 12 mV max | 6.85 mV | 6.93 mV | tt |
+| Sense amplifier offset sigma, 30 samples, schematic (own row) | 12 mV max | 6.65 and 6.94 mV | 6.58 and 7.10 mV | ss_cold, fs_hot |
+| Average supply current, writes and reads alternating | 0.9 mA max | 0.515 mA | 0.530 mA | tt |
+| Standby leakage (stretch) | 2 uA max | 3.26 uA, missed | 3.28 uA, missed | ff_hot |
+| Array bench errors, extracted array alone (own row) | 0 | | 0, 0, 0 | tt, ss_cold, ff_hot |
+| Tail on after isolation off, extracted column (own row) | 0 ps min | | 175, 363, 87 ps | tt, ss_cold, ff_hot |
+| Self-test bench, wrong verdicts in 36 cases | 0 | 0 | 0 | Icarus |
+| Self-test reset test, unknown outputs | 0 | 0 | 0 | Icarus |
+| Controller setup slack at 125 MHz | 0 ns min | 0.761 ns | 0.761 ns | ss_n40C_1v60 |
+| Controller hold slack | 0 ns min | 0.122 ns | 0.122 ns | ff_n40C_1v95 |
+| Controller routing, DRC, antenna and electrical violations | 0 | 0 | 0 | |
 
-Every binding row is met on the extracted column. The split fell by about
-half and the access grew by up to 0.16 ns against release 0.1, for two
-reasons. DEN now passes two more inverters, so the BDT fall leads the
-wordline by at least 186 ps in the decoder bench and 282 ps in the march at
-ff_hot (linetag failures, section 10), and the wordline rises later while SAE
-does not. The extracted wordline also carries 1.4 fF of wire a column
-against the 0.6 fF estimated. The smallest split, 347 mV at fs_hot, is still
-3.5 times the limit.
+The decoder bench simulates the control and decoder on the schematic with a
+lumped array load, and its rows hold at every corner with the same least
+figures as in release 0.3: no wrong row or stray edge, DEN 848 ps after
+predecode at ss_cold, BDT 186 ps ahead of the wordline and the wordline low
+256 ps ahead of the BDT rise at ff_hot, and every wordline low 1.46 ns
+before the CLK fall at ss_cold. The array bench gives a least split at SAE
+of 1098, 468 and 1582 mV at tt, ss_cold and ff_hot.
 
-The standby leakage misses its stretch goal. One cell takes 3.74 nA at
-ff_hot (`make leakage-split`, schematic, bitlines held by the precharge), so the 256 cells take 0.96 uA and
-the periphery the other 2.30 uA of the 3.26 uA (linetag failures, section 4).
-The plot below is one read of the tt march of the CI run of commit 4b108c7
-(extracted column, written by `python3 -m linetag.plot_read
+Every binding row and every own row is met. The access grew by 0.13 to
+0.29 ns, because the latch's tail now waits until the PMOS isolation is off
+(section 3). In the column bench the sense-to-Q delay went from 0.417 to
+0.594 ns at tt, from 0.676 to 0.990 ns at ss_cold and from 0.304 to
+0.413 ns at ff_hot (design runs of the column bench before and after the
+change). The access at ss_cold, 2.391 ns, still meets the stretch goal of
+3.0 ns. The least split moved by -59 to +4 mV. SAE no longer lifts BL as
+the latch starts, which in release 0.3 widened the split of every read of a
+1 (linetag failures, note 11). The smallest split, 351 mV at fs_hot, is 3.5
+times the limit. The sense threshold now lies at +4.0 to +6.2 mV at every
+corner against -7 to -19 mV before. Together with six times the offset sigma
+of 7.10 mV (fs_hot, the largest) it stays under the 100 mV limit of the
+split, at 49 mV.
+
+The model bench gives the figures below, against the slowest timed edge of
+its own short read of the extracted array. The datasheet (doc/datasheet.rst,
+section 11) gives the model's equations.
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| Model access (ns) | 1.523 | 2.413 | 1.169 | 1.861 | 1.869 |
+| Extracted short read, slowest edge (ns) | 1.513 | 2.382 | 1.170 | 1.849 | 1.861 |
+| Model split at SAE (mV) | 430 | 614 | 423 | 422 | 284 |
+| Extracted short read, split at SAE (mV) | 613 | 663 | 620 | 631 | 378 |
+| Offset sigma of 16 draws (mV), extracted sense amplifier | 4.03 | 7.28 | 3.62 | 3.85 | 4.02 |
+
+The model still puts the split 1 to 30% below the march (signoff/pending,
+model_split_agreement). The plot below is one read of the tt march of this
+run (extracted array, written by `python3 -m linetag.plot_read
 build/signoff/linetag/spec/march/tt/march.raw doc/plots/read_cycle_tt.png`,
 or by `make plots` with the datasheet's other plots).
 
 ![Read of row 1 at tt](doc/plots/read_cycle_tt.png)
 
+### 2.1 Supply current by block
+
+`make power-split` runs benches/power_split.sp at tt, outside CI. It wires
+the macro from its blocks as spice/linetag.spice does, with each block on a
+supply of its own and each column split onto four supplies. The leaf cells
+are the schematics, and the wires that cross a column (bitlines, wordlines,
+BDT, WCE and SAE) carry the capacitance of the extracted array as lumped
+loads. The figures below are from that run on commit 9d5bc9c.
+
+| Block | Supply (mA) | Share |
+|---|---|---|
+| Control and clock (input latches, clock buffer, BDT, WCE and SAE drivers) | 0.198 | 41% |
+| Precharge and bit select (restores the bitlines after every access) | 0.139 | 29% |
+| Sense amplifiers and Q with its load | 0.064 | 13% |
+| Row decoder and wordlines | 0.062 | 13% |
+| Write drivers | 0.010 | 2% |
+| Cells | 0.004 | 1% |
+| Sum | 0.477 | |
+
+The sum is 0.477 mA against the 0.530 mA of the extracted macro, because
+the split lumps only the wires that cross the blocks and leaves out the
+wiring inside the cells and the sense amplifiers. The supply goal of 0.40 mA
+lies 0.13 mA below the extracted figure. The control and its clock take the
+largest share, and the clock buffer (clkbuf_16 into the estimated 60 fF of
+the internal clock) and the 22 input latches toggle on every cycle, whether
+the macro is accessed or not. The bitline restore is the second, and it
+scales with the swing that a read leaves on the bitlines.
+
 ## 3. Layout
 
-One column is drawn in Magic by the scripts under layout/, which `make
-layout` runs into build/layout. From the bottom, the column holds the sense
-amplifier, the write driver, the precharge with the bit-select NOR and 16
-cells, each block 4.80 um wide. BL, BLB, VDD and two VSS lines run through
-every block on metal2, wordlines and the control lines cross it on metal1,
-and the cells use li1 inside. A 1.40 um gap separates the sense amplifier
-from the write driver and the precharge from the cells. The cells are
-mirrored in pairs, so neighbours share the supply edge with its nwell and
-supply metal. They share no diffusion contact, because the bitline edge keeps
-half the spacing rules so that one cell passes DRC alone. The latch pairs of
-the sense amplifier are two identical devices of the same orientation with
-dummy poly at both ends, and sense and sense_b are wired alike (2.69 fF and
-2.58 fF of extracted wiring in the column of commit 66b4c7a).
+The column and the array are drawn in Magic by the scripts under layout/,
+which `make layout` runs into build/layout. From the bottom, the column holds
+the sense amplifier, the write driver, the precharge with the bit-select NOR
+and 16 cells, each block 4.80 um wide. BL, BLB, VDD and two VSS lines run
+through the blocks on metal2, wordlines and the control lines cross the
+column on metal1, and the cells use li1 inside. BL and BLB end at the
+sources of the sense amplifier's isolation devices. A 1.40 um gap separates
+the sense amplifier from the write driver and the precharge from the cells.
+The cells are mirrored in pairs, so neighbours share the supply edge with its
+nwell and supply metal. They share no diffusion contact, because the bitline
+edge keeps half the spacing rules so that one cell passes DRC alone.
 
-signoff/linetag_column.toml (kind analog) gives SIGNOFF PASS in the CI run of
-commit 66b4c7a: every leaf and the column have no violation in Magic's full
-rules and the kit's KLayout deck, the column matches its SPICE in netgen
-(138 devices, 23 ports), and the column bench on the extracted column gives
-no error at tt, ss_cold and ff_hot. The sizes are given below.
+Only the wordlines, BDT, WCE, SAE, VDD and VSS reach a side edge of the
+column. DIN enters at the bottom edge on metal3, over the VDD track, and
+drops to the write driver through via2 and via1. Q leaves at the bottom edge
+on metal2, in the place below the sense amplifier that BL no longer takes.
+SAE rises to the isolation gates on two metal2 risers, one at each side
+edge, which feed the gate strip from both ends, so SAE couples to BL and BLB
+alike. The latch's tail is driven by sae_late, a second inverter after the
+sae_b inverter in a new row under the tail, so that the latch starts only
+once the isolation devices are off. The latch pairs are two identical
+devices of the same orientation with dummy poly at both ends, and sense and
+sense_b are wired alike.
 
-| Cell | Width x height (um) | Area (um2) |
-|---|---|---|
-| linetag_bitcell | 4.80 x 1.875 | 9.00 |
-| linetag_precharge | 4.80 x 6.70 | 32.16 |
-| linetag_write_driver | 4.80 x 5.65 | 27.12 |
-| linetag_sense_amp | 4.80 x 17.55 | 84.24 |
-| linetag_column | 4.80 x 62.70 | 300.96 |
+The array abuts 16 columns at the 4.80 um pitch, odd columns mirrored so that
+neighbours meet edge to like edge. Its ports carry the names of
+spice/linetag_array.spice: dl0 to dl15 and q0 to q15 at the bottom edge, at
+each column's own DIN and Q, which the script reads from the column's
+labels, and the wordlines, BDT, WCE and SAE at the left edge. Two metal3
+straps above the columns join the VDD and VSS tracks through via2.
 
-The extracted wiring capacitance of one column is given below (`signoff
-extract` on the column of commit 66b4c7a, capacitance only). Junction and gate capacitance are in the device
-models and come on top.
+In the CI run of commit 9d5bc9c, signoff/linetag_column.toml and
+signoff/linetag_array.toml (kind analog) both give SIGNOFF PASS. Every leaf,
+the column and the array have no violation in Magic's full rules and the
+kit's KLayout deck. The column matches its SPICE in netgen (140 devices, 23
+ports), and the array matches spice/linetag_array.spice (2,293 devices and
+901 nets as netgen counts them, 53 ports). The column bench gives no error
+on the extracted column at tt, ss_cold and ff_hot, and the array bench
+writes 0x5555 and 0xAAAA into two rows of the extracted array and reads both
+back with no error at the same corners. The tail bench (own row
+tail_after_isolation) drives SAE through the macro's last two SAE stages
+into 16 sense amplifiers and finds that the tail gate reaches the nfet
+threshold 175, 363 and 87 ps after SAE passes VDD less the pfet threshold
+(isolation off) at tt, ss_cold and ff_hot. The thresholds are the models'
+vth at the corner. At tt the nfet's vth (755 mV for 2 um by 0.15 um) lies
+about 70 mV above the gate voltage at which it carries 100 nA per square, so
+the margin is that of a threshold defined by vth. The sizes are given below.
 
-| Net | Wiring (fF) | Estimate of release 0.1 (fF) |
-|---|---|---|
-| BL | 13.26 | 12 |
-| BLB | 12.21 | 12 |
-| Each wordline, per column | 1.38 to 1.42 | 0.6 |
-| BDT | 1.57 | 4 |
-| WCE | 1.32 | 4 |
-| SAE | 3.87 | 4 |
-| Whole column | 110.4 | |
+| Cell | Release 0.3 (um) | Width x height (um) | Area (um2) |
+|---|---|---|---|
+| linetag_bitcell | 4.80 x 1.875 | 4.80 x 1.875 | 9.00 |
+| linetag_precharge | 4.80 x 6.70 | 4.80 x 6.70 | 32.16 |
+| linetag_write_driver | 4.80 x 5.65 | 4.80 x 5.65 | 27.12 |
+| linetag_sense_amp | 4.80 x 17.55 | 4.80 x 20.26 | 97.25 |
+| linetag_column | 4.80 x 62.70 | 4.80 x 65.41 | 313.97 |
+| linetag_array | | 76.80 x 67.31 | 5,169.4 |
 
-The plot below is the column turned a quarter, sense amplifier at the left
-(`make layout-plot`, which runs linetag/plot_layout.py with the kit's
-KLayout Python in PYTHON_EXE).
+The extracted wiring capacitance is given below (capacitance only, `signoff
+extract` on the column of commit 66b4c7a for release 0.3, and on the column
+and array of commit 54b065d, whose layout scripts are those of 9d5bc9c). Junction and
+gate capacitance are in the device models and come on top. An array figure
+of a line that crosses the array is its whole wiring, with its sixteenth in
+parentheses.
+
+| Net | Column, 0.3 (fF) | Column, now (fF) | Array (fF) |
+|---|---|---|---|
+| BL | 13.26 | 10.04 | 10.07 (column 0), 10.39 (column 7) |
+| BLB | 12.21 | 9.92 | 10.27 (columns 0 and 7) |
+| SAE to BL | 1.108 | 0.0505 | 0.050 (column 0) |
+| SAE to BLB | 0.102 | 0.0513 | 0.051 (column 0) |
+| Wordline (wl5) | 1.42 | 1.42 | 21.76 (1.36) |
+| BDT | 1.57 | 1.57 | 24.76 (1.55) |
+| WCE | 1.32 | 1.32 | 20.74 (1.30) |
+| SAE | 3.87 | 4.66 | 62.51 (3.91) |
+| DIN | 1.49 | 4.71 | |
+| Whole cell | 110.4 | 113.4 | 1,758.6 |
+
+In the column alone BL and BLB differ by 1.2% and the SAE coupling into them
+by 1.6%. In the array a bitline that faces its neighbour's like bitline
+across a shared edge gains 0.3 fF (column 7's BL faces column 8's), so BL
+and BLB of one column differ by 1.2 to 2.0%. SAE carries less wiring per
+column in the array than alone, because the risers of two neighbours at a
+shared edge are the same net.
+
+The plots below are the column turned a quarter, sense amplifier at the
+left, and the array with its sense amplifiers at the bottom (`make
+layout-plot`, which runs linetag/plot_layout.py with the kit's KLayout
+Python in PYTHON_EXE).
 
 ![Column layout](doc/plots/column_layout.png)
 
-Four faults are planted in copies by signoff, and each was caught in the CI
-run of commit 4b108c7. A write-driver script that paints the bitline via
-with rect instead of pair leaves the BLB write stack open, which LVS reports
+![Array layout](doc/plots/array_layout.png)
+
+Five faults are planted in copies by signoff, and each was caught in the CI
+run of commit 9d5bc9c. A write-driver script whose DIN strap runs across the
+whole cell again, as in release 0.3, still gives a column that matches its
+SPICE alone, but the array's LVS finds dl0 to dl15 shorted
+(tests/faults/write_driver_din_full_strap.patch). A write-driver script that
+paints the bitline via with rect instead of pair leaves the BLB write stack
+open, which the column's LVS reports
 (tests/faults/write_driver_missing_via.patch). A bitcell whose pull-downs are
-drawn at the access width reads a worst SNM of 73 mV at sf_hot, which row
+drawn at the access width reads a worst SNM of 73.3 mV at sf_hot, which row
 read_snm catches (tests/faults/bitcell_weak_pulldown.patch). The same patch
-lowers the model bench's cell current at fs_hot from 78.7 uA to 56.0 uA and
-its split from 289 mV to 216 mV (signoff sim runs without and with the
-patch). A sense amplifier whose latch pull-downs keep the symbol's default
-size has an offset sigma of 34.9 mV at tt, which row sense_offset catches
-(tests/faults/sense_latch_default_size.patch). A controller whose first
-descending element walks upward gives 36 wrong verdicts in the self-test
-bench, which row bist_bench catches
+lowered the model bench's cell current at fs_hot from 78.7 uA to 56.0 uA and
+its split from 289 mV to 216 mV in release 0.3 (signoff sim runs without
+and with the patch, not repeated). A sense amplifier whose latch pull-downs
+keep the symbol's default size has an offset sigma of 34.7 mV at tt, which
+row sense_offset catches (tests/faults/sense_latch_default_size.patch). A
+controller whose first descending element walks upward gives 36 wrong
+verdicts in the self-test bench, which row bist_bench catches
 (tests/faults/bist_descending_off_by_one.patch). doc/design_review.rst,
 section 4, lists them.
 
@@ -201,12 +285,12 @@ and D on the falling clock edge so that they meet the macro's setup and hold
 with about 3 ns to spare, and compares Q one cycle after each read. It
 reports done, pass and the address and lowest bit of the first failing read.
 tb/ holds its Icarus benches around a behavioural model of the macro, whose
-Q delay is the read model's slowest access (2117 ps at ss_cold, model, the
-same in the CI run of 4b108c7), and
+Q delay is the read model's slowest access (2413 ps at ss_cold, model, CI
+run of 9d5bc9c, written by `make bist-timing`), and
 flow/run_flow.py takes it through the stock OpenROAD flow for
 sky130_fd_sc_hd. After routing it has 433 standard cells (fill, decap and
 taps left out) in 4,243 um2, on a die of 96.1 x 96.1 um (CI run of commit
-4b108c7). The datasheet, section 9, describes it.
+4b108c7, the same in that of 9d5bc9c). The datasheet, section 9, describes it.
 
 ## 5. Running it
 
@@ -214,7 +298,7 @@ Two commands do all of the set-up, from a clone with nothing beside it:
 
 | Command | What it does |
 |---|---|
-| `make sim` | Netlists the schematics, draws the column, makes the Python venv and runs the march at tt, printing its figures |
+| `make sim` | Netlists the schematics, draws the column and the array, makes the Python venv and runs the march at tt, printing its figures |
 | `make test` | Runs pytest, then `signoff run` on every configuration in signoff/ |
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. The targets
@@ -227,7 +311,8 @@ below are not part of CI.
 | `make flow` | Takes the controller through the OpenROAD flow |
 | `make bist-timing RUN=...` | Writes the macro model's access into tb/linetag_macro_timing.svh from a signoff run of the model bench at the five corners |
 | `make plots RUN=...` | Draws the datasheet plots in doc/plots from a whole signoff run (default build/signoff/linetag/spec) |
-| `make layout-plot` | Draws the layout plot |
+| `make layout-plot` | Draws the layout plots of the column and the array |
+| `make power-split` | Runs the supply bench with one supply for each block at tt |
 | `make leakage-split` | Runs the one-cell leakage bench at ff_hot |
 | `make stimulus` | Writes the PWL sources of the macro benches again |
 
@@ -242,46 +327,50 @@ that every failing item stands in signoff/pending.
 
 ## 6. Run times
 
-The march is the longest bench. Run alone at tt on the extracted column with
-the default solver (`signoff sim signoff/linetag.toml march --corner tt`,
-50 ps maximum step), it took 35.3 minutes of wall time and 2,118 s of CPU,
-with a peak of 2.6 GB, for 14,871 timepoints over 612 ns. The schematic march
-of release 0.1 took 1,414 s for 580 ns. Reading the netlist takes about
-4 minutes of each macro run, because each kit transistor brings its own
-copy of 48 binned models. The KLU solver then gave the same waveforms to
-5 pV over the first 120 ns and took 27% less time after reading, so the
-macro benches use it. In the CI run the five marches ran side by side with
-KLU and took 19.5 to 20.3 minutes each. The march bench limit is 70 minutes,
-twice the run with the default solver. The offset search now alters two DC
-sources instead of reloading the circuit for each step, which cut 30
-samples at tt (schematic, `signoff sim`) from 920 s to 223 s of CPU with
-every sample within one bisection step.
+The march is the longest bench. Run alone at tt on the extracted array with
+KLU (`signoff sim signoff/linetag.toml march --corner tt`, 50 ps maximum
+step, commit 54b065d with the array listed), it took 19.3 minutes of wall
+time and 1,155 s of CPU, with a peak of 2.7 GB. The same march on the
+extracted column with the default solver took 35.3 minutes and 2,118 s in
+release 0.2. Reading the netlist takes about 4 minutes of each macro run,
+because each kit transistor brings its own copy of 48 binned models. KLU gave
+the same waveforms as the default solver to 5 pV over the first 120 ns of the
+extracted march and took 27% less time once the netlist was read, so the
+macro benches use it. The march bench limit stays at 70 minutes. The model
+bench, run alone at tt in the same way, took 5.2 minutes and 305 s of CPU
+with a peak of 2.6 GB, against its limit of 13 minutes. The offset search
+alters two DC sources instead of reloading the circuit for each step.
 
-The model bench, run alone at tt on the files of commit 4b108c7 (`signoff
-sim signoff/linetag.toml model --corner tt`), took 5.7 minutes of wall time and 341 s of CPU with a peak of
-2.6 GB. About 150 s of that is the seven-cycle macro read and 146 s the 17
-mismatch runs. Its bench limit is 13 minutes. The controller's Icarus
-benches take about 4 s, and its OpenROAD flow about 1.6 minutes on 2 cores.
-
-The whole CI run, `.ci/run` on a clean clone of commit 4b108c7 with an empty
-HOME, took 27.3 minutes on 8 cores with `signoff run -j 7`, within the
-30-minute aim, and used 10,271 s (171 minutes) of CPU, with a peak of 2.6 GB
-for one process. In that run the five marches took 19.8 to 21.6 minutes
-each, and the five model runs 5.8 to 6.1 minutes each, side by side. The
-earlier CI runs of release 0.2, without the model, controller and flow
-benches, took 19.1 to 23.7 minutes and 114 to 143 minutes of CPU. The jobs
-are the lesser of the cores and the available memory in 3 GB parts. On a
-machine with 2 cores the same run needs at least 86 minutes of CPU for each
-core, an estimated 90 to 100 minutes of wall time, within the 120 allowed
-but with little to spare. No run on 2 cores has been made.
+The whole CI run, `.ci/run` on a clean clone of commit 9d5bc9c with an empty
+HOME, timed by /usr/bin/time, took 26.4 minutes on 8 cores with `signoff run
+-j 7`, within the 30-minute aim, and used 9,689 s (161.5 minutes) of CPU,
+with a peak of 2.7 GB for one process. The five marches took about 17 to 19
+minutes each and the five model runs 4 to 5 minutes each, side by side, as
+the times of their files show. Release 0.3 took 27.3 minutes and
+171 minutes of CPU on a clean clone of 4b108c7, and 18.9 minutes and 119
+minutes on a clean clone of 10e7efb. The array configuration, run alone with
+`signoff run -j 2 signoff/linetag_array.toml` at commit 74d53a6, took
+4.8 minutes of wall time and 7.6 minutes of CPU. Almost all of it is the
+array bench at three corners, and its DRC, LVS and extraction take under
+20 s. The threshold bench adds about 1 minute of CPU at each of the five
+corners (design runs of `signoff sim`). The jobs are the lesser of the cores
+and the available memory in 3 GB parts. On a machine with 2 cores the same
+run needs at least 81 minutes of CPU for each core, an estimated 85 to 95
+minutes of wall time, within the 120 allowed. No run on 2 cores has been
+made.
 
 ## 7. Open items
 
-signoff/pending lists what is not met. Every binding row of the
-specification is met, and every part of it is built. The standby leakage
-misses its stretch goal (3.26 uA at ff_hot against 2 uA), and the control
-and decoder are not drawn. doc/datasheet.rst is the datasheet of the macro
-and its controller. doc/design_review.rst keeps the review of the plan and of
-the first macro with the test or run that covers each finding, the runs
-made outside CI at the corner crossings, and the planted faults.
+signoff/pending lists what is not met or not built. Every binding row and
+every own row of the specification is met on the extracted array. The
+standby leakage misses its stretch goal (3.28 uA at ff_hot against 2 uA),
+and the control and the row decoder are not drawn. The review of release 0.3
+found four faults that later releases repair, and pending lists them: the
+SAE chain is still sized for the schematic decoder, the model's split lies
+1 to 30% below the march, the model treats frozen mismatch as drawn again on
+every read, and the self-test bench passes four kinds of broken controller.
+doc/datasheet.rst is the datasheet of the macro and its controller.
+doc/design_review.rst keeps the review of the plan and of the earlier
+releases with the test or run that covers each finding, the runs made
+outside CI at the corner crossings, and the planted faults.
 doc/failures.rst keeps the design, DRC, LVS and flow failures met so far.
