@@ -90,6 +90,8 @@ vsae  sae_pin  0 pwl(0 0 4.5n 0 4.6n {vdd})
 xbuffer_preset preset_pin 0 0 vdd vdd preset_b sky130_fd_sc_hd__buf_2
 vpreset preset_pin 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 3.4n 0 3.5n {vdd})
 
+* Minimum-size PMOS, so that the channel charge left on a bitline when a switch
+* opens is small, and the same on both sides.
 xswitch_bl  xdut.bl   preset_b level_bl  vdd sky130_fd_pr__pfet_01v8
 + w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xswitch_blb xdut.blb preset_b level_blb vdd sky130_fd_pr__pfet_01v8
