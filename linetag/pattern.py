@@ -89,35 +89,39 @@ class _Schedule:
 # ------------------------------------------------------------------------------
 def march():
     schedule = _Schedule()
-    schedule.idle()
-    schedule.idle()
 
-    # Reads straight after a write
-    # A neighbour one address bit away holds the opposite word, so its read
-    # needs the bitline that the write pulled to ground fully restored.
+    # Checkerboard, rows upward
+    # The clock stays low for 10 ns after the supply ramp, which clears the
+    # fired and done latches and precharges the bitlines, so the march opens
+    # with a write and no idle cycle. Row 0 is read straight after row 1 is
+    # written: it holds the opposite word, so its read needs the bitline that
+    # the write pulled to ground fully restored.
     for row in range(ROWS):
         schedule.write(row, checkerboard(row))
-        if row == 9:
-            schedule.read(8)
-    schedule.read(ROWS - 1)
+        if row == 1:
+            schedule.read(0)
 
-    for row in range(ROWS):
+    # Reads downward from the last row written
+    # Every read takes a row of the other parity than the read before it, so
+    # every bit of Q flips and is timed.
+    for row in reversed(range(1, ROWS)):
+        schedule.read(row)
+        if row == 9:
+            schedule.ignored_write(8)
+            schedule.ignored_read(7)
+
+    # Inverse, rows downward
+    for row in reversed(range(ROWS)):
+        schedule.write(row, inverse(checkerboard(row)))
+        if row == ROWS - 2:
+            schedule.read(ROWS - 1)
+
+    # Reads upward from the last row written
+    for row in range(ROWS - 1):
         schedule.read(row)
         if row == 7:
             schedule.ignored_write(8)
             schedule.ignored_read(9)
-
-    for row in reversed(range(ROWS)):
-        schedule.write(row, inverse(checkerboard(row)))
-        if row == 6:
-            schedule.read(7)
-    schedule.read(0)
-
-    for row in reversed(range(ROWS)):
-        schedule.read(row)
-        if row == 8:
-            schedule.ignored_write(7)
-            schedule.ignored_read(6)
 
     return tuple(schedule.cycles)
 

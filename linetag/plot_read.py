@@ -30,7 +30,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot one read cycle of a march run")
     parser.add_argument("raw", help="march.raw of a march run")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--cycle", type=int, default=21, help="schedule index of a read cycle")
+    parser.add_argument("--cycle", type=int, default=33, help="schedule index of a read cycle")
     parser.add_argument("--column", type=int, default=0)
     parser.add_argument("--netlist", default="extracted array",
                         help="what was simulated, for the title")

@@ -161,8 +161,7 @@ def read_indices(cycles):
 
 READS = read_indices(pattern.march())
 WRITES = [index for index, cycle in enumerate(pattern.march()) if cycle.enable and cycle.write]
-IGNORED = [index for index, cycle in enumerate(pattern.march())
-           if not cycle.enable and index > 1]
+IGNORED = [index for index, cycle in enumerate(pattern.march()) if not cycle.enable]
 
 
 # ------------------------------------------------------------------------------
@@ -170,18 +169,18 @@ IGNORED = [index for index, cycle in enumerate(pattern.march())
 # ------------------------------------------------------------------------------
 def test_schedule_shape():
     cycles = pattern.march()
-    assert len(cycles) == 74
-    assert len(READS) == 36
+    assert len(cycles) == 68
+    assert len(READS) == 32
     assert sum(cycle.enable and cycle.write for cycle in cycles) == 32
-    assert sum(not cycle.enable for cycle in cycles) == 6
+    assert sum(not cycle.enable for cycle in cycles) == 4
 
 
 def test_clean_run_figures():
     result = analyse(march_macro().waves(), pattern.march(), VDD)
 
     assert result.bit_errors == 0
-    assert result.bits_compared == 36 * 16 + 26 * 16
-    assert result.reads_timed == 36
+    assert result.bits_compared == 32 * 16 + 34 * 16
+    assert result.reads_timed == 32
     assert result.wordline_pulses_min == 1
     assert result.wordline_pulses_max == 1
     assert result.access_ns == pytest.approx(ACCESS, abs=1e-6)
@@ -266,7 +265,7 @@ def test_output_that_never_moves():
 
     # It is wrong in this read and right again in the next.
     assert result.bit_errors == 1
-    assert result.reads_timed == 36
+    assert result.reads_timed == 32
     assert any(f"cycle {read} " in finding for finding in result.findings)
 
 
@@ -300,11 +299,11 @@ def test_output_moves_in_a_write():
 def test_output_moves_in_an_en_low_cycle():
     macro = march_macro()
     cycles = pattern.march()
-    ignored = READS[9] + 1
+    ignored = READS[7] + 1
     assert not cycles[ignored].enable
     edge = macro.edges[ignored]
     name = march.OUTPUTS[4]
-    held = (cycles[READS[9]].data >> 4) & 1 ^ 1
+    held = (cycles[READS[7]].data >> 4) & 1 ^ 1
     macro.add(name, edge + 1.0, 1 - held)
     macro.add(name, edge + 5.0, held)
     macro.add(name, edge + 7.4, 1 - held)
@@ -378,7 +377,7 @@ def test_no_pulse_in_an_access():
     assert result.wordline_pulses_max == 1
 
 
-@pytest.mark.parametrize("cycle", [0, 1] + IGNORED)
+@pytest.mark.parametrize("cycle", IGNORED)
 def test_pulse_with_en_low(cycle):
     macro = march_macro()
     assert not macro.cycles[cycle].enable
@@ -540,7 +539,7 @@ def test_missing_clock_edge_fails():
     macro = march_macro()
     macro.remove(march.CLOCK, macro.edges[-1])
     macro.remove(march.CLOCK, macro.edges[-1] + pattern.HIGH_TIME)
-    with pytest.raises(MarchError, match="73 rising clock edges"):
+    with pytest.raises(MarchError, match="67 rising clock edges"):
         analyse(macro.waves(), pattern.march(), VDD)
 
 
@@ -548,7 +547,7 @@ def test_clock_glitch_fails():
     macro = march_macro()
     macro.add(march.CLOCK, macro.edges[3] + 5.0, 1)
     macro.add(march.CLOCK, macro.edges[3] + 5.5, 0)
-    with pytest.raises(MarchError, match="75 rising clock edges"):
+    with pytest.raises(MarchError, match="69 rising clock edges"):
         analyse(macro.waves(), pattern.march(), VDD)
 
 
@@ -627,7 +626,7 @@ def test_post_prints_figures(tmp_path):
     assert run.returncode == 0, run.stderr
     printed = figures(run.stdout)
     assert printed["bit_errors"] == "0"
-    assert printed["bits_compared"] == "992"
+    assert printed["bits_compared"] == "1056"
     assert float(printed["access_ns"]) == pytest.approx(ACCESS)
     assert float(printed["wce_lead_ps"]) == pytest.approx(1150.0)
     assert set(printed) == {"bit_errors", "bits_compared", "reads_timed",

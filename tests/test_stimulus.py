@@ -135,48 +135,84 @@ def test_sources_follow_the_supply_ramp(bench):
 # ------------------------------------------------------------------------------
 def test_march_schedule():
     cycles = pattern.march()
-    assert len(cycles) == 74
-    assert all(not cycle.enable for cycle in cycles[:2])
+    assert len(cycles) == 68
 
-    writes = [cycle for cycle in cycles[2:20] if cycle.write]
+    writes = [cycle for cycle in cycles[:17] if cycle.write]
     assert [cycle.address for cycle in writes] == list(range(16))
     assert all(cycle.enable for cycle in writes)
     assert writes[5].data == 0x5555 and writes[6].data == 0xAAAA
 
     # Reads straight after a write, of a neighbour and of the same row
-    assert cycles[11] == pattern.Cycle(1, 1, 9, 0x5555)
-    assert cycles[12] == pattern.Cycle(1, 0, 8, 0x5555)
-    assert cycles[18] == pattern.Cycle(1, 1, 15, 0x5555)
-    assert cycles[19] == pattern.Cycle(1, 0, 15, 0xAAAA)
+    assert cycles[1] == pattern.Cycle(1, 1, 1, 0x5555)
+    assert cycles[2] == pattern.Cycle(1, 0, 0, 0x5555)
+    assert cycles[16] == pattern.Cycle(1, 1, 15, 0x5555)
+    assert cycles[17] == pattern.Cycle(1, 0, 15, 0xAAAA)
 
-    reads = cycles[20:38]
-    assert [cycle.address for cycle in reads] == list(range(8)) + [8, 9] + list(range(8, 16))
-    assert reads[8] == pattern.Cycle(0, 1, 8, 0x5555)
-    assert reads[9] == pattern.Cycle(0, 0, 9, 0xAAAA)
-    assert reads[0] == pattern.Cycle(1, 0, 0, 0x5555)
+    reads = cycles[17:34]
+    assert [cycle.address for cycle in reads] == ([15, 14, 13, 12, 11, 10, 9, 8, 7]
+                                                  + list(range(8, 0, -1)))
+    assert reads[7] == pattern.Cycle(0, 1, 8, 0x5555)
+    assert reads[8] == pattern.Cycle(0, 0, 7, 0xAAAA)
+    assert reads[9] == pattern.Cycle(1, 0, 8, 0x5555)
 
-    inverse = [cycle for cycle in cycles[38:56] if cycle.write]
+    inverse = [cycle for cycle in cycles[34:51] if cycle.write]
     assert [cycle.address for cycle in inverse] == list(range(15, -1, -1))
+    assert all(cycle.enable for cycle in inverse)
     assert inverse[0] == pattern.Cycle(1, 1, 15, 0xAAAA)
-    assert cycles[47] == pattern.Cycle(1, 1, 6, 0x5555)
-    assert cycles[48] == pattern.Cycle(1, 0, 7, 0x5555)
-    assert cycles[54] == pattern.Cycle(1, 1, 0, 0x5555)
-    assert cycles[55] == pattern.Cycle(1, 0, 0, 0xAAAA)
+    assert cycles[35] == pattern.Cycle(1, 1, 14, 0x5555)
+    assert cycles[36] == pattern.Cycle(1, 0, 15, 0x5555)
+    assert cycles[50] == pattern.Cycle(1, 1, 0, 0x5555)
+    assert cycles[51] == pattern.Cycle(1, 0, 0, 0xAAAA)
 
-    reads = cycles[56:74]
-    assert [cycle.address for cycle in reads] == ([15, 14, 13, 12, 11, 10, 9, 8, 7, 6]
-                                                  + list(range(7, -1, -1)))
-    assert reads[8] == pattern.Cycle(0, 1, 7, 0x5555)
-    assert reads[9] == pattern.Cycle(0, 0, 6, 0xAAAA)
-    assert reads[0] == pattern.Cycle(1, 0, 15, 0x5555)
+    reads = cycles[51:68]
+    assert [cycle.address for cycle in reads] == list(range(10)) + list(range(8, 15))
+    assert reads[8] == pattern.Cycle(0, 1, 8, 0xAAAA)
+    assert reads[9] == pattern.Cycle(0, 0, 9, 0x5555)
+    assert reads[10] == pattern.Cycle(1, 0, 8, 0xAAAA)
 
 
 # Every read but the first flips every bit of Q, so each one is timed.
 def test_march_reads_alternate():
     words = [pattern.inverse(cycle.data) for cycle in pattern.march()
              if cycle.enable and not cycle.write]
-    assert len(words) == 36
+    assert len(words) == 32
     assert all(first ^ second == pattern.WORD_MASK for first, second in zip(words, words[1:]))
+
+
+# Every row is read once with its checkerboard word and once with the inverse.
+def test_march_covers_every_row():
+    stored = {}
+    read = {True: [], False: []}
+    for cycle in pattern.march():
+        if cycle.enable and cycle.write:
+            stored[cycle.address] = cycle.data
+        elif cycle.enable:
+            word = stored[cycle.address]
+            assert cycle.data == pattern.inverse(word)
+            read[word == pattern.checkerboard(cycle.address)].append(cycle.address)
+    assert sorted(read[True]) == list(range(16))
+    assert sorted(read[False]) == list(range(16))
+
+
+# Each half holds a read of the row just written, a read just after a write of
+# a neighbour one address bit away with the opposite word, and EN low with WE
+# high and with WE low. The EN-low write drives the inverse of the stored word
+# into the row read next, as that read drives D.
+@pytest.mark.parametrize("half", [slice(0, 34), slice(34, 68)])
+def test_march_cycle_kinds(half):
+    cycles = pattern.march()[half]
+    after_write = [(write, read) for write, read in zip(cycles, cycles[1:])
+                   if write.enable and write.write and read.enable and not read.write]
+    assert any(read.address == write.address for write, read in after_write)
+    assert any(bin(read.address ^ write.address).count("1") == 1 and read.data == write.data
+               for write, read in after_write)
+    assert any(not cycle.enable and not cycle.write for cycle in cycles)
+
+    ignored = [index for index, cycle in enumerate(cycles) if not cycle.enable and cycle.write]
+    assert len(ignored) == 1
+    following = next(cycle for cycle in cycles[ignored[0] + 1:] if cycle.enable)
+    assert following.address == cycles[ignored[0]].address
+    assert not following.write and following.data == cycles[ignored[0]].data
 
 
 def test_checkerboard():
@@ -216,7 +252,7 @@ def test_standby_window_starts_40_ns_after_the_last_edge():
 
 
 def test_march_stop_time():
-    assert parameters(committed("march"))["stop_time"] == pytest.approx(612.0)
+    assert parameters(committed("march"))["stop_time"] == pytest.approx(564.0)
 
 
 # ------------------------------------------------------------------------------
