@@ -39,6 +39,11 @@ class Result:
     bitline_split_mv: float = 0.0
     wce_lead_ps: float = 0.0
     bdt_wordline_ps: float = 0.0
+    clk_bdt_ns: float = 0.0
+    bdt_wordline_ns: float = 0.0
+    wordline_sae_ns: float = 0.0
+    sae_q_ns: float = 0.0
+    wordline_sae_min_ps: float = 0.0
     findings: list = field(default_factory=list)
 
     def figures(self):
@@ -50,7 +55,12 @@ class Result:
                 ("access_ns", f"{self.access_ns:.4f}"),
                 ("bitline_split_mv", f"{self.bitline_split_mv:.1f}"),
                 ("wce_lead_ps", f"{self.wce_lead_ps:.1f}"),
-                ("bdt_wordline_ps", f"{self.bdt_wordline_ps:.1f}")]
+                ("bdt_wordline_ps", f"{self.bdt_wordline_ps:.1f}"),
+                ("clk_bdt_ns", f"{self.clk_bdt_ns:.4f}"),
+                ("bdt_wordline_ns", f"{self.bdt_wordline_ns:.4f}"),
+                ("wordline_sae_ns", f"{self.wordline_sae_ns:.4f}"),
+                ("sae_q_ns", f"{self.sae_q_ns:.4f}"),
+                ("wordline_sae_min_ps", f"{self.wordline_sae_min_ps:.1f}")]
 
 
 # ------------------------------------------------------------------------------
@@ -138,6 +148,8 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
     splits = []
     leads = []
     precharge_gaps = []
+    sense_delays = []
+    slowest = None
     last_read = None
 
     for index, (cycle, word) in enumerate(zip(cycles, expected_words(cycles))):
@@ -160,6 +172,7 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
 
         # BDT fall ahead of the addressed wordline
         falls = between(bdt_falls, start, end)
+        fired = []
         if cycle.enable:
             fired = between(wordline_rises[cycle.address], start, end)
             if len(falls) == 0:
@@ -184,6 +197,7 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
         initial = [int(value_at(time, output, start) > half) for output in outputs]
         wrong = 0
         timed = 0
+        read_moves = []
         for bit in range(pattern.WORD_BITS):
             expected = (word >> bit) & 1
             missed = levels[bit] != expected
@@ -191,6 +205,7 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
                 moves = between(output_moves[bit], start, sample)
                 if len(moves):
                     access_times.append(moves.max() - start)
+                    read_moves.append(moves.max())
                     timed += 1
                 else:
                     missed = True
@@ -210,6 +225,13 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
                 split = (value_at(time, bitlines[bit], sense[0])
                          - value_at(time, complements[bit], sense[0]))
                 splits.append(split if (word >> bit) & 1 else -split)
+            if len(fired):
+                sense_delays.append(sense[0] - fired[0])
+
+        # Edges of the slowest read
+        if read_moves and (slowest is None or max(read_moves) - start > slowest[0]):
+            slowest = (max(read_moves) - start, name, start, falls[:1], fired[:1], sense[:1],
+                       max(read_moves))
 
         # WCE lead over BDT
         if len(falls) == 0:
@@ -230,6 +252,13 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
         failures.append("no Q transition was timed")
     if not precharge_gaps:
         failures.append("no wordline rise was timed against a BDT fall")
+    if not sense_delays:
+        failures.append("no SAE rise was timed against a wordline rise")
+    if slowest is not None:
+        _, slowest_name, read_start, fall, rise, sense, last_move = slowest
+        for found, edge_name in ((fall, "BDT fall"), (rise, "wordline rise"), (sense, "SAE rise")):
+            if len(found) == 0:
+                failures.append(f"{slowest_name}, the slowest read, has no {edge_name}")
     if failures:
         raise MarchError("; ".join(failures))
 
@@ -239,6 +268,13 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
     result.bitline_split_mv = min(splits) * 1e3
     result.wce_lead_ps = min(leads) * 1e12
     result.bdt_wordline_ps = min(precharge_gaps) * 1e12
+    result.wordline_sae_min_ps = min(sense_delays) * 1e12
+
+    # Access breakdown of the slowest read
+    result.clk_bdt_ns = (fall[0] - read_start) / NS
+    result.bdt_wordline_ns = (rise[0] - fall[0]) / NS
+    result.wordline_sae_ns = (sense[0] - rise[0]) / NS
+    result.sae_q_ns = (last_move - sense[0]) / NS
     return result
 
 

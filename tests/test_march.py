@@ -278,6 +278,103 @@ def test_no_transition_timed_fails():
 
 
 # ------------------------------------------------------------------------------
+# Access breakdown
+# ------------------------------------------------------------------------------
+def breakdown(result):
+    return (result.clk_bdt_ns, result.bdt_wordline_ns, result.wordline_sae_ns, result.sae_q_ns)
+
+
+def slow_read(macro, read, bdt_fall, wordline_on, sae_rise, access, bit=6):
+    edge = macro.edges[read]
+    row = macro.cycles[read].address
+    macro.move(march.BDT, edge + BDT_FALL, edge + bdt_fall)
+    macro.move(march.WORDLINES[row], edge + WORDLINE_ON, edge + wordline_on)
+    macro.move(march.SAE, edge + SAE_RISE, edge + sae_rise)
+    macro.move(march.OUTPUTS[bit], edge + ACCESS, edge + access)
+
+
+def test_breakdown_of_a_clean_run():
+    result = analyse(march_macro().waves(), pattern.march(), VDD)
+
+    expected = (BDT_FALL, WORDLINE_ON - BDT_FALL, SAE_RISE - WORDLINE_ON, ACCESS - SAE_RISE)
+    assert breakdown(result) == pytest.approx(expected, abs=1e-6)
+    assert sum(breakdown(result)) == pytest.approx(result.access_ns, abs=1e-6)
+    assert result.wordline_sae_min_ps == pytest.approx(1e3 * (SAE_RISE - WORDLINE_ON), abs=0.01)
+
+
+# The slower read sets the breakdown, whichever of the two comes first.
+@pytest.mark.parametrize("first, second", [(2.1, 1.8), (1.8, 2.1)])
+def test_breakdown_of_the_slowest_read(first, second):
+    macro = march_macro()
+    slow_read(macro, READS[4], 0.45, 0.65, 1.05, first)
+    slow_read(macro, READS[20], 0.30, 0.80, 1.25, second, bit=11)
+
+    result = analyse(macro.waves(), pattern.march(), VDD)
+
+    slowest = (0.45, 0.20, 0.40, 1.05) if first > second else (0.30, 0.50, 0.45, 0.85)
+    assert result.bit_errors == 0
+    assert result.access_ns == pytest.approx(2.1, abs=1e-6)
+    assert breakdown(result) == pytest.approx(slowest, abs=1e-6)
+    assert sum(breakdown(result)) == pytest.approx(result.access_ns, abs=1e-6)
+
+
+def test_breakdown_ends_at_the_last_q_crossing():
+    macro = march_macro()
+    read = READS[9]
+    slow_read(macro, read, BDT_FALL, WORDLINE_ON, SAE_RISE, 1.7, bit=2)
+    slow_read(macro, read, BDT_FALL, WORDLINE_ON, SAE_RISE, 2.3, bit=13)
+
+    result = analyse(macro.waves(), pattern.march(), VDD)
+
+    assert result.access_ns == pytest.approx(2.3, abs=1e-6)
+    assert result.sae_q_ns == pytest.approx(2.3 - SAE_RISE, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.15, 0.45), (0.45, 0.15)])
+def test_wordline_sae_min_in_both_orders(first, second):
+    macro = march_macro()
+    for read, delay in zip((READS[3], READS[25]), (first, second)):
+        edge = macro.edges[read]
+        macro.move(march.SAE, edge + SAE_RISE, edge + WORDLINE_ON + delay)
+
+    result = analyse(macro.waves(), pattern.march(), VDD)
+
+    assert result.wordline_sae_min_ps == pytest.approx(150.0, abs=0.01)
+
+
+@pytest.mark.parametrize("edge_name", ["BDT fall", "wordline rise", "SAE rise"])
+def test_breakdown_without_an_edge_fails(edge_name):
+    macro = march_macro()
+    read = READS[14]
+    edge = macro.edges[read]
+    slow_read(macro, read, BDT_FALL, WORDLINE_ON, SAE_RISE, 2.2)
+    if edge_name == "BDT fall":
+        macro.remove(march.BDT, edge + BDT_FALL)
+        macro.remove(march.BDT, edge + BDT_RISE)
+    elif edge_name == "wordline rise":
+        row = macro.cycles[read].address
+        macro.remove(march.WORDLINES[row], edge + WORDLINE_ON)
+        macro.remove(march.WORDLINES[row], edge + WORDLINE_OFF)
+    else:
+        macro.remove(march.SAE, edge + SAE_RISE)
+        macro.remove(march.SAE, edge + pattern.HIGH_TIME)
+
+    with pytest.raises(MarchError, match=f"cycle {read} .*the slowest read, has no {edge_name}"):
+        analyse(macro.waves(), pattern.march(), VDD)
+
+
+def test_no_wordline_before_sae_fails():
+    macro = march_macro()
+    for read in READS:
+        edge = macro.edges[read]
+        row = macro.cycles[read].address
+        macro.remove(march.WORDLINES[row], edge + WORDLINE_ON)
+        macro.remove(march.WORDLINES[row], edge + WORDLINE_OFF)
+    with pytest.raises(MarchError, match="no SAE rise was timed against a wordline rise"):
+        analyse(macro.waves(), pattern.march(), VDD)
+
+
+# ------------------------------------------------------------------------------
 # Held output
 # ------------------------------------------------------------------------------
 def test_output_moves_in_a_write():
@@ -632,7 +729,16 @@ def test_post_prints_figures(tmp_path):
     assert set(printed) == {"bit_errors", "bits_compared", "reads_timed",
                             "wordline_pulses_min", "wordline_pulses_max",
                             "access_ns", "bitline_split_mv", "wce_lead_ps",
-                            "bdt_wordline_ps"}
+                            "bdt_wordline_ps", "clk_bdt_ns", "bdt_wordline_ns",
+                            "wordline_sae_ns", "sae_q_ns", "wordline_sae_min_ps"}
+
+    # The printed parts add up to the printed access within their rounding.
+    parts = [float(printed[name]) for name in
+             ("clk_bdt_ns", "bdt_wordline_ns", "wordline_sae_ns", "sae_q_ns")]
+    assert parts == pytest.approx([BDT_FALL, WORDLINE_ON - BDT_FALL,
+                                   SAE_RISE - WORDLINE_ON, ACCESS - SAE_RISE], abs=1e-4)
+    assert abs(sum(parts) - float(printed["access_ns"])) <= 2.5e-4
+    assert float(printed["wordline_sae_min_ps"]) == pytest.approx(300.0)
 
 
 def test_post_reports_bit_errors(tmp_path):
