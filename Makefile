@@ -8,9 +8,12 @@ MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magi
 
 # Sign-off jobs
 # A macro run peaks near 3 GB, so the jobs are the lesser of the cores and the
-# available memory in 3 GB parts, and at least one.
+# available memory in 3 GB parts, and at least one. They are also held to 6, so
+# that the runs that go at once fit in 20 GB.
+MAX_JOBS   := 6
 JOBS       ?= $(shell cores=$$(nproc); parts=$$(awk '/^MemAvailable/ {print int($$2 / 3145728)}' /proc/meminfo); \
-                jobs=$$(( cores < parts ? cores : parts )); echo $$(( jobs > 0 ? jobs : 1 )))
+                jobs=$$(( cores < parts ? cores : parts )); jobs=$$(( jobs < $(MAX_JOBS) ? jobs : $(MAX_JOBS) )); \
+                echo $$(( jobs > 0 ? jobs : 1 )))
 PACKAGES   := numpy scipy pytest matplotlib
 
 # Post scripts run as python3, so the project's venv goes first on PATH.
