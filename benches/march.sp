@@ -91,6 +91,8 @@ cwire_q15  q15 0 10f
 * Transient
 * A 50 ps maximum step halves the run against 25 ps and reads access 23 ps
 * later at tt, so the step is kept at 50 ps.
+* Against 50 ps, 100 ps moved access by +1.4% and the split by -39 mV, and 200 ps
+* by +2.1% and -38 mV (commit daa94e9, signoff sim at tt, extracted array).
 * KLU matched the default solver to 5 pV over the first 120 ns of the extracted
 * march at tt, and took 27% less time once the netlist was read.
 .option klu

@@ -94,7 +94,7 @@ def march():
     # The clock stays low for 10 ns after the supply ramp, which clears the
     # fired and done latches and precharges the bitlines, so the march opens
     # with a write and no idle cycle. Row 0 is read straight after row 1 is
-    # written: it holds the opposite word, so its read needs the bitline that
+    # written. It holds the opposite word, so its read needs the bitline that
     # the write pulled to ground fully restored.
     for row in range(ROWS):
         schedule.write(row, checkerboard(row))
@@ -102,8 +102,8 @@ def march():
             schedule.read(0)
 
     # Reads downward from the last row written
-    # Every read takes a row of the other parity than the read before it, so
-    # every bit of Q flips and is timed.
+    # Each read takes a row of the other parity than the read before, so every
+    # bit of Q flips and is timed.
     for row in reversed(range(1, ROWS)):
         schedule.read(row)
         if row == 9:
