@@ -161,8 +161,7 @@ def read_indices(cycles):
 
 READS = read_indices(pattern.march())
 WRITES = [index for index, cycle in enumerate(pattern.march()) if cycle.enable and cycle.write]
-IGNORED = [index for index, cycle in enumerate(pattern.march())
-           if not cycle.enable and index > 1]
+IGNORED = [index for index, cycle in enumerate(pattern.march()) if not cycle.enable]
 
 
 # ------------------------------------------------------------------------------
@@ -170,18 +169,18 @@ IGNORED = [index for index, cycle in enumerate(pattern.march())
 # ------------------------------------------------------------------------------
 def test_schedule_shape():
     cycles = pattern.march()
-    assert len(cycles) == 74
-    assert len(READS) == 36
+    assert len(cycles) == 68
+    assert len(READS) == 32
     assert sum(cycle.enable and cycle.write for cycle in cycles) == 32
-    assert sum(not cycle.enable for cycle in cycles) == 6
+    assert sum(not cycle.enable for cycle in cycles) == 4
 
 
 def test_clean_run_figures():
     result = analyse(march_macro().waves(), pattern.march(), VDD)
 
     assert result.bit_errors == 0
-    assert result.bits_compared == 36 * 16 + 26 * 16
-    assert result.reads_timed == 36
+    assert result.bits_compared == 32 * 16 + 34 * 16
+    assert result.reads_timed == 32
     assert result.wordline_pulses_min == 1
     assert result.wordline_pulses_max == 1
     assert result.access_ns == pytest.approx(ACCESS, abs=1e-6)
@@ -266,7 +265,7 @@ def test_output_that_never_moves():
 
     # It is wrong in this read and right again in the next.
     assert result.bit_errors == 1
-    assert result.reads_timed == 36
+    assert result.reads_timed == 32
     assert any(f"cycle {read} " in finding for finding in result.findings)
 
 
@@ -275,6 +274,103 @@ def test_no_transition_timed_fails():
     for name in march.OUTPUTS:
         macro.digital[name][1].clear()
     with pytest.raises(MarchError, match="no Q transition"):
+        analyse(macro.waves(), pattern.march(), VDD)
+
+
+# ------------------------------------------------------------------------------
+# Access breakdown
+# ------------------------------------------------------------------------------
+def breakdown(result):
+    return (result.clk_bdt_ns, result.bdt_wordline_ns, result.wordline_sae_ns, result.sae_q_ns)
+
+
+def slow_read(macro, read, bdt_fall, wordline_on, sae_rise, access, bit=6):
+    edge = macro.edges[read]
+    row = macro.cycles[read].address
+    macro.move(march.BDT, edge + BDT_FALL, edge + bdt_fall)
+    macro.move(march.WORDLINES[row], edge + WORDLINE_ON, edge + wordline_on)
+    macro.move(march.SAE, edge + SAE_RISE, edge + sae_rise)
+    macro.move(march.OUTPUTS[bit], edge + ACCESS, edge + access)
+
+
+def test_breakdown_of_a_clean_run():
+    result = analyse(march_macro().waves(), pattern.march(), VDD)
+
+    expected = (BDT_FALL, WORDLINE_ON - BDT_FALL, SAE_RISE - WORDLINE_ON, ACCESS - SAE_RISE)
+    assert breakdown(result) == pytest.approx(expected, abs=1e-6)
+    assert sum(breakdown(result)) == pytest.approx(result.access_ns, abs=1e-6)
+    assert result.wordline_sae_min_ps == pytest.approx(1e3 * (SAE_RISE - WORDLINE_ON), abs=0.01)
+
+
+# The slower read sets the breakdown, whichever of the two comes first.
+@pytest.mark.parametrize("first, second", [(2.1, 1.8), (1.8, 2.1)])
+def test_breakdown_of_the_slowest_read(first, second):
+    macro = march_macro()
+    slow_read(macro, READS[4], 0.45, 0.65, 1.05, first)
+    slow_read(macro, READS[20], 0.30, 0.80, 1.25, second, bit=11)
+
+    result = analyse(macro.waves(), pattern.march(), VDD)
+
+    slowest = (0.45, 0.20, 0.40, 1.05) if first > second else (0.30, 0.50, 0.45, 0.85)
+    assert result.bit_errors == 0
+    assert result.access_ns == pytest.approx(2.1, abs=1e-6)
+    assert breakdown(result) == pytest.approx(slowest, abs=1e-6)
+    assert sum(breakdown(result)) == pytest.approx(result.access_ns, abs=1e-6)
+
+
+def test_breakdown_ends_at_the_last_q_crossing():
+    macro = march_macro()
+    read = READS[9]
+    slow_read(macro, read, BDT_FALL, WORDLINE_ON, SAE_RISE, 1.7, bit=2)
+    slow_read(macro, read, BDT_FALL, WORDLINE_ON, SAE_RISE, 2.3, bit=13)
+
+    result = analyse(macro.waves(), pattern.march(), VDD)
+
+    assert result.access_ns == pytest.approx(2.3, abs=1e-6)
+    assert result.sae_q_ns == pytest.approx(2.3 - SAE_RISE, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.15, 0.45), (0.45, 0.15)])
+def test_wordline_sae_min_in_both_orders(first, second):
+    macro = march_macro()
+    for read, delay in zip((READS[3], READS[25]), (first, second)):
+        edge = macro.edges[read]
+        macro.move(march.SAE, edge + SAE_RISE, edge + WORDLINE_ON + delay)
+
+    result = analyse(macro.waves(), pattern.march(), VDD)
+
+    assert result.wordline_sae_min_ps == pytest.approx(150.0, abs=0.01)
+
+
+@pytest.mark.parametrize("edge_name", ["BDT fall", "wordline rise", "SAE rise"])
+def test_breakdown_without_an_edge_fails(edge_name):
+    macro = march_macro()
+    read = READS[14]
+    edge = macro.edges[read]
+    slow_read(macro, read, BDT_FALL, WORDLINE_ON, SAE_RISE, 2.2)
+    if edge_name == "BDT fall":
+        macro.remove(march.BDT, edge + BDT_FALL)
+        macro.remove(march.BDT, edge + BDT_RISE)
+    elif edge_name == "wordline rise":
+        row = macro.cycles[read].address
+        macro.remove(march.WORDLINES[row], edge + WORDLINE_ON)
+        macro.remove(march.WORDLINES[row], edge + WORDLINE_OFF)
+    else:
+        macro.remove(march.SAE, edge + SAE_RISE)
+        macro.remove(march.SAE, edge + pattern.HIGH_TIME)
+
+    with pytest.raises(MarchError, match=f"cycle {read} .*the slowest read, has no {edge_name}"):
+        analyse(macro.waves(), pattern.march(), VDD)
+
+
+def test_no_wordline_before_sae_fails():
+    macro = march_macro()
+    for read in READS:
+        edge = macro.edges[read]
+        row = macro.cycles[read].address
+        macro.remove(march.WORDLINES[row], edge + WORDLINE_ON)
+        macro.remove(march.WORDLINES[row], edge + WORDLINE_OFF)
+    with pytest.raises(MarchError, match="no SAE rise was timed against a wordline rise"):
         analyse(macro.waves(), pattern.march(), VDD)
 
 
@@ -300,11 +396,11 @@ def test_output_moves_in_a_write():
 def test_output_moves_in_an_en_low_cycle():
     macro = march_macro()
     cycles = pattern.march()
-    ignored = READS[9] + 1
+    ignored = READS[7] + 1
     assert not cycles[ignored].enable
     edge = macro.edges[ignored]
     name = march.OUTPUTS[4]
-    held = (cycles[READS[9]].data >> 4) & 1 ^ 1
+    held = (cycles[READS[7]].data >> 4) & 1 ^ 1
     macro.add(name, edge + 1.0, 1 - held)
     macro.add(name, edge + 5.0, held)
     macro.add(name, edge + 7.4, 1 - held)
@@ -378,7 +474,7 @@ def test_no_pulse_in_an_access():
     assert result.wordline_pulses_max == 1
 
 
-@pytest.mark.parametrize("cycle", [0, 1] + IGNORED)
+@pytest.mark.parametrize("cycle", IGNORED)
 def test_pulse_with_en_low(cycle):
     macro = march_macro()
     assert not macro.cycles[cycle].enable
@@ -540,7 +636,7 @@ def test_missing_clock_edge_fails():
     macro = march_macro()
     macro.remove(march.CLOCK, macro.edges[-1])
     macro.remove(march.CLOCK, macro.edges[-1] + pattern.HIGH_TIME)
-    with pytest.raises(MarchError, match="73 rising clock edges"):
+    with pytest.raises(MarchError, match="67 rising clock edges"):
         analyse(macro.waves(), pattern.march(), VDD)
 
 
@@ -548,7 +644,7 @@ def test_clock_glitch_fails():
     macro = march_macro()
     macro.add(march.CLOCK, macro.edges[3] + 5.0, 1)
     macro.add(march.CLOCK, macro.edges[3] + 5.5, 0)
-    with pytest.raises(MarchError, match="75 rising clock edges"):
+    with pytest.raises(MarchError, match="69 rising clock edges"):
         analyse(macro.waves(), pattern.march(), VDD)
 
 
@@ -627,13 +723,22 @@ def test_post_prints_figures(tmp_path):
     assert run.returncode == 0, run.stderr
     printed = figures(run.stdout)
     assert printed["bit_errors"] == "0"
-    assert printed["bits_compared"] == "992"
+    assert printed["bits_compared"] == "1056"
     assert float(printed["access_ns"]) == pytest.approx(ACCESS)
     assert float(printed["wce_lead_ps"]) == pytest.approx(1150.0)
     assert set(printed) == {"bit_errors", "bits_compared", "reads_timed",
                             "wordline_pulses_min", "wordline_pulses_max",
                             "access_ns", "bitline_split_mv", "wce_lead_ps",
-                            "bdt_wordline_ps"}
+                            "bdt_wordline_ps", "clk_bdt_ns", "bdt_wordline_ns",
+                            "wordline_sae_ns", "sae_q_ns", "wordline_sae_min_ps"}
+
+    # The printed parts add up to the printed access within their rounding.
+    parts = [float(printed[name]) for name in
+             ("clk_bdt_ns", "bdt_wordline_ns", "wordline_sae_ns", "sae_q_ns")]
+    assert parts == pytest.approx([BDT_FALL, WORDLINE_ON - BDT_FALL,
+                                   SAE_RISE - WORDLINE_ON, ACCESS - SAE_RISE], abs=1e-4)
+    assert abs(sum(parts) - float(printed["access_ns"])) <= 2.5e-4
+    assert float(printed["wordline_sae_min_ps"]) == pytest.approx(300.0)
 
 
 def test_post_reports_bit_errors(tmp_path):
