@@ -57,12 +57,18 @@ cwire_q15 q15 0 10f
 * ------------------------------------------------------------------------------
 * Input buffers
 * ------------------------------------------------------------------------------
-* BDT and SAE load all 16 columns (about 130 fF and 220 fF of gate and wire),
-* so buf_8 drives them. WCE (about 75 fF) takes buf_4. A wordline (about 45 fF)
-* and a single dl stay on buf_2.
-xbuffer_bdt  bdt_pin  0 0 vdd vdd bdt  sky130_fd_sc_hd__buf_8
-xbuffer_wce  wce_pin  0 0 vdd vdd wce  sky130_fd_sc_hd__buf_4
-xbuffer_sae  sae_pin  0 0 vdd vdd sae  sky130_fd_sc_hd__buf_8
+* BDT, WCE and SAE come through the control's own last stages, so that their
+* edges into the 16 columns move with the corner as in the macro. The NAND's
+* second input (read) is already high when the delayed edge arrives, so it is
+* tied high. A wordline and a single dl stay on buf_2.
+xbuffer_bdt  bdt_pin  0 0 vdd vdd bdt_logic sky130_fd_sc_hd__buf_2
+xbdtinv      bdt_logic 0 0 vdd vdd bdt_inverse sky130_fd_sc_hd__inv_8
+xbdt         bdt_inverse 0 0 vdd vdd bdt sky130_fd_sc_hd__inv_16
+xbuffer_wel  wel_pin  0 0 vdd vdd wel sky130_fd_sc_hd__buf_2
+xwce         wel wce vdd 0 linetag_wce_driver
+xbuffer_sae  sae_pin  0 0 vdd vdd sae_delayed sky130_fd_sc_hd__buf_2
+xsaeb        sae_delayed vdd 0 0 vdd vdd saeb sky130_fd_sc_hd__nand2_2
+xsae         saeb 0 0 vdd vdd sae sky130_fd_sc_hd__inv_16
 xbuffer_wl0  idle_pin 0 0 vdd vdd wl0  sky130_fd_sc_hd__buf_2
 xbuffer_wl1  idle_pin 0 0 vdd vdd wl1  sky130_fd_sc_hd__buf_2
 xbuffer_wl2  idle_pin 0 0 vdd vdd wl2  sky130_fd_sc_hd__buf_2
@@ -100,11 +106,14 @@ xbuffer_dl15 odd_pin  0 0 vdd vdd dl15 sky130_fd_sc_hd__buf_2
 * Stimulus
 * ------------------------------------------------------------------------------
 * Cycles of 8 ns, edge of CLK at 2 + 8k ns, edges 0.1 ns early for the buffers.
+* BDT's pin leads the wordline's by 0.55 ns and SAE's pin starts with it, so that
+* BDT still falls first and the wordline to SAE interval is near the macro's
+* (about 0.2 ns at tt) once the control's stages have added their delay.
 * cycle   1         2              3               4         5
 * access  R5=AAAA   W5=5555        W10=AAAA        R5=5555   R10=AAAA
 * The first read sets every Q from its unknown power-up state, so each later
-* read flips all 16 outputs. WE stays latched low across the two writes, and
-* data moves while CLK is low.
+* read flips all 16 outputs. The latched WE is high across the two writes, so
+* WCE is low there, and data moves while CLK is low.
 vidle    idle_pin 0 0
 vwl5     wl5_pin  0 pwl(
 + 0n 0  2.45n 0  2.55n {vdd}  3.25n {vdd}  3.35n 0  10.45n 0  10.55n {vdd}
@@ -113,13 +122,13 @@ vwl10    wl10_pin 0 pwl(
 + 0n 0  18.45n 0  18.55n {vdd}  19.25n {vdd}  19.35n 0  34.45n 0  34.55n {vdd}
 + 35.25n {vdd}  35.35n 0)
 vbdt     bdt_pin  0 pwl(
-+ 0n {vdd}  2.2n {vdd}  2.3n 0  3.45n 0  3.55n {vdd}  10.2n {vdd}  10.3n 0
-+ 11.45n 0  11.55n {vdd}  18.2n {vdd}  18.3n 0  19.45n 0  19.55n {vdd}  26.2n {vdd}
-+ 26.3n 0  27.45n 0  27.55n {vdd}  34.2n {vdd}  34.3n 0  35.45n 0  35.55n {vdd})
-vwce     wce_pin  0 pwl(0n {vdd}  6.15n {vdd}  6.25n 0  22.15n 0  22.25n {vdd})
++ 0n {vdd}  1.9n {vdd}  2.0n 0  3.45n 0  3.55n {vdd}  9.9n {vdd}  10.0n 0
++ 11.45n 0  11.55n {vdd}  17.9n {vdd}  18.0n 0  19.45n 0  19.55n {vdd}  25.9n {vdd}
++ 26.0n 0  27.45n 0  27.55n {vdd}  33.9n {vdd}  34.0n 0  35.45n 0  35.55n {vdd})
+vwel     wel_pin  0 pwl(0n 0  6.15n 0  6.25n {vdd}  22.15n {vdd}  22.25n 0)
 vsae     sae_pin  0 pwl(
-+ 0n 0  2.75n 0  2.85n {vdd}  5.85n {vdd}  5.95n 0  26.75n 0  26.85n {vdd}
-+ 29.85n {vdd}  29.95n 0  34.75n 0  34.85n {vdd}  37.85n {vdd}  37.95n 0)
++ 0n 0  2.45n 0  2.55n {vdd}  5.85n {vdd}  5.95n 0  26.45n 0  26.55n {vdd}
++ 29.85n {vdd}  29.95n 0  34.45n 0  34.55n {vdd}  37.85n {vdd}  37.95n 0)
 veven    even_pin 0 pwl(0n 0  6.05n 0  6.15n {vdd}  14.05n {vdd}  14.15n 0)
 vodd     odd_pin  0 pwl(0n {vdd}  6.05n {vdd}  6.15n 0  14.05n 0  14.15n {vdd})
 
@@ -216,7 +225,7 @@ set bitline = "_bl"
 set bitline_b = "_blb"
 
 * Saved vectors
-save v(vdd) v(sae) v(wl5) v(wl10)
+save v(vdd) v(sae) v(bdt) v(wl5) v(wl10)
 let column = 0
 while column lt 16
   set c = "$&column"
@@ -290,9 +299,15 @@ while index lt length(write_starts)
   let index = index + 1
 end
 
+* Wordline to SAE in the first read, against the macro's
+meas tran wordline_rise when v(wl5)=$&half rise=1
+meas tran sense_first when v(sae)=$&half rise=1
+let wordline_sae_ps = (sense_first - wordline_rise) * 1e12
+
 * Figures
 let split_mv = split_worst * 1000
 echo "array_errors = $&errors"
 echo "split_mv = $&split_mv"
+echo "wordline_sae_ps = $&wordline_sae_ps"
 .endc
 .end

@@ -108,7 +108,7 @@ vdin   din_pin 0 pwl(
 + v(xdut.xcell10_q)={vdd} v(xdut.xcell10_qb)=0 v(xdut.xcell11_q)=0 v(xdut.xcell11_qb)={vdd}
 + v(xdut.xcell12_q)={vdd} v(xdut.xcell12_qb)=0 v(xdut.xcell13_q)=0 v(xdut.xcell13_qb)={vdd}
 + v(xdut.xcell14_q)={vdd} v(xdut.xcell14_qb)=0 v(xdut.xcell15_q)=0 v(xdut.xcell15_qb)={vdd}
-.ic v(xdut.xsense_state)=0 v(xdut.xsense_state_b)={vdd}
+.ic v(q)=0 v(xdut.xsense_qb)={vdd}
 
 * ------------------------------------------------------------------------------
 * Measurement

@@ -1,6 +1,6 @@
-* sense_tail: linetag_column tail turn-on against isolation turn-off
+* sense_tail: linetag_column tail against isolation on both SAE edges
 * ------------------------------------------------------------------------------
-* sense_tail.sp    Sense amplifier tail order on the extracted column
+* sense_tail.sp    Sense amplifier tail and isolation order, extracted column
 * ------------------------------------------------------------------------------
 .include $ROOT/spice/linetag_column.spice
 .param vdd=1.8
@@ -67,14 +67,16 @@ xbuffer_wl14 low    0 0 vdd vdd wl14 sky130_fd_sc_hd__buf_2
 xbuffer_wl15 low    0 0 vdd vdd wl15 sky130_fd_sc_hd__buf_2
 
 * One read of row 5, which holds a 0
+* BDT rises again before SAE falls, as in the macro, so the precharge is on when
+* the isolation pair reconnects the sense nodes to the bitlines.
 vhigh    high     0 {vdd}
 vlow     low      0 0
-vbdt     bdt_pin  0 pwl(0 {vdd} 1.0n {vdd} 1.1n 0 3.6n 0 3.7n {vdd})
+vbdt     bdt_pin  0 pwl(0 {vdd} 1.0n {vdd} 1.1n 0 3.0n 0 3.1n {vdd})
 vwl5     wl5_pin  0 pwl(0 0 1.3n 0 1.4n {vdd} 2.6n {vdd} 2.7n 0)
 vread    read_pin 0 pwl(0 0 1.9n 0 2.0n {vdd} 3.4n {vdd} 3.5n 0)
 
 .ic v(xdut.xcell5_q)=0 v(xdut.xcell5_qb)={vdd}
-.ic v(xdut.xsense_state)={vdd} v(xdut.xsense_state_b)=0
+.ic v(q)={vdd} v(xdut.xsense_qb)=0
 
 * ------------------------------------------------------------------------------
 * Threshold references
@@ -98,25 +100,44 @@ let vtp = abs(@m.xreference_p.msky130_fd_pr__pfet_01v8[vth])
 set vtn = "$&vtn"
 set vtp = "$&vtp"
 
-save v(vdd) v(sae) v(q) v(xdut.xsense_sae_late)
-tran 2p 4.5n
+save v(vdd) v(sae) v(q) v(xdut.xsense_iso) v(xdut.xsense_enable)
+tran 2p 5.5n
 let supply = v(vdd)[0]
 let isolation_level = supply - $vtp
 let tail_level = $vtn
 let half = supply / 2
-meas tran isolation_off when v(sae)=$&isolation_level rise=1
-meas tran tail_on when v(xdut.xsense_sae_late)=$&tail_level rise=1
+
+* Rising edge
+* The isolation pair is off once its gate passes VDD minus the pfet threshold,
+* and the tail conducts once its gate passes the nfet threshold.
+meas tran isolation_off when v(xdut.xsense_iso)=$&isolation_level rise=1
+meas tran tail_on when v(xdut.xsense_enable)=$&tail_level rise=1
 meas tran sense_rise when v(sae)=$&half rise=1
 meas tran output_fall when v(q)=$&half fall=1 from=1.9n
 
+* Falling edge
+meas tran sense_fall when v(sae)=$&half fall=1
+meas tran tail_off when v(xdut.xsense_enable)=$&tail_level fall=1
+meas tran isolation_on when v(xdut.xsense_iso)=$&isolation_level fall=1
+
+* Lines left high 1 ns after SAE falls
+* Either one would leave the pair cut off or its tail on into the next access.
+let settle = sense_fall + 1n
+meas tran enable_late find v(xdut.xsense_enable) at=$&settle
+meas tran isolation_late find v(xdut.xsense_iso) at=$&settle
+let held_lines = (enable_late gt tail_level) + (isolation_late gt tail_level)
+
 * Figures
 let margin_ps = (tail_on - isolation_off) * 1e12
+let fall_margin_ps = (isolation_on - tail_off) * 1e12
 let sense_q_ps = (output_fall - sense_rise) * 1e12
 let vtn_mv = $vtn * 1000
 let vtp_mv = $vtp * 1000
 echo "vtn_mv = $&vtn_mv"
 echo "vtp_mv = $&vtp_mv"
 echo "margin_ps = $&margin_ps"
+echo "fall_margin_ps = $&fall_margin_ps"
+echo "held_lines = $&held_lines"
 echo "sense_q_ps = $&sense_q_ps"
 .endc
 .end

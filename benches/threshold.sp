@@ -78,8 +78,10 @@ xbuffer_wl15 low_pin  0 0 vdd vdd wl15 sky130_fd_sc_hd__buf_2
 
 vhigh high_pin 0 {vdd}
 vlow  low_pin  0 0
-vbdt  bdt_pin  0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-vsae  sae_pin  0 pwl(0 0 4.5n 0 4.6n {vdd})
+* BDT rises again before SAE falls, as in the macro, and Q is read from the
+* output latch after both.
+vbdt  bdt_pin  0 pwl(0 {vdd} 1n {vdd} 1.1n 0 6.1n 0 6.2n {vdd})
+vsae  sae_pin  0 pwl(0 0 4.5n 0 4.6n {vdd} 6.5n {vdd} 6.6n 0)
 
 * ------------------------------------------------------------------------------
 * Bitline preset
@@ -117,7 +119,7 @@ vdrop_blb vdd level_blb 0
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(vdd) v(q)
+save v(vdd) v(q) v(xdut.xsense_set_b) v(xdut.xsense_reset_b)
 
 * Sign
 * The split is v(bl) - v(blb), as in the offset bench: a positive threshold
@@ -161,5 +163,25 @@ else
   let threshold_mv = ($low + $high) / 2 * 1000
   echo "threshold_mv = $&threshold_mv"
 end
+
+* Losing output gate
+* set_b and reset_b fall to set and reset the output latch. At 30 mV either side
+* the one that must stay high is read for its deepest dip, in % of VDD.
+alter vdrop_bl = 0
+alter vdrop_blb = 30m
+tran 10p 7.9n
+meas tran reset_low min v(xdut.xsense_reset_b) from=4.5n to=7.9n
+let reset_dip = (v(vdd)[0] - reset_low) / v(vdd)[0] * 100
+set reset_dip = "$&reset_dip"
+alter vdrop_bl = 30m
+alter vdrop_blb = 0
+tran 10p 7.9n
+meas tran set_low min v(xdut.xsense_set_b) from=4.5n to=7.9n
+let set_dip = (v(vdd)[0] - set_low) / v(vdd)[0] * 100
+let losing_gate_pct = $reset_dip
+if set_dip gt $reset_dip
+  let losing_gate_pct = set_dip
+end
+echo "losing_gate_pct = $&losing_gate_pct"
 .endc
 .end

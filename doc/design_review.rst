@@ -15,8 +15,11 @@ specification, with no simulation, added three cases (rows 12 to 14). A
 review of the first macro and its CI run added rows 15 to 19, and a review
 of release 0.3 (the layout scripts, netlists, model, controller and the CI
 run's waveforms, with two drawn columns abutted and extracted in Magic)
-added rows 20 to 30. Rows 24, 28, 29 and 30 are repaired in later releases
-and stand in signoff/pending until then. Each
+added rows 20 to 30. A review of release 0.4 (the sense amplifier's
+schematic and layout script, the threshold, tail and array benches and the
+CI run's cells.spice, with a copy of the threshold bench run at ff_hot on the
+extracted column) added rows 31 to 38. Rows 24, 28, 29, 30, 37 and 38 are
+repaired in later releases and stand in signoff/pending until then. Each
 row gives the failing case, its severity, the fix taken and the test or run
 that covers it. Section 4 lists the planted faults with the figure that
 each moves. A run named "signoff run" is the whole sign-off that CI runs,
@@ -341,6 +344,82 @@ The table below lists every finding with its cover.
      - Read-flip faults, pass and cycle count checked at done, an unknown-Q
        case and the expected failing word and bit.
      - Not yet covered. signoff/pending, bist_bench_mutants.
+   * - 31
+     - The tail is still on when the isolation pair conducts again at the
+       SAE fall. At ff_hot on the extracted column the latch pulled BLB from
+       1.980 V to 1.637 V against the precharge in every read, and the tail
+       row timed only the rising edge.
+     - serious
+     - The isolation gate is the OR of SAE and the tail's enable, so it
+       stays high until the tail is off.
+     - Row tail_off_before_isolation (sense_tail bench, five corners). The
+       same measure read -137 ps on the sense amplifier of 07cf3c1 (scratch
+       run, doc/failures.rst note 24).
+   * - 32
+     - The sense nodes fall together to about 0.8 V before they split, so
+       both output gates fire. At 30 mV of split the losing gate reached 35%
+       of VDD, and sense_threshold partly measured the output latch.
+     - serious
+     - Split detectors: each output gate needs one sense node a threshold
+       above the other, and a NAND latch drives Q.
+     - Row sense_losing_gate (threshold bench, five corners, at most 25% of
+       VDD). The same measure read 44% on the sense amplifier of 07cf3c1
+       (scratch run, note 25).
+   * - 33
+     - The fixed pair of inverters before the tail tracks the corners badly
+       (87 ps of margin at ff_hot, 363 ps at ss_cold) and added 0.13 to
+       0.29 ns of access. sf_hot and fs_hot were never run.
+     - minor
+     - The tail's enable comes from the isolation gate through a NAND whose
+       wide PMOS on iso holds it off until iso is near VDD.
+     - Rows tail_after_isolation and tail_off_before_isolation at five
+       corners, and the access row.
+   * - 34
+     - The array bench drove BDT, WCE and SAE through kit buffers with one
+       timing at every corner, so its least split said nothing about the
+       macro.
+     - minor
+     - BDT, WCE and SAE come through the control's own last stages (inv_8
+       and inv_16, the WCE driver, nand2_2 and inv_16).
+     - Row array_function, and the bench's printed wordline to SAE
+       interval.
+   * - 35
+     - An isolation gate that is the OR of SAE and an enable taken from
+       that gate alone forms a latch with no reset: the gate stays high once
+       SAE falls, and every later read sees the first word.
+     - fatal
+     - The enable is the AND of SAE and the isolation gate, so SAE low
+       clears both, at power-up, in writes and in EN-low cycles.
+     - Row sense_pair_cleared (enable and isolation gate below the nfet
+       threshold 1 ns after the SAE fall, five corners), and the march after
+       its supply ramp.
+   * - 36
+     - The CI budget did not add up for a drawn macro, and a clean clone of
+       release 0.4 took 59.7 minutes and 377 CPU-minutes on a machine of the
+       same kind 2.5 times slower per core, where the model bench passed its
+       13-minute limit.
+     - serious
+     - The march keeps only the cycles that its rows need, every bench
+       gets at least three times its measured time, and the jobs are held
+       to 20 GB.
+     - README section 6, the CI run's cost by configuration.
+   * - 37
+     - The model and the SAE sizing keep the schematic control after the
+       macro is drawn. At fs_hot 1% of the 0.7 ns SAE path is about 20 mV of
+       split.
+     - serious
+     - The control is drawn and listed with its layout, and the SAE chain
+       is re-sized again on the whole extracted macro.
+     - Not yet covered. signoff/pending, control_layout and
+       sae_chain_resize.
+   * - 38
+     - The flow's corners lie outside the specified range: ss_n40C_1v60 is
+       20 mV below 1.62 V, and no macro bench runs a fast cold corner like
+       ff_n40C_1v95.
+     - minor
+     - The march runs at both flow corners before a Liberty view is
+       characterised, and the datasheet says so.
+     - Not yet covered. signoff/pending, flow_corner_march.
 
 3. Runs outside CI
 ==================

@@ -19,6 +19,10 @@ commit 4b108c7 (its extracted column and the model bench's macro read at tt), no
 Notes 18 to 21 come from the DRC, LVS and extraction runs of signoff and
 Magic while the column was repaired and the array drawn, and notes 22 and 23
 from design runs of the benches with signoff sim. Those runs were not kept.
+Notes 24 to 26 come from scratch runs of the threshold bench's circuit in
+ngspice (the extracted column of commit 07cf3c1, or the schematic column
+with 10 fF of wiring on each bitline) and from the offset bench's 30 seeds
+run on candidate sense amplifiers outside signoff. Those runs were not kept.
 
 1. Offset read too early at ss_cold
 ===================================
@@ -299,4 +303,61 @@ operating point settled at the metastable point (QB - Q of 48 mV, 14 uA).
 The stored 0 is now an initial condition, and the current is read at the end
 of a 1 ns transient. The bench then gave a model access within 0.69% of its
 own extracted read at tt (signoff sim of the model bench).
+
+24. Tail on while the isolation returned
+========================================
+
+The sense amplifier of release 0.4 drove its isolation gates from SAE and its
+tail from sae_late, two inverters behind SAE. When SAE fell, the isolation
+pair conducted again while sae_late still held the tail on. A scratch run on
+the extracted column of commit 07cf3c1 at ff_hot, with BDT rising 0.4 ns
+before SAE falls as in the macro, put the tail gate below the nfet threshold
+137 ps after the isolation gate had fallen below VDD less the pfet threshold,
+so the new falling-edge row reads -137 ps there (the rising edge read
++87 ps). The tail bench had never let SAE fall. The isolation gate is now the
+OR of SAE and the tail's enable (a NOR and an inverter), and the enable is the
+NAND of SAE and the isolation gate with a 2 um PMOS on iso against a 0.84 um
+stack, followed by an inverter, so the tail starts only with iso near VDD and
+stops before iso can fall. With SAE low, at power-up and in writes, the
+enable is low and the isolation pair is on, and no state is held. The bitline
+on the low side still dips when the isolation pair reconnects it (to about
+1.64 V at ff_hot, as before), because the sense node that lost sits at 0 V
+and shares its charge with the bitline. The tail is off by then, so no
+current flows through the latch, and the precharge restores the bitline.
+
+25. Both output gates fired on the common-mode dip
+==================================================
+
+With the bitlines isolated, both sense nodes fall together before they
+split. The output NOR gates of release 0.4 took each sense node on a PMOS
+gate that conducts below VDD less the pfet threshold, so the dip alone began
+to set both. In the scratch run of note 24 the losing gate rose to 44% of VDD
+at +30 mV of split, 24% at -30 mV and 71% at -8 mV, against the new row's
+25%. The output stage now compares the two nodes. An NMOS whose gate is one
+sense node and whose source reaches the other through an enable device pulls
+set_b or reset_b low only once the split exceeds the nfet threshold, and a
+dip of both turns on neither. A NAND latch of set_b and reset_b drives Q. The
+latch PMOS grew to 2 um so that the winning node recovers soon after the
+split. On the schematic column the losing gate dipped 10 to 14% of VDD at the
+five corners (design runs).
+
+26. Slow SAE to Q
+=================
+
+In release 0.4 the march spent 1.06 ns from SAE to Q at ss_cold. A scratch
+run of its schematic at ss_cold with 300 mV of split put 334 ps between SAE
+and sae_late (a 0.25 um PMOS that held the tail back), 145 ps in the latch,
+121 ps in the set NOR and, for a falling Q, 86, 226 and 147 ps in three more
+stages. The repair reaches the tail in four small stages (about 255 ps at
+ss_cold) and drives Q one NAND after the detector for a rising Q and two for
+a falling Q. Three candidates were tried. A pass gate from SAE to iso, to
+save the NOR and inverter, left iso stalled at 0.65 V at ss_cold, because
+neither device conducts near mid-supply there, and it was 90 ps slower. Low
+threshold detectors saved 20 ps and were not taken, to keep the cell to one
+implant. A latch pair of 3 um by 0.3 um instead of 2 um by 0.5 um saved
+about 190 ps at ss_cold and gave an offset sigma of 7.8 mV at tt (30 seeds),
+within the 12 mV limit, and was taken. The schematic macro with estimated
+wiring then read SAE to Q of 0.612 ns at ss_cold (march, design run), still
+above the aim of 0.5 ns, which now needs the faster SAE edge of the re-sized
+chain.
 
