@@ -83,7 +83,8 @@ proc linetag_column::draw {} {
         pin $name $layer $x0 $y0 $x1 $y1 $index
         incr index
     }
-    pin sae m1 4.40 8.89 4.70 9.21 $index
+    lassign $::linetag_sense_amp::sae sae_bottom sae_top
+    pin sae m1 4.40 $sae_bottom 4.70 $sae_top $index
     incr index
     pin din m3 2.25 0 2.55 0.30 $index
     incr index
