@@ -81,11 +81,13 @@ pytest: netlist venv
 	python3 -m pytest -q tests
 
 # Every configuration is run whole; pending rows are printed by signoff itself.
+# Each run's wall and CPU time is printed for the README's cost table.
 signoff: netlist layout venv
 	@cat signoff/pending
 	@echo "signoff jobs: $(JOBS)"
 	@for config in $(CONFIGS); do \
-	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
+	  TIMEFORMAT="time of $$config: %R s wall, %U s user, %S s system"; \
+	  time $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
 
 test: pytest signoff
