@@ -35,7 +35,11 @@ PIN_WIDTH         = 1.0
 PIN_EDGE          = 0.05
 
 # SAE delays of the sense run after the wordline at the sources, in ns
-SENSE_DELAYS      = (0.0, 0.03, 0.07, 0.12, 0.2, 0.35, 1.0)
+# The sense amplifier takes its split when the isolation pair closes, up to
+# 0.15 ns after SAE at ss_cold, so a delay under 0.09 ns gives a split of a few
+# mV of either sign that still resolves, and has no place on a log axis. The
+# longest delay lets the bitline reach ground at fs_hot.
+SENSE_DELAYS      = (0.09, 0.12, 0.16, 0.22, 0.35, 0.6, 1.5)
 SENSE_POINTS      = 4
 
 # The sense run ends a little after its last read. Under the trapezoidal rule a
