@@ -14,14 +14,14 @@ linetag power split bench
 * Wire loads of one column
 * ------------------------------------------------------------------------------
 * Wiring of one column, from the extracted array (signoff extract of
-* linetag_array): each bitline of column 0, and a sixteenth of each line that
-* crosses the array.
-.param wire_bl  = 10.07f
-.param wire_blb = 10.27f
+* linetag_array, commit 73fcf39): each bitline of column 0, and a sixteenth of
+* each line that crosses the array.
+.param wire_bl  = 10.00f
+.param wire_blb = 10.07f
 .param wire_wl  = 1.36f
 .param wire_bdt = 1.55f
 .param wire_wce = 1.30f
-.param wire_sae = 3.91f
+.param wire_sae = 2.32f
 
 * ------------------------------------------------------------------------------
 * Column on four supplies

@@ -48,10 +48,11 @@ xload_sense14 vdd vdd sae load_q14 vdd 0 linetag_sense_amp
 xload_sense15 vdd vdd sae load_q15 vdd 0 linetag_sense_amp
 
 * SAE wiring of the other columns
-* 15 x 4.655 fF, the sum of the capacitors on sae in the extraction of the
-* arrayable column of a425bd3 (signoff extract signoff/linetag_column.toml
-* linetag_column). The column of 10e7efb gave 3.870 fF.
-csae_wiring sae 0 69.83f
+* 15 x 2.376 fF, the sum of the capacitors on sae in the extraction of the
+* column with the repaired sense amplifier (signoff extract
+* signoff/linetag_column.toml linetag_column, commit 73fcf39). The column of
+* release 0.4 gave 4.655 fF, with SAE risers at both edges.
+csae_wiring sae 0 35.64f
 
 * ------------------------------------------------------------------------------
 * Control inputs
