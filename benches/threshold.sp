@@ -104,6 +104,25 @@ xswitch_blb xdut.blb preset_b level_blb vdd sky130_fd_pr__pfet_01v8
 vdrop_bl  vdd level_bl  0
 vdrop_blb vdd level_blb 0
 
+* Output preset
+* The output latch is bistable, so a DC operating point would leave Q in a
+* state that only the solver chooses. A pass gate holds Q at level_q until
+* 0.9 ns, long before SAE, and then opens. The search starts every run at 0,
+* and each losing-gate run starts at the value opposite to the one that its
+* split reads, as in a read after a read of the other value, so that the
+* winning gate flips the latch and the latch's swing couples into the losing
+* gate. 4 um switches overpower the latch's 2 um NAND stack on Q (1 um
+* switches left Q at 0.40 V against it); open, they load Q with the junctions
+* of two 4 um drains beside its 10 fF load and the flip-flop.
+xbuffer_hold_q  hold_q_pin 0 0 vdd vdd hold_q   sky130_fd_sc_hd__buf_2
+xinvert_hold_q  hold_q     0 0 vdd vdd hold_q_b sky130_fd_sc_hd__inv_1
+vhold_q hold_q_pin 0 pwl(0 {vdd} 0.8n {vdd} 0.9n 0)
+xswitch_q_n q hold_q   level_q 0   sky130_fd_pr__nfet_01v8
++ w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitch_q_p q hold_q_b level_q vdd sky130_fd_pr__pfet_01v8
++ w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vlevel_q level_q 0 0
+
 * Stored data
 * Rows alternate, so the leakage of the idle cells is shared by both bitlines.
 .ic v(xdut.xcell0_q)={vdd} v(xdut.xcell0_qb)=0 v(xdut.xcell1_q)=0 v(xdut.xcell1_qb)={vdd}
@@ -167,22 +186,36 @@ end
 
 * Losing output gate
 * set_b and reset_b fall to set and reset the output latch. At 30 mV either side
-* the one that must stay high is read for its deepest dip, in % of VDD.
+* the one that must stay high is read for its deepest dip, in % of VDD, with Q
+* starting at the value opposite to the one that the split reads.
 alter vdrop_bl = 0
 alter vdrop_blb = 30m
+alter vlevel_q = 0
 tran 10p 7.9n
 meas tran reset_low min v(xdut.xsense_reset_b) from=4.5n to=7.9n
+meas tran q_before find v(q) at=4.4n
 let reset_dip = (v(vdd)[0] - reset_low) / v(vdd)[0] * 100
+let reset_flipped = (q_before lt v(vdd)[0] / 2) and (v(q)[length(v(q)) - 1] gt v(vdd)[0] / 2)
 set reset_dip = "$&reset_dip"
+set reset_flipped = "$&reset_flipped"
 alter vdrop_bl = 30m
 alter vdrop_blb = 0
+let level_high = v(vdd)[0]
+alter vlevel_q = $&level_high
 tran 10p 7.9n
 meas tran set_low min v(xdut.xsense_set_b) from=4.5n to=7.9n
+meas tran q_before find v(q) at=4.4n
 let set_dip = (v(vdd)[0] - set_low) / v(vdd)[0] * 100
+let set_flipped = (q_before gt v(vdd)[0] / 2) and (v(q)[length(v(q)) - 1] lt v(vdd)[0] / 2)
 let losing_gate_pct = $reset_dip
 if set_dip gt $reset_dip
   let losing_gate_pct = set_dip
 end
-echo "losing_gate_pct = $&losing_gate_pct"
+* A preset that did not hold, or a read that did not flip Q, gives no figure.
+if $reset_flipped and set_flipped
+  echo "losing_gate_pct = $&losing_gate_pct"
+else
+  echo "Error: Q did not start opposite to the read and flip in both losing-gate runs"
+end
 .endc
 .end
