@@ -8,13 +8,12 @@ MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magi
 
 # Sign-off jobs
 # A macro run peaks near 3 GB, so the jobs are the lesser of the cores and the
-# available memory in 3 GB parts, and at least one. They are also held to 4:
-# on an 8-core machine of this kind one threshold deck took 98 s alone, 141 to
-# 144 s as one of four at once and 142 to 195 s as one of six: six at once
-# finished 11% more runs a minute than four, for 16% more CPU time in each
-# (scratch runs beside the CI run of 0b2d20c, which took 216 CPU-minutes with
-# 6 jobs). Four runs at once also fit in 12 GB.
-MAX_JOBS   := 4
+# available memory in 3 GB parts, and at least one. They are also held to 6, so
+# that the runs that go at once fit in 20 GB. Held to 4 instead, the clean-clone
+# CI run of 6163fe2 took 64.3 minutes and 238 CPU-minutes on 8 cores, against
+# 40.0 and 216 with 6 jobs for 0b2d20c: its marches took 25 to 28 minutes each
+# against 22 to 24, so four jobs saved no CPU time on this kind of machine.
+MAX_JOBS   := 6
 JOBS       ?= $(shell cores=$$(nproc); parts=$$(awk '/^MemAvailable/ {print int($$2 / 3145728)}' /proc/meminfo); \
                 jobs=$$(( cores < parts ? cores : parts )); jobs=$$(( jobs < $(MAX_JOBS) ? jobs : $(MAX_JOBS) )); \
                 echo $$(( jobs > 0 ? jobs : 1 )))
