@@ -25,7 +25,7 @@ full supply between accesses. Each column selects itself for a write
 through a NOR of the write-control enable (WCE) and BDT, and the WCE driver
 is skewed so that its rise leads the BDT fall. A cross-coupled latch sense
 amplifier, enabled by SAE from an inverter delay chain timed from the clock,
-drives Q through an output latch.
+drives Q through two split detectors and an output latch.
 
 A March C- self-test controller in synthesisable SystemVerilog comes with the
 macro and is described in section 9.
@@ -122,7 +122,7 @@ error was seen at any corner.
    * - Access, CLK rise (50%) to Q (50%)
      -
      - 4.0 ns
-     - every corner; 2.391 ns at ss_cold, extracted array (CI run of 9d5bc9c)
+     - every corner; 2.012 ns at ss_cold, extracted array (CI run of 6163fe2)
 
 A read cycle is drawn below. A write is the same, except that WCE is low,
 the write driver pulls one bitline to ground while the wordline is high, and
@@ -147,19 +147,20 @@ that the SAE fall is not to scale. Q changes only in a read and keeps its
 value otherwise.
 
 The plot below is a read of row 1 in the march at tt on the extracted
-array, from the CI run of commit 9d5bc9c. It is drawn by `python3 -m
+array, from the CI run of commit 6163fe2. It is drawn by `python3 -m
 linetag.plot_read RUN/march/tt/march.raw doc/plots/read_cycle_tt.png`,
 where RUN is the spec folder of that run, and `make plots RUN=...` draws it
 with the other plots of this datasheet. The bitline that is not discharged
-rises up to 98 mV above VDD while it floats, as the wordline rises.
+floats up to 63 mV above VDD between the wordline rise and the BDT rise.
 
 .. image:: plots/read_cycle_tt.png
 
 The internal edges below are from the decoder bench of the CI run of commit
-4b108c7 (control and decoder on the schematic, with the extracted wiring
-of the array as their load), in ns after the clock edge at the pin. The
-bench's decks and cells are unchanged since, and its rows gave the same
-least margins in the CI run of 9d5bc9c.
+6163fe2 (control and decoder on the schematic, with the extracted wiring
+of the array as their load), in ns after the clock edge at the pin. SAE now
+carries 160 fF (7.7 fF of input charge and 2.32 fF of extracted wire a
+column, against 185 fF before the sense amplifier was drawn again) and rises
+11 to 21 ps earlier than in the run of commit 4b108c7.
 
 .. list-table::
    :header-rows: 1
@@ -196,11 +197,11 @@ least margins in the CI run of 9d5bc9c.
      - 0.827
      - 0.827
    * - SAE rise
-     - 0.861
-     - 1.364
-     - 0.689
-     - 1.047
-     - 1.054
+     - 0.849
+     - 1.343
+     - 0.678
+     - 1.031
+     - 1.041
    * - Wordline low
      - 1.588
      - 2.505
@@ -216,7 +217,7 @@ least margins in the CI run of 9d5bc9c.
 
 Every access fires exactly one wordline, once. The margins that the edges
 must keep are given below, each as the least value over the five corners in
-the CI run of 9d5bc9c (extracted array in the march).
+the CI run of 6163fe2 (extracted array in the march).
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +237,7 @@ the CI run of 9d5bc9c (extracted array in the march).
      - ss_cold
    * - BDT fall ahead of the wordline rise (extracted march)
      - 100 ps
-     - 277 ps
+     - 278 ps
      - ff_hot
    * - Wordline low ahead of BDT rise
      - 0 ps
@@ -316,14 +317,14 @@ section sf makes the NMOS fast and the PMOS slow, and fs the reverse.
 =============================
 
 The figures below come from three kinds of run, each named in the table.
-"Extracted" figures are from the CI run of commit 9d5bc9c (`signoff run`
+"Extracted" figures are from the CI run of commit 6163fe2 (`signoff run`
 at the five locked corners), in which the macro holds the extraction of the
 drawn 16x16 array and the control, decoder and kit cells are simulated
 from their schematics and SPICE. "Schematic" figures of the whole macro are
-from the CI run of commit 3a860cc (release 0.1, estimated wire loads), and
-the cell and sense-amplifier rows are on the schematic in the CI run of
-9d5bc9c. "Model" figures are printed by the model bench in the CI run of
-9d5bc9c (section 11). The access and split rows are measured on every read
+from the CI run of commit 3a860cc (release 0.1, estimated wire loads, with
+the sense amplifier of that release), and the cell and sense-amplifier rows
+are on the schematic in the CI run of 6163fe2. "Model" figures are printed
+by the model bench in the CI run of 6163fe2 (section 11). The access and split rows are measured on every read
 of the march, which writes and reads a checkerboard and its inverse with no
 bit error at any corner.
 
@@ -347,18 +348,18 @@ bit error at any corner.
      - 1.543
    * - Access (ns), extracted
      - 4.0 max
-     - 1.518
-     - 2.391
-     - 1.176
-     - 1.858
-     - 1.867
+     - 1.335
+     - 2.012
+     - 1.049
+     - 1.620
+     - 1.670
    * - Access (ns), model
      -
-     - 1.523
-     - 2.413
-     - 1.169
-     - 1.861
-     - 1.869
+     - 1.320
+     - 2.010
+     - 1.058
+     - 1.603
+     - 1.662
    * - Bitline split at SAE (mV), schematic
      - 100 min
      - 1213
@@ -368,30 +369,58 @@ bit error at any corner.
      - 750
    * - Bitline split at SAE (mV), extracted
      - 100 min
-     - 578
-     - 622
-     - 604
-     - 593
-     - 351
+     - 397
+     - 395
+     - 409
+     - 384
+     - 243
    * - Bitline split at SAE (mV), model
      -
-     - 430
-     - 614
-     - 423
-     - 422
-     - 284
+     - 332
+     - 368
+     - 326
+     - 330
+     - 223
    * - Sense threshold, split at which Q flips (mV), extracted column
      - -30 to 30
-     - 6.15
-     - 4.00
-     - 6.15
-     - 5.96
-     - 5.76
+     - 7.71
+     - 7.71
+     - 8.30
+     - 7.13
+     - 7.13
+   * - Losing output gate at 30 mV of split (% of VDD), extracted column
+     - 25 max
+     - 10.67
+     - 10.35
+     - 10.94
+     - 11.26
+     - 9.81
+   * - Tail on after isolation off, rising SAE (ps), extracted column
+     - 0 min
+     - 108
+     - 197
+     - 63
+     - 133
+     - 132
+   * - Tail off before isolation on, falling SAE (ps), extracted column
+     - 0 min
+     - 194
+     - 366
+     - 119
+     - 245
+     - 215
+   * - SAE to Q, slowest read of the march (ns), extracted
+     -
+     - 0.502
+     - 0.724
+     - 0.382
+     - 0.620
+     - 0.651
    * - WCE rise ahead of BDT fall (ps), extracted
      - 150 min
      - 1032
      - 1013
-     - 1040
+     - 1039
      - 1021
      - 1078
    * - Read SNM, worst of 20 samples (mV), schematic
@@ -403,18 +432,18 @@ bit error at any corner.
      - 369
    * - Sense offset sigma, 30 samples (mV), schematic
      - 12 max
-     - 6.93
-     - 6.58
-     -
-     -
-     - 7.10
+     - 7.78
+     - 7.12
+     - 
+     - 
+     - 7.88
    * - Sense offset sigma, 16 draws (mV), model bench, extracted
      -
-     - 4.03
-     - 7.28
-     - 3.62
-     - 3.85
-     - 4.02
+     - 4.77
+     - 6.59
+     - 4.93
+     - 4.80
+     - 4.74
    * - Cell read current (uA), model bench, schematic cell
      -
      - 133.4
@@ -424,20 +453,24 @@ bit error at any corner.
      - 78.7
    * - BL capacitance (fF), model bench, extracted
      -
-     - 24.3
-     - 23.1
-     - 26.7
-     - 23.2
-     - 26.2
+     - 25.8
+     - 24.1
+     - 29.0
+     - 24.4
+     - 28.1
 
-The extracted split is about half the schematic one because release 0.2
-delayed DEN by two more inverters, so the wordline rises later while SAE
-does not, and because the extracted wordline carries more wire than was
-estimated. The smallest split, 351 mV at fs_hot, is 3.5 times the limit.
-The sense threshold plus six times the largest offset sigma (7.10 mV at
-fs_hot) is 49 mV, within the 100 mV limit of the split. The model's split
-lies 1 to 30% below the march's, for reasons given in section 11, while its
-access agrees within 1.3%.
+The extracted split is about a third of the schematic one of release 0.1,
+because release 0.2 delayed DEN by two more inverters, so the wordline rises
+later while SAE does not, because the extracted wordline carries more wire
+than was estimated, and because SAE, with less wire on it since the sense
+amplifier was drawn again, rises 30 and 36 ps sooner after the wordline at
+tt and ss_cold. The
+smallest split, 243 mV at fs_hot, is 2.4 times the limit. The sense
+threshold plus six times the largest offset sigma (7.88 mV at fs_hot) is
+56 mV, within the 100 mV limit of the split. The model's split lies 7 to 20%
+below the march's, for reasons given in section 11, while its access agrees
+within 1.2%. SAE to Q is 0.724 ns at ss_cold against the aim of 0.5 ns
+(section 12).
 
 The plot below gives the access and the split of the extracted march at
 every corner (`python3 -m linetag.plot_datasheet corners RUN
@@ -461,11 +494,11 @@ offset RUN doc/plots/offset_spread.png`).
 =====================================
 
 The average supply current with writes and reads alternating at 125 MHz is
-0.530 mA at tt on the extracted array (power bench, CI run of commit
-9d5bc9c), against a limit of 0.9 mA. The supply bench with one supply for
-each block (`make power-split`, tt, commit 9d5bc9c, schematic leaf cells
+0.608 mA at tt on the extracted array (power bench, CI run of commit
+6163fe2), against a limit of 0.9 mA. The supply bench with one supply for
+each block (`make power-split`, tt, commit 0b2d20c, schematic leaf cells
 with the wires that cross the array lumped from its extraction) divides it
-as below. Its sum is 0.477 mA, because it leaves out the wiring inside the
+as below. Its sum is 0.528 mA, because it leaves out the wiring inside the
 cells and the sense amplifiers.
 
 .. list-table::
@@ -476,17 +509,17 @@ cells and the sense amplifiers.
      - Supply (mA)
      - Share
    * - Control and clock
-     - 0.198
-     - 41%
+     - 0.195
+     - 37%
    * - Precharge and bit select
-     - 0.139
-     - 29%
+     - 0.142
+     - 27%
    * - Sense amplifiers and Q with its load
-     - 0.064
-     - 13%
+     - 0.114
+     - 22%
    * - Row decoder and wordlines
      - 0.062
-     - 13%
+     - 12%
    * - Write drivers
      - 0.010
      - 2%
@@ -508,20 +541,22 @@ leakage-split`, schematic cell, bitlines held by the precharge), which gives
      - Leakage (uA)
      - Source
    * - Whole macro
-     - 3.28
+     - 7.78
      - leakage bench, extracted array
    * - 256 cells
      - 0.96
      - 256 times the one-cell figure
    * - Periphery
-     - 2.32
+     - 6.82
      - difference of the two
 
-The stretch goal of 2 uA is missed. The periphery still has
-standard-threshold devices that are off in standby, in the kit cells of the
-control (latches, clock buffer, BDT drivers) and in the output latch of
-the sense amplifier, whose PMOS were made standard-threshold to shorten the
-sense-to-Q delay at ss_cold.
+The stretch goal of 2 uA is missed, by more than in release 0.4 (3.28 uA).
+One repaired sense amplifier takes 395 nA in standby at ff_hot against
+124 nA for the old one (schematic, one-amplifier transient, a design run
+not in CI), from its 3 um tail and the standard-threshold NOR, inverters and
+NAND of its isolation and enable logic, which are off in standby. The
+periphery also has standard-threshold devices that are off in standby in
+the kit cells of the control (latches, clock buffer, BDT drivers).
 
 8. The technique on SKY130
 ==========================
@@ -531,24 +566,24 @@ copper and some tungsten local interconnect, and ran at a 2 GHz cycle with
 430 ps of access over hundreds of rows and 120 bit-select circuits on one
 WCE driver. linetag keeps its four timing ideas and changes the rest, for
 the reasons below. The figures in this section are from the CI run of commit
-9d5bc9c, each marked schematic, extracted or model.
+6163fe2, each marked schematic, extracted or model.
 
 Local interconnect and metal. SKY130 has titanium-nitride local interconnect
 (li1) under five levels of aluminium. li1 is resistive, so it is used only
 inside a cell (the cross-coupling of the bitcell and the short straps of the
 periphery). Bitlines and supplies run on metal2 and wordlines and control
 lines on metal1. At sixteen rows the whole column, bitline included, is
-65.4 um long, and the bitline's wire resistance of a few tens of ohms is
+73.0 um long, and the bitline's wire resistance of a few tens of ohms is
 small next to the cell's access device, so no copper-like wiring is needed.
 
 Sixteen rows instead of hundreds. A bitline of 16 cells carries 10.0 fF of
-extracted wiring plus the cells' junctions, 24.3 fF in all at tt (model
-bench, extracted column), so a cell current of about 80 uA pulls it
+extracted wiring plus the cells' junctions and the isolation device, 25.8 fF
+in all at tt (model bench, extracted column), so a cell current of about 80 uA pulls it
 down by 100 mV within tens of picoseconds. The bitline is therefore not the
 limit of the access time. The limit is the chain of self-timed edges from
 the clock through the latches, the decoder and the SAE chain, whose delays
-vary by a factor of about two from ff_hot to ss_cold (clock to SAE 0.689 ns
-and 1.364 ns in the decoder bench, schematic). Because there is one
+vary by a factor of about two from ff_hot to ss_cold (clock to SAE 0.678 ns
+and 1.343 ns in the decoder bench, schematic). Because there is one
 word per row, no column multiplexer is used and every column has its own
 sense amplifier.
 
@@ -558,6 +593,20 @@ spans 79 uA at fs_hot to 184 uA at ff_hot (model bench, schematic cell),
 and the kit's sf
 and fs sections skew NMOS and PMOS in opposite directions, so read
 stability is judged at sf_hot and the split at fs_hot.
+
+Sense amplifier. The bitlines are isolated from the latch before it
+regenerates, so the latch drives only its own sense nodes (3.6 fF of wiring
+each, with the latch's gates and junctions) and not the bitlines (about
+25 fF each). The isolation gate is the OR of SAE and the tail's
+enable, and the enable is the AND of SAE and the isolation gate, taken
+through a NAND whose 2 um PMOS on the isolation gate holds it off until that
+gate is near VDD. The tail therefore conducts only while the isolation pair
+is off, on both edges of SAE, and with SAE low the pair is back on the
+bitlines with no state held. Both sense nodes dip together before they
+split, so Q is read through split detectors. Each pulls its output low only
+once one sense node stands an nfet threshold above the other, and a NAND
+latch of the two outputs drives Q and holds it through writes and idle
+cycles.
 
 Timing margins. The inputs are held in transparent-low latches so that predecode
 settles before the edge, DEN rises at least 300 ps after predecode settles
@@ -685,7 +734,7 @@ stuck-at, transition or coupling case does not name the faulty cell.
        aggressors, for two word pairs (aggressor below and above) and two
        bit pairs of one word (both orders)
 
-In the CI runs of commits 4b108c7 and 9d5bc9c the bench (row bist_bench) gave no wrong
+In the CI runs of commits 4b108c7, 9d5bc9c and 6163fe2 the bench (row bist_bench) gave no wrong
 verdict in 36 cases, and every stuck-at, transition and coupling case named
 its cell. The reset test (row bist_reset) starts every register unknown,
 holds rst_n low, and counts every unknown output bit at each clock edge
@@ -703,8 +752,8 @@ flow/linetag_bist.sdc. These give the macro-facing outputs an output delay of
 1.0 ns maximum and -0.6 ns minimum and the Q inputs an input delay of 4.0 ns
 maximum, counted from the mean clock arrival at the registers. The routed
 design is then timed once per corner with its extracted parasitics. The
-results of the CI run of commit 4b108c7 are given below, and the CI run of
-9d5bc9c gave the same.
+results of the CI run of commit 4b108c7 are given below, and the CI runs of
+9d5bc9c and 6163fe2 gave the same.
 
 .. list-table::
    :header-rows: 1
@@ -740,17 +789,18 @@ layout/, which `make layout` runs. From the bottom, the column holds the
 sense amplifier, the write driver, the precharge with the bit-select NOR and
 16 cells mirrored in pairs. Bitlines and supplies run on metal2, wordlines
 and control lines on metal1, and the cells are wired in li1. The bitlines end
-at the sense amplifier's isolation devices, and SAE reaches the isolation
-gates from both side edges, so it couples to BL and BLB alike (0.0505 and
-0.0513 fF, extracted column). DIN enters the column at its bottom edge on
+at the sense amplifier's isolation devices. SAE crosses the column along the
+bottom edge of the sense amplifier, far from the bitlines, and the isolation
+gate couples to BL and BLB alike (0.0634 fF each, extracted column). DIN
+enters the column at its bottom edge on
 metal3 and Q leaves it on metal2, so only the wordlines, BDT, WCE, SAE and
 the supplies cross a side edge. The array abuts 16 columns, odd ones
 mirrored, and joins their supply tracks with two metal3 straps above them.
 
 The column and the array are free of violations in Magic's full rules and
-in the kit's KLayout deck. The column matches its SPICE in netgen (140
-devices, 23 ports), and the array matches spice/linetag_array.spice (53
-ports), in the CI run of commit 9d5bc9c (signoff/linetag_column.toml and
+in the kit's KLayout deck. The column matches its SPICE in netgen (146
+transistors, 23 ports), and the array matches spice/linetag_array.spice (53
+ports), in the CI run of commit 0b2d20c (signoff/linetag_column.toml and
 signoff/linetag_array.toml). The sizes of the drawn cells are given below.
 
 .. list-table::
@@ -770,14 +820,14 @@ signoff/linetag_array.toml). The sizes of the drawn cells are given below.
      - 4.80 x 5.65
      - 27.12
    * - linetag_sense_amp
-     - 4.80 x 20.26
-     - 97.25
+     - 4.80 x 27.85
+     - 133.68
    * - linetag_column
-     - 4.80 x 65.41
-     - 313.97
+     - 4.80 x 73.00
+     - 350.40
    * - linetag_array
-     - 76.80 x 67.31
-     - 5,169.4
+     - 76.80 x 74.90
+     - 5,752.3
 
 The control and the row decoder are not drawn, so the macro has no area
 figure yet. The plots below are the column turned a quarter, sense amplifier
@@ -843,7 +893,7 @@ extracted column with the kit's mismatch switch. It then reads the whole
 macro on the extracted array for seven cycles (one idle cycle, two writes
 of a word and its inverse into rows 5 and 10, and four reads that alternate
 between them), and fails unless every Q bit is timed rising and falling. The
-figures of the CI run of commit 9d5bc9c are given below.
+figures of the CI run of commit 6163fe2 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -857,62 +907,67 @@ figures of the CI run of commit 9d5bc9c are given below.
      - fs_hot
    * - Clock to wordline (ns)
      - 0.689
-     - 1.013
+     - 1.036
      - 0.574
      - 0.840
      - 0.840
    * - Clock to SAE (ns)
-     - 0.857
-     - 1.339
-     - 0.688
-     - 1.028
-     - 1.045
+     - 0.839
+     - 1.302
+     - 0.673
+     - 1.006
+     - 1.025
    * - Sense to Q at full split, Q falling (ps)
-     - 588
-     - 1014
-     - 378
-     - 740
-     - 681
+     - 452
+     - 690
+     - 343
+     - 564
+     - 579
    * - Offset mean, 16 draws (mV)
-     - 3.37
-     - 4.66
-     - 3.90
-     - 0.85
-     - 0.97
+     - 9.26
+     - 7.24
+     - 9.96
+     - 8.41
+     - 8.58
    * - Cell current sigma, 16 draws (%)
-     - 8.08
-     - 10.70
-     - 6.38
-     - 8.23
-     - 10.89
+     - 7.56
+     - 10.03
+     - 5.97
+     - 7.75
+     - 10.27
    * - Split needed (mV)
-     - 61.7
-     - 55.9
-     - 111.3
-     - 71.8
-     - 76.2
+     - 213.4
+     - 53.6
+     - 365.9
+     - 184.9
+     - 180.0
    * - Margin (sigma)
-     - 12.4
-     - 8.6
-     - 15.8
-     - 12.0
-     - 9.4
+     - 13.1
+     - 10.0
+     - 16.2
+     - 12.8
+     - 9.8
    * - log10 of failure over 1e9 reads
-     - -26.1
-     - -8.2
-     - -46.7
-     - -23.9
-     - -11.6
+     - -30.0
+     - -14.0
+     - -49.7
+     - -28.0
+     - -13.1
 
-The sense-to-Q delay grew by 70 to 310 ps against release 0.3, because the
-latch's tail now turns on only after the isolation is off. The offset mean
-changed sign and the sigma of the 16 draws fell at four corners, with the
-tail delayed and SAE coupled to both bitlines alike. The cell current sigma
-of the 16 draws rose from 4.2 to 7.3% in release 0.3 to 6.4 to 10.9%. The
-draws that a seed gives the cell changed with the two new devices of each
-sense amplifier, and the cell is now held in its state by an initial
-condition (linetag failures, note 23). The cause of the larger spread has
-not been traced, so the margin and failure figures above are taken from
+The sense-to-Q delay at full split fell by 35 to 324 ps against release 0.4
+(588, 1014, 378, 740 and 681 ps), because the repaired sense amplifier
+drives Q through split detectors and a NAND latch. The offset mean of the
+16 draws is now +7.2 to +10.0 mV, on the same side as the threshold of
++7.1 to +8.3 mV that the threshold bench finds on the nominal column, and
+the sigma of the draws is 4.7 to 6.6 mV. The cell current sigma of the draws
+is 6.0 to 10.3%, against 6.4 to 10.9% in release 0.4; the draws that a
+seed gives the cell changed again with the devices of the new amplifier.
+The split needed is the offset mean plus 7.03 sigma only at ss_cold
+(53.6 mV). At the other four corners it is the smallest split of the sense
+run's table, whose first SAE delay leaves 180 to 366 mV there
+(doc/failures.rst, note 28), so it says nothing about the offset; at ff_hot
+it lies above the model's own split, and the model then gives the access of
+a later SAE, not a failure. The margin and failure figures are taken from
 these draws as they stand. The failure figure treats the frozen mismatch of
 a die as drawn again on every read, which a later release replaces with
 yields (signoff/pending, model_failure_rate).
@@ -935,42 +990,42 @@ is 15% at every corner.
      - sf_hot
      - fs_hot
    * - Model access (ns)
-     - 1.523
-     - 2.413
-     - 1.169
-     - 1.861
-     - 1.869
+     - 1.320
+     - 2.010
+     - 1.058
+     - 1.603
+     - 1.662
    * - Extracted macro read, slowest edge (ns)
-     - 1.513
-     - 2.382
-     - 1.170
-     - 1.849
-     - 1.861
+     - 1.333
+     - 2.007
+     - 1.046
+     - 1.612
+     - 1.666
    * - Difference (%)
-     - 0.69
-     - 1.30
-     - 0.06
-     - 0.66
-     - 0.44
+     - 1.00
+     - 0.19
+     - 1.19
+     - 0.54
+     - 0.24
    * - Edges timed, rising and falling
      - 32, 24
      - 32, 24
      - 32, 24
      - 32, 24
-     - 24, 32
+     - 32, 24
 
 The access agrees closely because it is set by the clock-to-SAE chain and
 the sense delay, which change little over the large splits of this macro.
-The model's split is lower than the macro's (430 against 613 mV at tt in
+The model's split is lower than the macro's (332 against 420 mV at tt in
 the model bench's own read of the extracted array). The floating bitlines
-stand above VDD when the wordline rises, and the sense nodes leave the
-bitline as SAE rises, and the model holds neither effect. In release 0.3
-SAE also coupled 1.11 fF onto BL and 0.10 fF onto BLB, which the repaired
-sense amplifier no longer does. The offset sigma of the 16 draws at tt
-(4.03 mV) is below the 30-sample schematic row (6.93 mV). The draws are of
-the extracted sense amplifier, and a sigma from 16 samples has a standard
-error of about 18%. Every figure of this paragraph is from the CI run of
-commit 9d5bc9c.
+stand above VDD when the wordline rises, and the wordline's edge couples
+into them, and the model holds neither effect. SAE no longer couples into
+the bitlines at all in the extraction (0.0505 and 0.0513 fF in release
+0.4, 1.11 and 0.10 fF in release 0.3). The offset sigma of the 16 draws at
+tt (4.77 mV) is below the 30-sample schematic row (7.78 mV). The draws are
+of the extracted sense amplifier, and a sigma from 16 samples has a
+standard error of about 18%. Every figure of this paragraph is from the CI
+run of commit 6163fe2.
 
 The plot below is drawn by `python3 -m linetag.plot_datasheet model RUN
 doc/plots/model_agreement.png`.
@@ -989,20 +1044,28 @@ The items below are open, and signoff/pending lists each of them.
    * - Item
      - State
    * - Standby leakage, stretch
-     - 3.28 uA at ff_hot against 2 uA (section 7). The periphery's
-       standard-threshold devices that are off in standby are not yet
-       replaced.
+     - 7.78 uA at ff_hot against 2 uA (section 7). The periphery's
+       standard-threshold devices that are off in standby, most of them
+       now in the sense amplifier, are not yet replaced.
+   * - SAE to Q
+     - 0.72 ns at ss_cold in the extracted march against an aim of 0.5 ns,
+       which waits for the faster SAE edge of the re-sized chain.
    * - Control and decoder layout
      - Not drawn. Their figures are from the schematic and the kit's SPICE,
        with estimated wire loads on the decoder's predecode lines, DEN and
-       the internal clock.
+       the internal clock. The array bench drives WCE through the control's
+       undrawn WCE driver, so the array's configuration holds its row open
+       (met on the schematic driver, 0 errors at three corners).
    * - SAE chain
-     - Sized for the schematic decoder. The least split is 351 mV at fs_hot
+     - Sized for the schematic decoder. The least split is 243 mV at fs_hot
        against a design target of about 150 mV, and the chain is re-sized
        once the decoder is drawn.
+   * - March at the flow's corners
+     - Not run at ss_n40C_1v60 and ff_n40C_1v95, which a Liberty view would
+       need.
    * - Model split and failure rate
-     - The model's split lies 1 to 30% below the march, and its failure
-       rate treats frozen mismatch as drawn again on every read.
+     - The model's split lies below the march, and its failure rate treats
+       frozen mismatch as drawn again on every read.
    * - Self-test bench
      - It passes controllers that skip the final r0 compare, end the drain a
        cycle early, take an unknown Q as a match or misplace a decoder

@@ -363,8 +363,10 @@ The table below lists every finding with its cover.
      - Split detectors: each output gate needs one sense node a threshold
        above the other, and a NAND latch drives Q.
      - Row sense_losing_gate (threshold bench, five corners, at most 25% of
-       VDD). The same measure read 44% on the sense amplifier of 07cf3c1
-       (scratch run, note 25).
+       VDD), with Q starting opposite to the read so that the latch flips
+       (note 30). The same measure read 44% on the sense amplifier of
+       07cf3c1 (scratch run, note 25, whose Q started where the operating
+       point left it).
    * - 33
      - The fixed pair of inverters before the tail tracks the corners badly
        (87 ps of margin at ff_hot, 363 ps at ss_cold) and added 0.13 to
@@ -449,11 +451,11 @@ one of supply or temperature.
      - 6.87
    * - fs, 1.62 V, -40 C
      - 394.1
-     - 6.88
-   * - ff, 1.62 V, 85 C
+     - 7.32
+     - 10.2
      - 291.6
-     - 6.73
-   * - sf, 1.62 V, -40 C
+     - 7.32
+     - 8.9
      - 276.8
      - 6.49
 
@@ -474,18 +476,73 @@ SPICE. Every run gave no column error.
      - 802
      - 0.633
    * - fs, 1.62 V, -40 C
-     - 0
-     - 1013
+     - 7.32
+     - 10.2
      - 0.518
    * - ff, 1.62 V, 85 C
-     - 0
-     - 1293
+     - 7.32
+     - 8.9
      - 0.418
 
-No block stopped working or missed a limit at these crossings, so no case was
-added as a row. Passives were not crossed against the transistors, because
+     - 7.13
+     - 10.2
 the column and its benches contain no kit resistor or capacitor, and the
 extracted wiring is capacitance only.
+
+The repaired sense amplifier's tail and threshold benches were run once each
+with signoff sim on its extracted column at the five crossings below, from a
+scratch configuration that includes signoff/linetag.toml and adds these
+corners. The tail bench ran on commit 0b2d20c. The threshold bench ran on
+commit 6163fe2, whose output preset (doc/failures.rst, note 30) starts Q
+opposite to each losing-gate read, with res and cap high for ss, low for ff
+and nominal for sf and fs. Every row of both benches was met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 13 13 13 12 12
+
+   * - Crossing
+     - Tail on after isolation off (ps)
+     - Tail off before isolation on (ps)
+     - Lines high 1 ns after SAE falls
+     - SAE to Q (ps)
+     - Threshold (mV)
+     - Losing gate (% of VDD)
+   * - ss, 1.62 V, 85 C
+     - 165
+     - 288
+     - 0
+     - 687
+     - 7.32
+     - 10.2
+   * - fs, 1.62 V, -40 C
+     - 152
+     - 261
+     - 0
+     - 564
+     - 7.32
+     - 8.9
+   * - ff, 1.62 V, 85 C
+     - 105
+     - 181
+     - 0
+     - 489
+     - 7.13
+     - 10.2
+   * - sf, 1.62 V, -40 C
+     - 170
+     - 330
+     - 0
+     - 592
+     - 7.32
+     - 13.6
+   * - ff, 1.98 V, -40 C
+     - 74
+     - 139
+     - 0
+     - 321
+     - 7.91
+     - 12.1
 
 4. Planted faults
 =================

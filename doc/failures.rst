@@ -23,6 +23,12 @@ Notes 24 to 26 come from scratch runs of the threshold bench's circuit in
 ngspice (the extracted column of commit 07cf3c1, or the schematic column
 with 10 fF of wiring on each bitline) and from the offset bench's 30 seeds
 run on candidate sense amplifiers outside signoff. Those runs were not kept.
+Note 27 comes from the DRC, LVS and extraction runs of signoff while the
+sense amplifier was drawn again, note 28 from the clean-clone CI run of
+commit 0e462e9 and design runs of the benches with signoff sim, note 29
+from the clean-clone CI run of commit 0b2d20c, and note 30 from scratch
+copies of that run's threshold deck and design runs of the threshold bench
+with signoff sim.
 
 1. Offset read too early at ss_cold
 ===================================
@@ -361,3 +367,75 @@ wiring then read SAE to Q of 0.612 ns at ss_cold (march, design run), still
 above the aim of 0.5 ns, which now needs the faster SAE edge of the re-sized
 chain.
 
+27. Rules met while the sense amplifier was drawn again
+=======================================================
+
+LVS first found the tail node and the tail's VSS source open, because the
+local interconnect stubs from the tail strap stopped 0.095 um short of the
+contact strips. They now run into them. DRC then found the set_b and reset_b
+jog 0.075 um from the detector PMOS contacts (li.3), the output latch's poly
+contacts 0.195 to 0.215 um from p-diffusion (poly.2, licon.9) and the
+cross-coupling contact 0.215 um from the latch PMOS (licon.9), so the
+detectors were raised 0.34 um in steps and the latch PMOS 0.04 um. The
+isolation and enable risers and the Q track ended flush with their vias
+(met2.5), a tap contact stood 0.10 um from the end of its tap (licon.7), an
+mcon had no local interconnect under it (li.6), and the shared nwell of the
+detector and output PMOS stopped short once the detectors were raised
+(nwell.2a). Each was mended in the script. The first extraction coupled
+0.0061 fF from the tail enable into BLB and none into BL, and put sense
+1.7 to 2.5% above sense_b. A dead riser and a VDD stub now mirror the live
+enable riser and a latch source column, and the channel's tap rail stands
+0.30 um further from the cross straps with its contacts mirrored, which gives
+0.0048 and 0.0050 fF and 0.1%.
+
+28. Model bench and bench traps with the new amplifier
+======================================================
+
+The clean-clone CI run of commit 0e462e9 failed the model row at two
+corners. At ss_cold the sense run's shortest SAE delays (0 and 0.03 ns after
+the wordline) gave splits of -3 to +4 mV at SAE, and the amplifier still
+read them right, because it takes its split when the isolation pair closes,
+up to 0.15 ns after SAE. The model's sense table refuses a split that is not
+positive. At fs_hot the longest delay (1.0 ns) left a split of 1539 mV,
+just short of the 95% of VDD that the table needs for its full-swing point.
+The delays now run from 0.09 to 1.5 ns. The smallest split in the table is
+then 14 mV at ss_cold (design run of the model bench), but 180 mV at fs_hot,
+so the split that the offset requires is coarse there, which the model's
+repair replaces with one from the offset distribution. In ngspice, max() of
+two scalars is refused in a let, and a vector made before a tran is gone
+after it, so the threshold bench compares the two dips with an if and
+carries the first in a control variable.
+
+29. An undrawn driver in the array's configuration
+==================================================
+
+The clean-clone CI run of commit 0b2d20c gave SIGNOFF FAIL for
+signoff/linetag_array.toml. The array bench now drives WCE through the
+control's own driver, linetag_wce_driver, which is not drawn, and in a
+configuration of kind analog a row whose bench simulates one of the
+project's cells from its schematic is an item that fails ("has no layout
+yet"), next to a second item that judges the schematic figure. That item was
+met (0 errors at tt, ss_cold and ff_hot). The driver is drawn with the
+control, so until then the row array_function stands in signoff/pending
+with its figure, and the configuration reads SIGNOFF OPEN. The run stopped
+at the array, so the column's configuration did not run in it.
+
+30. The losing gate read whatever state the solver gave Q
+=========================================================
+
+In the CI run of commit 0b2d20c the losing gate read 8.25% of VDD at tt,
+against 11.7% in the run of commit 0e462e9 on the same amplifier. Copies of
+the run's threshold deck at tt read 11.69% with ngspice's default solver and
+1.82% with KLU. The output latch is bistable and the bench never set it, so
+each run began with Q wherever the operating point left it. Where Q started
+at the value opposite to the read, the winning gate flipped the latch, and
+the fall of the latch's inner node coupled into the losing gate, a dip of
+150 mV over about 100 ps at tt; where Q already held the read value, nothing
+flipped and the dip was small. The bench now holds Q through a pass gate
+until 0.9 ns: at 0 in the search, and in each losing-gate run at the value
+opposite to the one that its split reads, as in a read after a read of the
+other value. It checks that Q started there and flipped, and gives no figure
+otherwise. 1 um switches left Q at 0.40 V against the latch's 2 um NAND
+stack, so the switches are 4 um. The losing gate now reads 9.8 to 11.3% at
+the five corners, the threshold is unchanged, and at tt KLU and the default
+solver both give 10.67%.

@@ -40,7 +40,7 @@ skewed so that its rise leads the BDT fall.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-9d5bc9c with an empty HOME, which ran `signoff run` on the three
+6163fe2 with an empty HOME, which ran `signoff run` on the three
 configurations in signoff/. In the macro benches (march, power, leakage and
 the model bench's macro read) the array is the extraction of the drawn
 16x16 array, with the coupling between its columns. The column, threshold
@@ -49,83 +49,127 @@ and kit cells are simulated from their schematics and SPICE, so signoff
 labels every macro figure "on the schematic", because not every cell is
 drawn. The cells.spice of every march, power and leakage run and of the
 model run at fs_hot was read in this run, and each holds "linetag_array,
-extracted by Magic" with its 9,919 capacitors. The model run also holds the
-extracted column (555 capacitors) for its column, sense and mismatch decks,
-and the threshold run holds only the extracted column.
+extracted by Magic" with its 10,131 capacitors. The model run also holds the
+extracted column (551 capacitors) for its column, sense and mismatch decks,
+and the threshold and tail runs hold only the extracted column.
 
-Each cell of the table below gives the release 0.3 figure first (extracted
-column in each of the 16 columns, CI run of commit 4b108c7) and the release
-0.4 figure second (extracted array, this run).
+Each cell of the table below gives the release 0.4 figure first (extracted
+array, CI run of commit 9d5bc9c) and this release's figure second (extracted
+array with the repaired sense amplifier, this run). A dash marks a row that
+release 0.4 did not have at that corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
 | March bit errors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Wordline pulses per enabled access (min, max) | 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 |
-| Read access, CLK pin to Q (ns) | 4.0 max | 1.332 / 1.518 | 2.103 / 2.391 | 1.047 / 1.176 | 1.611 / 1.858 | 1.653 / 1.867 |
-| Bitline split at SAE (mV) | 100 min | 585 / 578 | 653 / 622 | 663 / 604 | 617 / 593 | 347 / 351 |
-| WCE rise ahead of BDT fall (ps) | 150 min | 1030 / 1032 | 1013 / 1013 | 1040 / 1040 | 1020 / 1021 | 1078 / 1078 |
-| BDT fall ahead of the wordline rise (ps) | 0 min in 0.3, 100 min now | 330 / 331 | 505 / 500 | 282 / 277 | 413 / 410 | 385 / 384 |
-| Sense threshold, signed split at which Q flips (mV) | -30 to 30 | -10.64 / 6.15 | -7.13 / 4.00 | -19.24 / 6.15 | -8.89 / 5.96 | -11.82 / 5.76 |
-| Model against transistors, access (%) | 15 max | 0.16 / 0.69 | 1.19 / 1.30 | 1.35 / 0.06 | 0.13 / 0.66 | 0.33 / 0.44 |
+| Read access, CLK pin to Q (ns) | 4.0 max | 1.518 / 1.335 | 2.391 / 2.012 | 1.176 / 1.049 | 1.858 / 1.620 | 1.867 / 1.670 |
+| Bitline split at SAE (mV) | 100 min | 578 / 397 | 622 / 395 | 604 / 409 | 593 / 384 | 351 / 243 |
+| WCE rise ahead of BDT fall (ps) | 150 min | 1032 / 1032 | 1013 / 1013 | 1040 / 1039 | 1021 / 1021 | 1078 / 1078 |
+| BDT fall ahead of the wordline rise (ps) | 100 min | 331 / 331 | 500 / 500 | 277 / 278 | 410 / 411 | 384 / 384 |
+| Sense threshold, signed split at which Q flips (mV) | -30 to 30 | 6.15 / 7.71 | 4.00 / 7.71 | 6.15 / 8.30 | 5.96 / 7.13 | 5.76 / 7.13 |
+| Losing output gate at 30 mV of split (% of VDD) | 25 max | - / 10.67 | - / 10.35 | - / 10.94 | - / 11.26 | - / 9.81 |
+| Tail on after isolation off, rising SAE (ps) | 0 min | 175 / 108 | 363 / 197 | 87 / 63 | - / 133 | - / 132 |
+| Tail off before isolation on, falling SAE (ps) | 0 min | - / 194 | - / 366 | - / 119 | - / 245 | - / 215 |
+| Tail enable or isolation gate high 1 ns after SAE falls | 0 | - / 0 | - / 0 | - / 0 | - / 0 | - / 0 |
+| Model against transistors, access (%) | 15 max | 0.69 / 1.00 | 1.30 / 0.19 | 0.06 / 1.19 | 0.66 / 0.54 | 0.44 / 0.24 |
 | Read SNM, worst of 20 samples (mV), schematic | 100 min | 356 / 356 | 367 / 367 | 313 / 313 | 249 / 249 | 369 / 369 |
 | Column bench errors, extracted column | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 
-The sense threshold is a row of this release. Its 0.3 figures come from
-design runs of the same bench on the column of commit 10e7efb (`signoff
-sim`, one corner each), not from CI. The access stretch row of 3.0 ns reads
-the same figure as the access row and is met at every corner. The rows
-below are set at one or two corners, or come from the array and column
+The release 0.4 tail row ran on the column alone at three corners, in
+signoff/linetag_column.toml, and moved to signoff/linetag.toml for all five.
+The losing-gate and falling-edge rows are new. On the sense amplifier of
+release 0.4 (commit 07cf3c1, extracted column, ff_hot, scratch runs of the
+threshold bench's circuit with the macro's SAE fall) the falling-edge figure
+read -137 ps and the losing gate 44% of VDD at +30 mV of split
+(doc/failures.rst, notes 24 and 25). The access stretch row of 3.0 ns reads
+the same figure as the access row and is met at every corner. The rows below
+are set at one or two corners, or come from the array and column
 configurations.
 
-| Row | Limit | Release 0.3 | This run | Corner |
+| Row | Limit | Release 0.4 | This run | Corner |
 |---|---|---|---|---|
-| Sense amplifier offset sigma, 30 samples, schematic | 12 mV max | 6.85 mV | 6.93 mV | tt |
-| Sense amplifier offset sigma, 30 samples, schematic (own row) | 12 mV max | 6.65 and 6.94 mV | 6.58 and 7.10 mV | ss_cold, fs_hot |
-| Average supply current, writes and reads alternating | 0.9 mA max | 0.515 mA | 0.530 mA | tt |
-| Standby leakage (stretch) | 2 uA max | 3.26 uA, missed | 3.28 uA, missed | ff_hot |
-| Array bench errors, extracted array alone (own row) | 0 | | 0, 0, 0 | tt, ss_cold, ff_hot |
-| Tail on after isolation off, extracted column (own row) | 0 ps min | | 175, 363, 87 ps | tt, ss_cold, ff_hot |
+| Sense amplifier offset sigma, 30 samples, schematic | 12 mV max | 6.93 mV | 7.78 mV | tt |
+| Sense amplifier offset sigma, 30 samples, schematic (own row) | 12 mV max | 6.58 and 7.10 mV | 7.12 and 7.88 mV | ss_cold, fs_hot |
+| Average supply current, writes and reads alternating | 0.9 mA max | 0.530 mA | 0.608 mA | tt |
+| Standby leakage (stretch) | 2 uA max | 3.28 uA, missed | 7.78 uA, missed | ff_hot |
+| Array bench errors, extracted array alone (own row) | 0 | 0, 0, 0 | 0, 0, 0 | tt, ss_cold, ff_hot |
 | Self-test bench, wrong verdicts in 36 cases | 0 | 0 | 0 | Icarus |
 | Self-test reset test, unknown outputs | 0 | 0 | 0 | Icarus |
-| Controller setup slack at 125 MHz | 0 ns min | 0.761 ns | 0.761 ns | ss_n40C_1v60 |
-| Controller hold slack | 0 ns min | 0.122 ns | 0.122 ns | ff_n40C_1v95 |
+| Controller setup slack at 125 MHz, worst of both corners | 0 ns min | 0.761 ns | 0.761 ns | ss_n40C_1v60 |
+| Controller hold slack, worst of both corners | 0 ns min | 0.122 ns | 0.122 ns | ff_n40C_1v95 |
 | Controller routing, DRC, antenna and electrical violations | 0 | 0 | 0 | |
 
-The decoder bench simulates the control and decoder on the schematic with a
-lumped array load, and its rows hold at every corner with the same least
-figures as in release 0.3: no wrong row or stray edge, DEN 848 ps after
-predecode at ss_cold, BDT 186 ps ahead of the wordline and the wordline low
-256 ps ahead of the BDT rise at ff_hot, and every wordline low 1.46 ns
-before the CLK fall at ss_cold. The array bench gives a least split at SAE
-of 1098, 468 and 1582 mV at tt, ss_cold and ff_hot.
+The array bench now drives BDT, WCE and SAE through the control's own last
+stages (buf_2, inv_8 and inv_16 for BDT, linetag_wce_driver for WCE, and
+buf_2, nand2_2 and inv_16 for SAE), with one timing for every corner. Its
+least split at SAE is 301, 123 and 377 mV at tt, ss_cold and ff_hot, with the
+wordline 140, 174 and 104 ps ahead of SAE (1098, 468 and 1582 mV through buf_8 and
+buf_4 in release 0.4). The bench's timing is its own, not the SAE chain's,
+and its row counts errors only, so its least split, 123 mV at ss_cold, is
+no split figure of the macro. Because linetag_wce_driver is not drawn, signoff
+fails the row array_function in the array's configuration as "no layout
+yet" beside its met schematic item, so the row stands in signoff/pending and
+that configuration reads SIGNOFF OPEN (doc/failures.rst, note 29). The
+decoder bench's rows hold at every corner with the same least figures as in
+release 0.4: no wrong row or stray edge, DEN 848 ps after predecode at
+ss_cold, BDT 186 ps ahead of the wordline and the wordline low 256 ps ahead
+of the BDT rise at ff_hot, and every wordline low 1.46 ns before the CLK
+fall at ss_cold.
 
-Every binding row and every own row is met. The access grew by 0.13 to
-0.29 ns, because the latch's tail now waits until the PMOS isolation is off
-(section 3). In the column bench the sense-to-Q delay went from 0.417 to
-0.594 ns at tt, from 0.676 to 0.990 ns at ss_cold and from 0.304 to
-0.413 ns at ff_hot (design runs of the column bench before and after the
-change). The access at ss_cold, 2.391 ns, still meets the stretch goal of
-3.0 ns. The least split moved by -59 to +4 mV. SAE no longer lifts BL as
-the latch starts, which in release 0.3 widened the split of every read of a
-1 (linetag failures, note 11). The smallest split, 351 mV at fs_hot, is 3.5
-times the limit. The sense threshold now lies at +4.0 to +6.2 mV at every
-corner against -7 to -19 mV before. Together with six times the offset sigma
-of 7.10 mV (fs_hot, the largest) it stays under the 100 mV limit of the
-split, at 49 mV.
+Every binding row and every own row is met (the array's with the schematic WCE driver). The access fell by 0.13 to
+0.38 ns, most of it in the sense amplifier's output path. The least split
+fell by 108 to 227 mV. SAE no longer runs to isolation gates at both side
+edges of each column, so its wiring fell from 4.66 to 2.38 fF a column, and
+it rises sooner after the wordline (0.150 ns at tt and 0.274 ns at ss_cold,
+against 0.18 and 0.31 ns in release 0.4), with less split built. The
+smallest split, 243 mV at fs_hot, is 2.4 times the limit.
+The sense threshold lies at +7.1 to +8.3 mV at every corner. With six times
+the largest offset sigma (7.88 mV, fs_hot) it comes to 56 mV, under the
+100 mV limit of the split.
+
+### 2.1 Where the access goes
+
+The march splits its slowest read into the CLK rise at the pin to the BDT
+fall, the BDT fall to the wordline at 50%, the wordline to SAE, and SAE to
+the last Q transition (linetag/march.py, from the march's own edges, this
+run). Release 0.4's figures at tt and ss_cold are from a clean-clone CI run
+of commit 07cf3c1 on another machine of the same kind; its other corners
+were not broken down.
+
+| Corner | CLK to BDT (ns) | BDT to wordline (ns) | Wordline to SAE (ns) | SAE to Q (ns) | Access (ns) |
+|---|---|---|---|---|---|
+| tt, release 0.4 | 0.36 | 0.33 | 0.18 | 0.66 | 1.52 |
+| tt | 0.342 | 0.341 | 0.150 | 0.502 | 1.335 |
+| ss_cold, release 0.4 | 0.53 | 0.50 | 0.31 | 1.06 | 2.41 |
+| ss_cold | 0.511 | 0.503 | 0.274 | 0.724 | 2.012 |
+| ff_hot | 0.282 | 0.283 | 0.103 | 0.382 | 1.049 |
+| sf_hot | 0.410 | 0.422 | 0.168 | 0.620 | 1.620 |
+| fs_hot | 0.443 | 0.396 | 0.180 | 0.651 | 1.670 |
+
+SAE to Q fell by 0.34 ns at ss_cold and 0.16 ns at tt. It is still 0.724 ns
+at ss_cold against the aim of 0.5 ns, and stands in signoff/pending
+(sense_q_aim): the tail waits for the isolation gate, and the enable NAND
+waits for SAE's slow edge into 16 columns, which the SAE chain's re-size
+with the drawn decoder is to sharpen. In the tail bench, whose SAE comes
+from the control's last stages with the load of 15 more amplifiers, SAE to
+Q is 458, 688, 344, 567 and 593 ps at the five corners.
+
+### 2.2 The model
 
 The model bench gives the figures below, against the slowest timed edge of
 its own short read of the extracted array. The datasheet (doc/datasheet.rst,
-section 11) gives the model's equations.
+section 11) gives the model's equations. Each cell gives release 0.4 first
+(CI run of 9d5bc9c) and this run second.
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| Model access (ns) | 1.523 | 2.413 | 1.169 | 1.861 | 1.869 |
-| Extracted short read, slowest edge (ns) | 1.513 | 2.382 | 1.170 | 1.849 | 1.861 |
-| Model split at SAE (mV) | 430 | 614 | 423 | 422 | 284 |
-| Extracted short read, split at SAE (mV) | 613 | 663 | 620 | 631 | 378 |
-| Offset sigma of 16 draws (mV), extracted sense amplifier | 4.03 | 7.28 | 3.62 | 3.85 | 4.02 |
+| Model access (ns) | 1.523 / 1.320 | 2.413 / 2.011 | 1.169 / 1.058 | 1.861 / 1.603 | 1.869 / 1.662 |
+| Extracted short read, slowest edge (ns) | 1.513 / 1.333 | 2.382 / 2.007 | 1.170 / 1.046 | 1.849 / 1.612 | 1.861 / 1.666 |
+| Model split at SAE (mV) | 430 / 332 | 614 / 369 | 423 / 326 | 422 / 330 | 284 / 223 |
+| Extracted short read, split at SAE (mV) | 613 / 420 | 663 / 428 | 620 / 418 | 631 / 413 | 378 / 264 |
+| Offset sigma of 16 draws (mV), extracted sense amplifier | 4.03 / 4.77 | 7.28 / 6.59 | 3.62 / 4.93 | 3.85 / 4.81 | 4.02 / 4.74 |
 
-The model still puts the split 1 to 30% below the march (signoff/pending,
+The model's split lies 7 to 20% below the march's (signoff/pending,
 model_split_agreement). The plot below is one read of the tt march of this
 run (extracted array, written by `python3 -m linetag.plot_read
 build/signoff/linetag/spec/march/tt/march.raw doc/plots/read_cycle_tt.png`,
@@ -133,33 +177,64 @@ or by `make plots` with the datasheet's other plots).
 
 ![Read of row 1 at tt](doc/plots/read_cycle_tt.png)
 
-### 2.1 Supply current by block
+### 2.3 Bitline swing and supply
+
+Every read still discharges one bitline of each column nearly to ground,
+because the wordline stays high for 0.93 ns at tt (1.48 ns at ss_cold,
+1.12 ns at fs_hot) and the bitline swings 1.83 V on average. The repaired
+sense amplifier isolates the bitlines as SAE rises, so the swing after
+that is of no use to it. It needs a split of about 56 mV (threshold and six
+offset sigma, above), and the least it gets is 243 mV at fs_hot. A wordline ended soon after SAE would
+leave the bitline swing below, read from the tt, ss_cold and fs_hot marches
+of this run at the instant after the SAE rise, on average over their 32
+reads (a scratch reading of the march's waveforms, not a simulation with a
+shorter wordline).
+
+| Wordline ended after SAE by | tt | ss_cold | fs_hot |
+|---|---|---|---|
+| 100 ps | 0.93 V | 0.77 V | 0.50 V |
+| 150 ps | 1.23 V | 0.97 V | 0.67 V |
+| 200 ps | 1.48 V | 1.16 V | 0.85 V |
+| Full read (now) | 1.83 V | 1.65 V | 1.64 V |
+
+The precharge takes 0.142 mA of the supply at tt (section 2.4). Half the
+cycles of the supply bench are writes, whose bitline swings fully either
+way, so with the swing of reads scaled to 0.67 of today's (150 ps after
+SAE) the precharge would take about 0.118 mA, and 0.107 mA at 100 ps, an
+estimate that takes the restore charge as proportional to the swing. No
+wordline timing is changed in this release.
+
+### 2.4 Supply current by block
 
 `make power-split` runs benches/power_split.sp at tt, outside CI. It wires
 the macro from its blocks as spice/linetag.spice does, with each block on a
 supply of its own and each column split onto four supplies. The leaf cells
 are the schematics, and the wires that cross a column (bitlines, wordlines,
 BDT, WCE and SAE) carry the capacitance of the extracted array as lumped
-loads. The figures below are from that run on commit 9d5bc9c.
+loads. The figures below are from that run on commit 0b2d20c (4.7 minutes
+alone), beside release 0.4's run on commit 9d5bc9c.
 
-| Block | Supply (mA) | Share |
-|---|---|---|
-| Control and clock (input latches, clock buffer, BDT, WCE and SAE drivers) | 0.198 | 41% |
-| Precharge and bit select (restores the bitlines after every access) | 0.139 | 29% |
-| Sense amplifiers and Q with its load | 0.064 | 13% |
-| Row decoder and wordlines | 0.062 | 13% |
-| Write drivers | 0.010 | 2% |
-| Cells | 0.004 | 1% |
-| Sum | 0.477 | |
+| Block | Release 0.4 (mA) | Now (mA) | Share now |
+|---|---|---|---|
+| Control and clock (input latches, clock buffer, BDT, WCE and SAE drivers) | 0.198 | 0.195 | 37% |
+| Precharge and bit select (restores the bitlines after every access) | 0.139 | 0.142 | 27% |
+| Sense amplifiers and Q with its load | 0.064 | 0.114 | 22% |
+| Row decoder and wordlines | 0.062 | 0.062 | 12% |
+| Write drivers | 0.010 | 0.010 | 2% |
+| Cells | 0.004 | 0.004 | 1% |
+| Sum | 0.477 | 0.528 | |
 
-The sum is 0.477 mA against the 0.530 mA of the extracted macro, because
+The sum is 0.528 mA against the 0.608 mA of the extracted macro, because
 the split lumps only the wires that cross the blocks and leaves out the
-wiring inside the cells and the sense amplifiers. The supply goal of 0.40 mA
-lies 0.13 mA below the extracted figure. The control and its clock take the
-largest share, and the clock buffer (clkbuf_16 into the estimated 60 fF of
-the internal clock) and the 22 input latches toggle on every cycle, whether
-the macro is accessed or not. The bitline restore is the second, and it
-scales with the swing that a read leaves on the bitlines.
+wiring inside the cells and the sense amplifiers. The repaired sense
+amplifiers take 0.050 mA more than release 0.4's: each has an isolation
+NOR, an enable NAND and their inverters, two split detectors and an output
+latch that switch on every read. The supply goal of 0.40 mA lies 0.21 mA
+below the extracted figure. The control and its clock take the largest
+share, and the clock buffer (clkbuf_16 into the estimated 60 fF of the
+internal clock) and the 22 input latches toggle on every cycle, whether the
+macro is accessed or not. The bitline restore is the second, and it scales
+with the swing that a read leaves on the bitlines (section 2.3).
 
 ## 3. Layout
 
@@ -179,13 +254,17 @@ Only the wordlines, BDT, WCE, SAE, VDD and VSS reach a side edge of the
 column. DIN enters at the bottom edge on metal3, over the VDD track, and
 drops to the write driver through via2 and via1. Q leaves at the bottom edge
 on metal2, in the place below the sense amplifier that BL no longer takes.
-SAE rises to the isolation gates on two metal2 risers, one at each side
-edge, which feed the gate strip from both ends, so SAE couples to BL and BLB
-alike. The latch's tail is driven by sae_late, a second inverter after the
-sae_b inverter in a new row under the tail, so that the latch starts only
-once the isolation devices are off. The latch pairs are two identical
-devices of the same orientation with dummy poly at both ends, and sense and
-sense_b are wired alike.
+SAE crosses the column on metal1 along the bottom edge of the sense
+amplifier, where its isolation and enable gates sit, more than 8 um from BL
+and BLB. The isolation gate strip is fed from metal2 risers at both side
+edges, so it couples to BL and BLB alike. From the bottom, the sense
+amplifier holds the isolation NOR, its inverter, the enable NAND and its
+inverter, then the output NAND latch, the two split detectors drawn as
+mirror images, the latch with its tail beside the NMOS pair, and the
+isolation pair. The latch pairs are two identical devices of the same
+orientation with dummy poly at both ends, and sense and sense_b are wired
+alike. A dead riser and a VDD stub mirror the live enable riser and a latch
+source column, so that BL and BLB see the same metal.
 
 The array abuts 16 columns at the 4.80 um pitch, odd columns mirrored so that
 neighbours meet edge to like edge. Its ports carry the names of
@@ -194,58 +273,60 @@ each column's own DIN and Q, which the script reads from the column's
 labels, and the wordlines, BDT, WCE and SAE at the left edge. Two metal3
 straps above the columns join the VDD and VSS tracks through via2.
 
-In the CI run of commit 9d5bc9c, signoff/linetag_column.toml and
-signoff/linetag_array.toml (kind analog) both give SIGNOFF PASS. Every leaf,
+In the CI run of commit 6163fe2, signoff/linetag_column.toml (kind analog)
+gives SIGNOFF PASS, and signoff/linetag_array.toml gives SIGNOFF OPEN, its
+one open item being array_function, whose bench drives WCE through the
+undrawn linetag_wce_driver (section 2). Every leaf,
 the column and the array have no violation in Magic's full rules and the
-kit's KLayout deck. The column matches its SPICE in netgen (140 devices, 23
-ports), and the array matches spice/linetag_array.spice (2,293 devices and
-901 nets as netgen counts them, 53 ports). The column bench gives no error
-on the extracted column at tt, ss_cold and ff_hot, and the array bench
-writes 0x5555 and 0xAAAA into two rows of the extracted array and reads both
-back with no error at the same corners. The tail bench (own row
-tail_after_isolation) drives SAE through the macro's last two SAE stages
-into 16 sense amplifiers and finds that the tail gate reaches the nfet
-threshold 175, 363 and 87 ps after SAE passes VDD less the pfet threshold
-(isolation off) at tt, ss_cold and ff_hot. The thresholds are the models'
-vth at the corner. At tt the nfet's vth (755 mV for 2 um by 0.15 um) lies
-about 70 mV above the gate voltage at which it carries 100 nA per square, so
-the margin is that of a threshold defined by vth. The sizes are given below.
+kit's KLayout deck. The sense amplifier matches its schematic with 35
+devices, the column matches its SPICE (146 transistors, 23 ports), and the
+array matches spice/linetag_array.spice (2,336 transistors, 53 ports). The
+column bench gives no error on the extracted column at tt, ss_cold and
+ff_hot, and the array bench writes 0x5555 and 0xAAAA into two rows of the
+extracted array and reads both back with no error at the same corners. The
+tail rows moved to signoff/linetag.toml, so that they run at all five
+corners (section 2). Their thresholds are the models' vth at the corner,
+read from a reference device of the tail's and the isolation pair's size
+with 50 mV across it. The sizes are given below.
 
-| Cell | Release 0.3 (um) | Width x height (um) | Area (um2) |
+| Cell | Release 0.4 (um) | Width x height (um) | Area (um2) |
 |---|---|---|---|
 | linetag_bitcell | 4.80 x 1.875 | 4.80 x 1.875 | 9.00 |
 | linetag_precharge | 4.80 x 6.70 | 4.80 x 6.70 | 32.16 |
 | linetag_write_driver | 4.80 x 5.65 | 4.80 x 5.65 | 27.12 |
-| linetag_sense_amp | 4.80 x 17.55 | 4.80 x 20.26 | 97.25 |
-| linetag_column | 4.80 x 62.70 | 4.80 x 65.41 | 313.97 |
-| linetag_array | | 76.80 x 67.31 | 5,169.4 |
+| linetag_sense_amp | 4.80 x 20.26 | 4.80 x 27.85 | 133.68 |
+| linetag_column | 4.80 x 65.41 | 4.80 x 73.00 | 350.40 |
+| linetag_array | 76.80 x 67.31 | 76.80 x 74.90 | 5,752.3 |
 
 The extracted wiring capacitance is given below (capacitance only, `signoff
-extract` on the column of commit 66b4c7a for release 0.3, and on the column
-and array of commit 54b065d, whose layout scripts are those of 9d5bc9c). Junction and
-gate capacitance are in the device models and come on top. An array figure
-of a line that crosses the array is its whole wiring, with its sixteenth in
-parentheses.
+extract` on the column and array of commit 54b065d for release 0.4, and of
+commit 0b2d20c now). Junction and gate capacitance are in the device models
+and come on top. An array figure of a line that crosses the array is its
+whole wiring, with its sixteenth in parentheses.
 
-| Net | Column, 0.3 (fF) | Column, now (fF) | Array (fF) |
+| Net | Column, 0.4 (fF) | Column, now (fF) | Array, now (fF) |
 |---|---|---|---|
-| BL | 13.26 | 10.04 | 10.07 (column 0), 10.39 (column 7) |
-| BLB | 12.21 | 9.92 | 10.27 (columns 0 and 7) |
-| SAE to BL | 1.108 | 0.0505 | 0.050 (column 0) |
-| SAE to BLB | 0.102 | 0.0513 | 0.051 (column 0) |
+| BL | 10.04 | 9.974 | 9.998 (column 0), 10.322 (column 7) |
+| BLB | 9.92 | 9.718 | 10.068 (columns 0 and 7) |
+| sense, sense_b | | 3.557, 3.553 | |
+| SAE to BL, BLB | 0.0505, 0.0513 | none, none | |
+| Isolation gate to BL, BLB | | 0.0634, 0.0634 | |
+| Tail enable to BL, BLB | | 0.0048, 0.0050 | |
 | Wordline (wl5) | 1.42 | 1.42 | 21.76 (1.36) |
 | BDT | 1.57 | 1.57 | 24.76 (1.55) |
 | WCE | 1.32 | 1.32 | 20.74 (1.30) |
-| SAE | 3.87 | 4.66 | 62.51 (3.91) |
-| DIN | 1.49 | 4.71 | |
-| Whole cell | 110.4 | 113.4 | 1,758.6 |
+| SAE | 4.66 | 2.38 | 37.18 (2.32) |
+| DIN | 4.71 | 5.74 | |
+| Whole cell | 113.4 | 130.7 | 2,041.3 |
 
-In the column alone BL and BLB differ by 1.2% and the SAE coupling into them
-by 1.6%. In the array a bitline that faces its neighbour's like bitline
-across a shared edge gains 0.3 fF (column 7's BL faces column 8's), so BL
-and BLB of one column differ by 1.2 to 2.0%. SAE carries less wiring per
-column in the array than alone, because the risers of two neighbours at a
-shared edge are the same net.
+In the column alone BL and BLB differ by 2.6%. The new sense amplifier is
+balanced by itself (0.366 and 0.367 fF on its own BL and BLB stubs), and
+the rest of the column carries about 0.25 fF more on BL, mostly to VSS,
+which the longer BLB strap of the old amplifier happened to cancel. sense
+and sense_b differ by 0.1%. In the array a bitline that faces its
+neighbour's like bitline across a shared edge gains 0.3 fF (column 7's BL
+faces column 8's). SAE no longer runs near the bitlines, so Magic extracts no
+coupling from it into either.
 
 The plots below are the column turned a quarter, sense amplifier at the
 left, and the array with its sense amplifiers at the bottom (`make
@@ -257,7 +338,7 @@ Python in PYTHON_EXE).
 ![Array layout](doc/plots/array_layout.png)
 
 Five faults are planted in copies by signoff, and each was caught in the CI
-run of commit 9d5bc9c. A write-driver script whose DIN strap runs across the
+run of commit 6163fe2. A write-driver script whose DIN strap runs across the
 whole cell again, as in release 0.3, still gives a column that matches its
 SPICE alone, but the array's LVS finds dl0 to dl15 shorted
 (tests/faults/write_driver_din_full_strap.patch). A write-driver script that
@@ -269,8 +350,9 @@ read_snm catches (tests/faults/bitcell_weak_pulldown.patch). The same patch
 lowered the model bench's cell current at fs_hot from 78.7 uA to 56.0 uA and
 its split from 289 mV to 216 mV in release 0.3 (signoff sim runs without
 and with the patch, not repeated). A sense amplifier whose latch pull-downs
-keep the symbol's default size has an offset sigma of 34.7 mV at tt, which
-row sense_offset catches (tests/faults/sense_latch_default_size.patch). A
+keep the symbol's default size has an offset sigma of 36.4 mV at tt,
+which row sense_offset catches (tests/faults/sense_latch_default_size.patch,
+made again for the repaired amplifier). A
 controller whose first descending element walks upward gives 36 wrong
 verdicts in the self-test bench, which row bist_bench catches
 (tests/faults/bist_descending_off_by_one.patch). doc/design_review.rst,
@@ -327,48 +409,90 @@ that every failing item stands in signoff/pending.
 
 ## 6. Run times
 
-The march is the longest bench. Run alone at tt on the extracted array with
-KLU (`signoff sim signoff/linetag.toml march --corner tt`, 50 ps maximum
-step, commit 54b065d with the array listed), it took 19.3 minutes of wall
-time and 1,155 s of CPU, with a peak of 2.7 GB. The same march on the
-extracted column with the default solver took 35.3 minutes and 2,118 s in
-release 0.2. Reading the netlist takes about 4 minutes of each macro run,
-because each kit transistor brings its own copy of 48 binned models. KLU gave
-the same waveforms as the default solver to 5 pV over the first 120 ns of the
-extracted march and took 27% less time once the netlist was read, so the
-macro benches use it. The march bench limit stays at 70 minutes. The model
-bench, run alone at tt in the same way, took 5.2 minutes and 305 s of CPU
-with a peak of 2.6 GB, against its limit of 13 minutes. The offset search
-alters two DC sources instead of reloading the circuit for each step.
+Each whole run below is `.ci/run` on a clean clone with an empty HOME on
+this kind of machine (8 cores, 24 GB), timed by /usr/bin/time, with the
+wall and CPU time of each configuration as `make signoff` prints them. CPU
+is user plus system time.
 
-The whole CI run, `.ci/run` on a clean clone of commit 9d5bc9c with an empty
-HOME, timed by /usr/bin/time, took 26.4 minutes on 8 cores with `signoff run
--j 7`, within the 30-minute aim, and used 9,689 s (161.5 minutes) of CPU,
-with a peak of 2.7 GB for one process. The five marches took about 17 to 19
-minutes each and the five model runs 4 to 5 minutes each, side by side, as
-the times of their files show. Release 0.3 took 27.3 minutes and
-171 minutes of CPU on a clean clone of 4b108c7, and 18.9 minutes and 119
-minutes on a clean clone of 10e7efb. The array configuration, run alone with
-`signoff run -j 2 signoff/linetag_array.toml` at commit 74d53a6, took
-4.8 minutes of wall time and 7.6 minutes of CPU. Almost all of it is the
-array bench at three corners, and its DRC, LVS and extraction take under
-20 s. The threshold bench adds about 1 minute of CPU at each of the five
-corners (design runs of `signoff sim`). The jobs are the lesser of the cores
-and the available memory in 3 GB parts. On a machine with 2 cores the same
-run needs at least 81 minutes of CPU for each core, an estimated 85 to 95
-minutes of wall time, within the 120 allowed. No run on 2 cores has been
-made.
+| Run | Jobs | linetag.toml | linetag_array.toml | linetag_column.toml | Whole run | Largest resident set |
+|---|---|---|---|---|---|---|
+| Release 0.4, commit 9d5bc9c | 7 | not recorded | not recorded | not recorded | 26.4 min, 161.5 CPU-min | 2.7 GB |
+| Release 0.4, commit 07cf3c1, another machine of this kind | 7 | not recorded | not run | not run | 59.7 min, 377 CPU-min, failed at the model bench's time-out | not recorded |
+| Commit 0b2d20c | 6 | 36.1 min, 206.3 CPU-min | 3.4 min, 9.5 CPU-min | not run | 40.0 min, 216.5 CPU-min, failed at the array's row | 2.7 GB |
+| Commit 6163fe2 | 4 | 59.9 min, 226.7 CPU-min | 3.2 min, 8.9 CPU-min | 0.5 min, 1.6 CPU-min | 64.3 min, 237.8 CPU-min | 2.7 GB |
+
+In the run of 0b2d20c a supply-split run of 4.7 minutes went beside the
+first minutes of CI, and the array's configuration failed (doc/failures.rst,
+note 29), so the column's did not run. Neither run met the aim of 30
+minutes, and neither kept within 200 CPU-minutes: signoff/pending lists the
+CPU time (ci_cpu_budget). The same benches took longer in the run of
+6163fe2 with four jobs than in that of 0b2d20c with six (each march 25 to
+28 minutes against 22 to 24), so four jobs saved no CPU time here, and the
+jobs are held to six again. The CPU time of one deck varies from run to run
+on this kind of machine: one threshold deck took 98 s alone at one hour and
+88 s at another, and 142 to 195 s with five more runs beside it (scratch
+runs).
+
+The longest run of each bench side by side is given below, from the file
+times of the run folders, with its limit in signoff/linetag.toml, which is at
+least three times the longer of the two.
+
+| Bench | 0b2d20c, 6 jobs (min) | 6163fe2, 4 jobs (min) | Limit (min) |
+|---|---|---|---|
+| march | 24.4 | 27.5 | 90 |
+| power | 5.9 | 7.9 | 30 |
+| model | 7.7 | 7.5 | 30 |
+| leakage | 4.7 | 5.7 | 20 |
+| threshold | 3.3 | 3.4 | 30 |
+| flow | 1.8 | 2.1 | 15 |
+| decoder | 0.9 | 0.7 | 30 |
+| sense_tail | 0.8 | 0.6 | 30 |
+| column | 0.4 | 0.4 | 30 |
+| offset, one sample | 0.2 | 0.2 | 30 |
+
+On a machine 2.5 times slower a march would take about 69 minutes, within
+its 90. A machine with 2 cores runs two jobs. With two more beside it, a
+march took 20.6 minutes of CPU (below), and a model run took about 5 alone
+in release 0.4, so the whole run needs an estimated 175 CPU-minutes there, about 90 to 100 minutes of wall time on two
+cores, within the 120 allowed. No run on 2 cores has been made.
+
+The march writes and reads the checkerboard and its inverse, the reads
+after a write and the EN-low cycles, in 68 cycles instead of 74: its reads
+after a write fold into the read phases and its idle cycles are gone, and no
+row loses a corner, pattern or cycle type. Its maximum step stays at 50 ps:
+against 50 ps, a step of 100 ps moved the access by +1.4% and the split by
+-39 mV, and one of 200 ps by +2.1% and -38 mV (signoff sim at tt on the
+extracted array of commit daa94e9), beyond the 1% and 5 mV that a larger
+step may move them. Three marches run at once at tt on this machine (signoff sim, scratch runs
+beside no other work) took 1,305 s of CPU for release 0.4's march of 74
+cycles (commit 07cf3c1), 1,206 s for the same circuit with the march of 68
+cycles (commit daa94e9), 8% less with the same access of 1.518 ns, and
+1,234 s for this release's (commit 6163fe2), 5% less than release 0.4's
+with the repaired sense amplifier's 96 more transistors. Each held 2.7 GB. Reading the netlist takes about 2 minutes of
+each macro run, because each kit transistor brings its own copy of the
+kit's binned models (the model bench's short read of 7 cycles takes about
+4 minutes against the march's 23 for 68). KLU gave the same waveforms as
+the default solver to 5 pV over the first 120 ns of the extracted march in
+release 0.2 and took 27% less time once the netlist was read, so the macro
+benches use it. The jobs are the lesser of the cores, the available memory
+in 3 GB parts and six, so that the runs at once fit in 20 GB.
 
 ## 7. Open items
 
 signoff/pending lists what is not met or not built. Every binding row and
-every own row of the specification is met on the extracted array. The
-standby leakage misses its stretch goal (3.28 uA at ff_hot against 2 uA),
-and the control and the row decoder are not drawn. The review of release 0.3
-found four faults that later releases repair, and pending lists them: the
-SAE chain is still sized for the schematic decoder, the model's split lies
-1 to 30% below the march, the model treats frozen mismatch as drawn again on
-every read, and the self-test bench passes four kinds of broken controller.
+every own row of the specification is met on the extracted array; the
+array's own row is met with the control's WCE driver on its schematic. The
+standby leakage misses its stretch goal by more than before (7.78 uA at
+ff_hot against 2 uA), because the repaired sense amplifier leaks 395 nA in
+standby against 124 nA. SAE to Q at ss_cold is 0.72 ns against the aim of
+0.5 ns. The control and the row decoder are not drawn, so the array's row
+stands open until the WCE driver is drawn, and the march has not been run
+at the flow's corners. The clean-clone CI run takes more than its 200
+CPU-minutes (section 6). The reviews of releases 0.3 and 0.4 found
+faults that later releases repair, and pending lists them: the SAE chain is
+still sized for the schematic decoder, the model's split lies below the
+march, the model treats frozen mismatch as drawn again on every read, and
+the self-test bench passes four kinds of broken controller.
 doc/datasheet.rst is the datasheet of the macro and its controller.
 doc/design_review.rst keeps the review of the plan and of the earlier
 releases with the test or run that covers each finding, the runs made
