@@ -420,35 +420,39 @@ is user plus system time.
 | Release 0.4, commit 07cf3c1, another machine of this kind | 7 | not recorded | not run | not run | 59.7 min, 377 CPU-min, failed at the model bench's time-out | not recorded |
 | Commit 0b2d20c | 6 | 36.1 min, 206.3 CPU-min | 3.4 min, 9.5 CPU-min | not run | 40.0 min, 216.5 CPU-min, failed at the array's row | 2.7 GB |
 | Commit 6163fe2 | 4 | 59.9 min, 226.7 CPU-min | 3.2 min, 8.9 CPU-min | 0.5 min, 1.6 CPU-min | 64.3 min, 237.8 CPU-min | 2.7 GB |
+| Commit 65fb2c5 | 6 | 32.5 min, 185.7 CPU-min | 2.8 min, 8.1 CPU-min | 0.6 min, 1.6 CPU-min | 36.5 min, 196.1 CPU-min | 2.7 GB |
 
 In the run of 0b2d20c a supply-split run of 4.7 minutes went beside the
 first minutes of CI, and the array's configuration failed (doc/failures.rst,
-note 29), so the column's did not run. Neither run met the aim of 30
-minutes, and neither kept within 200 CPU-minutes: signoff/pending lists the
-CPU time (ci_cpu_budget). The same benches took longer in the run of
-6163fe2 with four jobs than in that of 0b2d20c with six (each march 25 to
-28 minutes against 22 to 24), so four jobs saved no CPU time here, and the
-jobs are held to six again. The CPU time of one deck varies from run to run
+note 29), so the column's did not run. The run of 65fb2c5, with six jobs
+again and the same figures as that of 6163fe2, is the last: it took 36.5
+minutes and 196.1 CPU-minutes and gave SIGNOFF PASS, OPEN and PASS for the
+macro, the array and the column. No run met the aim of 30 minutes, and only
+the last kept within 200 CPU-minutes, by 2%, so signoff/pending keeps the
+CPU time open (ci_cpu_budget). The same benches took longer in the run of
+6163fe2 with four jobs than in the others with six (each march 25 to 28
+minutes against 22 to 24 and 20 to 22), so four jobs saved no CPU time
+here, and the jobs are held to six again. The CPU time of one deck varies from run to run
 on this kind of machine: one threshold deck took 98 s alone at one hour and
 88 s at another, and 142 to 195 s with five more runs beside it (scratch
 runs).
 
 The longest run of each bench side by side is given below, from the file
 times of the run folders, with its limit in signoff/linetag.toml, which is at
-least three times the longer of the two.
+least three times the longest of the three.
 
-| Bench | 0b2d20c, 6 jobs (min) | 6163fe2, 4 jobs (min) | Limit (min) |
-|---|---|---|---|
-| march | 24.4 | 27.5 | 90 |
-| power | 5.9 | 7.9 | 30 |
-| model | 7.7 | 7.5 | 30 |
-| leakage | 4.7 | 5.7 | 20 |
-| threshold | 3.3 | 3.4 | 30 |
-| flow | 1.8 | 2.1 | 15 |
-| decoder | 0.9 | 0.7 | 30 |
-| sense_tail | 0.8 | 0.6 | 30 |
-| column | 0.4 | 0.4 | 30 |
-| offset, one sample | 0.2 | 0.2 | 30 |
+| Bench | 0b2d20c, 6 jobs (min) | 6163fe2, 4 jobs (min) | 65fb2c5, 6 jobs (min) | Limit (min) |
+|---|---|---|---|---|
+| march | 24.4 | 27.5 | 22.3 | 90 |
+| power | 5.9 | 7.9 | 5.6 | 30 |
+| model | 7.7 | 7.5 | 6.5 | 30 |
+| leakage | 4.7 | 5.7 | 4.3 | 20 |
+| threshold | 3.3 | 3.4 | 2.2 | 30 |
+| flow | 1.8 | 2.1 | 1.7 | 15 |
+| decoder | 0.9 | 0.7 | 0.8 | 30 |
+| sense_tail | 0.8 | 0.6 | 0.5 | 30 |
+| column | 0.4 | 0.4 | 0.4 | 30 |
+| offset, one sample | 0.2 | 0.2 | 0.2 | 30 |
 
 On a machine 2.5 times slower a march would take about 69 minutes, within
 its 90. A machine with 2 cores runs two jobs. With two more beside it, a
