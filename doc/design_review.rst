@@ -493,9 +493,10 @@ The repaired sense amplifier's tail and threshold benches were run once each
 with signoff sim on its extracted column at the five crossings below, from a
 scratch configuration that includes signoff/linetag.toml and adds these
 corners. The tail bench ran on commit 0b2d20c. The threshold bench ran on
-commit 6163fe2, whose output preset (doc/failures.rst, note 30) starts Q
-opposite to each losing-gate read, with res and cap high for ss, low for ff
-and nominal for sf and fs. Every row of both benches was met.
+the working tree that became commit 6163fe2, with the bench of that commit,
+whose output preset (doc/failures.rst, note 30) starts Q opposite to each
+losing-gate read, with res and cap high for ss, low for ff and nominal for
+sf and fs. Every row of both benches was met.
 
 .. list-table::
    :header-rows: 1

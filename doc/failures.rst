@@ -437,5 +437,6 @@ opposite to the one that its split reads, as in a read after a read of the
 other value. It checks that Q started there and flipped, and gives no figure
 otherwise. 1 um switches left Q at 0.40 V against the latch's 2 um NAND
 stack, so the switches are 4 um. The losing gate now reads 9.8 to 11.3% at
-the five corners, the threshold is unchanged, and at tt KLU and the default
-solver both give 10.67%.
+the five corners on the extracted column (CI run of 6163fe2), the threshold
+is unchanged, and at tt KLU and the default solver both give 10.67% (scratch
+copies of that deck).

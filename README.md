@@ -186,7 +186,8 @@ sense amplifier isolates the bitlines as SAE rises, so the swing after
 that is of no use to it. It needs a split of about 56 mV (threshold and six
 offset sigma, above), and the least it gets is 243 mV at fs_hot. A wordline ended soon after SAE would
 leave the bitline swing below, read from the tt, ss_cold and fs_hot marches
-of this run at the instant after the SAE rise, on average over their 32
+of the CI run of 0b2d20c (extracted array; its marches gave the same figures
+as this run's) at the instant after the SAE rise, on average over their 32
 reads (a scratch reading of the march's waveforms, not a simulation with a
 shorter wordline).
 
