@@ -47,22 +47,38 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-layout: build/layout/linetag_column.mag build/layout/linetag_array.mag
+layout: build/layout/linetag_column.mag build/layout/linetag_array.mag \
+        build/layout/linetag_rowdec.mag build/layout/linetag_core.mag
+
+COLUMN_SCRIPTS := $(addprefix layout/,linetag_shapes.tcl linetag_bitcell.tcl linetag_precharge.tcl \
+                    linetag_write_driver.tcl linetag_sense_amp.tcl linetag_column.tcl)
+DECODER_SCRIPTS := $(addprefix layout/,linetag_shapes.tcl linetag_rowgate.tcl linetag_done.tcl \
+                     linetag_rowdec.tcl)
 
 # The column script sources every cell script and writes build/layout. Magic
 # exits with status 0 after a script error, so its log is read as well.
-build/layout/linetag_column.mag: $(filter-out layout/linetag_array.tcl,$(wildcard layout/*.tcl))
+build/layout/linetag_column.mag: $(COLUMN_SCRIPTS)
 	@mkdir -p $(@D)
 	rm -f $(@D)/*.mag $(@D)/*.gds
 	$(MAGIC) layout/linetag_column.tcl < /dev/null > $(@D)/magic.log 2>&1 || { cat $(@D)/magic.log; exit 1; }
 	@! grep -i '^error' $(@D)/magic.log || { echo "error in layout/linetag_column.tcl"; exit 1; }
 	@test -s $@ || { echo "no $@"; cat $(@D)/magic.log; exit 1; }
 
-# The column rule empties build/layout, so the array is drawn after it.
+# The column rule empties build/layout, so every other block is drawn after it.
 build/layout/linetag_array.mag: layout/linetag_array.tcl build/layout/linetag_column.mag
 	$(MAGIC) layout/linetag_array.tcl < /dev/null > $(@D)/magic_array.log 2>&1 || { cat $(@D)/magic_array.log; exit 1; }
 	@! grep -i '^error' $(@D)/magic_array.log || { echo "error in layout/linetag_array.tcl"; exit 1; }
 	@test -s $@ || { echo "no $@"; cat $(@D)/magic_array.log; exit 1; }
+
+build/layout/linetag_rowdec.mag: $(DECODER_SCRIPTS) build/layout/linetag_column.mag
+	$(MAGIC) layout/linetag_rowdec.tcl < /dev/null > $(@D)/magic_rowdec.log 2>&1 || { cat $(@D)/magic_rowdec.log; exit 1; }
+	@! grep -i '^error' $(@D)/magic_rowdec.log || { echo "error in layout/linetag_rowdec.tcl"; exit 1; }
+	@test -s $@ || { echo "no $@"; cat $(@D)/magic_rowdec.log; exit 1; }
+
+build/layout/linetag_core.mag: layout/linetag_core.tcl build/layout/linetag_array.mag build/layout/linetag_rowdec.mag
+	$(MAGIC) layout/linetag_core.tcl < /dev/null > $(@D)/magic_core.log 2>&1 || { cat $(@D)/magic_core.log; exit 1; }
+	@! grep -i '^error' $(@D)/magic_core.log || { echo "error in layout/linetag_core.tcl"; exit 1; }
+	@test -s $@ || { echo "no $@"; cat $(@D)/magic_core.log; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Python
@@ -107,6 +123,14 @@ leakage-split: netlist layout venv
 	$(SIGNOFF) sim signoff/linetag.toml cell_leakage --corner ff_hot
 
 # ------------------------------------------------------------------------------
+# Lumped array load of the decoder bench, at tt
+# ------------------------------------------------------------------------------
+.PHONY: array-load
+
+array-load: netlist layout venv
+	$(SIGNOFF) sim signoff/linetag_array.toml array_load --corner tt
+
+# ------------------------------------------------------------------------------
 # Supply current of each block at tt
 # ------------------------------------------------------------------------------
 .PHONY: power-split
@@ -139,6 +163,7 @@ stimulus:
 layout-plot: layout
 	$${PYTHON_EXE:-python3} linetag/plot_layout.py column
 	$${PYTHON_EXE:-python3} linetag/plot_layout.py array
+	$${PYTHON_EXE:-python3} linetag/plot_layout.py core
 
 # ------------------------------------------------------------------------------
 # Datasheet plots

@@ -3,7 +3,6 @@ linetag decoder and control testbench
 * decoder.sp    Control and row decoder with a stand-in array
 * ------------------------------------------------------------------------------
 .include $ROOT/spice/linetag_control.spice
-.include $ROOT/spice/linetag_rowdec.spice
 
 * ------------------------------------------------------------------------------
 * Schedule
@@ -276,17 +275,15 @@ xdec al0 al1 al2 al3 enl clki
 * ------------------------------------------------------------------------------
 * Array stand-in
 * ------------------------------------------------------------------------------
-* What 16 columns present, from the column blocks' input charge at tt, plus the
-* wiring of the extracted column. Wordline: 32 access gates of 0.42/0.15 at
-* 0.53 fF and 16 segments of 1.39 fF. BDT 3.9 fF, WCE 2.2 fF and SAE 7.7 fF a
-* column, with 1.57 fF, 1.32 fF and 2.32 fF a column of wire. The SAE wire is
-* a sixteenth of the 37.18 fF in the array extracted with the repaired sense
-* amplifier (commit 73fcf39), whose SAE input charge is that of the old one.
-* Data: one write-driver input of 5.0 fF and 10 fF of wire to the control.
-.param c_wordline = 39f
-.param c_bdt      = 88f
-.param c_wce      = 56f
-.param c_sae      = 160f
+* Input charge of the extracted array over one edge, divided by the supply,
+* with every other line at its standby level (make array-load, signoff sim of
+* the array at tt with the extraction of this release's array: 34.3, 104.5,
+* 52.8 and 114.7 fF). Data: one write-driver input of 5.0 fF and 10 fF of
+* wire to the control.
+.param c_wordline = 34f
+.param c_bdt      = 105f
+.param c_wce      = 53f
+.param c_sae      = 115f
 .param c_data     = 15f
 cwl0  wl0  vss {c_wordline}
 cwl1  wl1  vss {c_wordline}

@@ -440,3 +440,50 @@ stack, so the switches are 4 um. The losing gate now reads 9.8 to 11.3% at
 the five corners on the extracted column (CI run of 6163fe2), the threshold
 is unchanged, and at tt KLU and the default solver both give 10.67% (scratch
 copies of that deck).
+
+31. Flipped rowgates landed 0.14 um off their tracks
+====================================================
+
+The first rowgate's bounding box began at x = 0.14 um, and Magic's
+upsidedown and move place a cell by its bounding box, so in a scratch stack
+of four rows every odd row sat 0.14 um to the right of the even ones, off
+the predecode tracks and the supply stripes. The same stack's DRC found the
+VSS contacts of rows 1 and 2, which meet at a flipped edge, 0.17 um apart.
+The cell's ground rail now starts at x = 0, so its box is exactly
+(0, 0) to (12.90, 1.875), and the contacts at the shared edge were moved
+apart. The four-row stack, with a via on a different track in every row,
+then read zero DRC errors in Magic and KLayout and extracted with the four
+wordlines, the eight predecode lines, DEN, DONEB, VDD and VSS apart.
+
+32. A stack of rowgates without substrate taps on the left
+==========================================================
+
+The rowgate has its substrate tap to the right of its nwell column, so the
+series stack at the cell's left end lies more than the latch-up distance
+from any tap in the middle rows of the sixteen, and Magic's LU.2 rule
+failed there, although each cell alone passed. The decoder script places a
+substrate tap at the stack's left edge on every second row boundary, where
+the ground rails of two rows meet. The decoder's configuration then read
+zero DRC errors in both decks.
+
+33. Foot wells too close to the array's periphery
+=================================================
+
+The first core read seven nwell spacing errors in KLayout and four in
+Magic, with three HVI spacing errors that Magic reports beside them. The
+array's write driver and precharge carry nwell to the array's left edge over
+y = 32.90 to 39.32 um, and the foot's kit rows end 0.56 to 1.02 um short of
+the decoder's right edge, under the 1.27 um nwell spacing. Both wells are at
+VDD, so the core script bridges the foot's two well bands to the array's
+well, and the filler at the right end of the foot's lowest row, whose well
+came within 1.06 um of the sense amplifier's well diagonally, was removed.
+The core then read zero errors in both decks with the LVS match unchanged.
+
+34. The array-load deck printed a vector
+========================================
+
+The first run of the array-load deck divided each charge by {vdd} inside
+its control block, where the name is the supply node's vector, so every
+figure came out as a vector of the run's length, and a second version with
+.meas param lines found no parameter vdd and printed none. The deck now
+divides by the supply's first sample and prints four numbers.

@@ -17,11 +17,12 @@ WCE         = "v(xdut.wce)"
 SAE         = "v(xdut.sae)"
 OUTPUTS     = [f"v(q{bit})" for bit in range(pattern.WORD_BITS)]
 WORDLINES   = [f"v(xdut.wl{row})" for row in range(pattern.ROWS)]
-BITLINES    = [f"v(xdut.xarr.xcol{bit}_bl)" for bit in range(pattern.WORD_BITS)]
-COMPLEMENTS = [f"v(xdut.xarr.xcol{bit}_blb)" for bit in range(pattern.WORD_BITS)]
+BITLINES    = [f"v(xdut.xcore.xarr_xcol{bit}_bl)" for bit in range(pattern.WORD_BITS)]
+COMPLEMENTS = [f"v(xdut.xcore.xarr_xcol{bit}_blb)" for bit in range(pattern.WORD_BITS)]
 
 MINIMUM_BITS = 512
 NS           = 1e-9
+LOW_SHARE    = 0.1
 
 
 class MarchError(Exception):
@@ -39,6 +40,7 @@ class Result:
     bitline_split_mv: float = 0.0
     wce_lead_ps: float = 0.0
     bdt_wordline_ps: float = 0.0
+    wordline_bdt_ps: float = 0.0
     clk_bdt_ns: float = 0.0
     bdt_wordline_ns: float = 0.0
     wordline_sae_ns: float = 0.0
@@ -56,6 +58,7 @@ class Result:
                 ("bitline_split_mv", f"{self.bitline_split_mv:.1f}"),
                 ("wce_lead_ps", f"{self.wce_lead_ps:.1f}"),
                 ("bdt_wordline_ps", f"{self.bdt_wordline_ps:.1f}"),
+                ("wordline_bdt_ps", f"{self.wordline_bdt_ps:.1f}"),
                 ("clk_bdt_ns", f"{self.clk_bdt_ns:.4f}"),
                 ("bdt_wordline_ns", f"{self.bdt_wordline_ns:.4f}"),
                 ("wordline_sae_ns", f"{self.wordline_sae_ns:.4f}"),
@@ -134,9 +137,12 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
                                             crossings(time, output, half, rising=False)]))
                     for output in outputs]
     wordline_rises = [crossings(time, waves[name], half, rising=True) for name in WORDLINES]
+    wordline_lows = [crossings(time, waves[name], LOW_SHARE * vdd, rising=False)
+                     for name in WORDLINES]
     wordlines = [waves[name] for name in WORDLINES]
     sae_rises = crossings(time, waves[SAE], half, rising=True)
     bdt_falls = crossings(time, waves[BDT], half, rising=False)
+    bdt_rises = crossings(time, waves[BDT], half, rising=True)
     wce_rises = crossings(time, waves[WCE], half, rising=True)
     bitlines = [waves[name] for name in BITLINES]
     complements = [waves[name] for name in COMPLEMENTS]
@@ -148,6 +154,7 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
     splits = []
     leads = []
     precharge_gaps = []
+    release_gaps = []
     sense_delays = []
     slowest = None
     last_read = None
@@ -179,6 +186,16 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
                 failures.append(f"{name}: BDT never falls")
             elif len(fired):
                 precharge_gaps.append(fired[0] - falls[0])
+
+                # Wordline low ahead of the BDT rise
+                lows = between(wordline_lows[cycle.address], fired[0], np.inf)
+                restores = between(bdt_rises, falls[0], end)
+                if len(lows) == 0:
+                    failures.append(f"{name}: wl{cycle.address} never falls low")
+                elif len(restores) == 0:
+                    failures.append(f"{name}: BDT never rises")
+                else:
+                    release_gaps.append(restores[0] - lows[0])
 
         # Held output
         levels = [int(value_at(time, output, sample) > half) for output in outputs]
@@ -252,6 +269,8 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
         failures.append("no Q transition was timed")
     if not precharge_gaps:
         failures.append("no wordline rise was timed against a BDT fall")
+    if not release_gaps:
+        failures.append("no BDT rise was timed against a wordline fall")
     if not sense_delays:
         failures.append("no SAE rise was timed against a wordline rise")
     if slowest is not None:
@@ -268,6 +287,7 @@ def analyse(waves, cycles, vdd, minimum_bits=MINIMUM_BITS):
     result.bitline_split_mv = min(splits) * 1e3
     result.wce_lead_ps = min(leads) * 1e12
     result.bdt_wordline_ps = min(precharge_gaps) * 1e12
+    result.wordline_bdt_ps = min(release_gaps) * 1e12
     result.wordline_sae_min_ps = min(sense_delays) * 1e12
 
     # Access breakdown of the slowest read

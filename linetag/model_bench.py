@@ -402,8 +402,8 @@ def macro_edges(waves, cycles, vdd, prefix="xdut."):
                 errors.append(f"cycle {index} bit {bit}")
                 continue
             name = "rise" if expected else "fall"
-            split = (march.value_at(time, waves[f"v({prefix}xarr.xcol{bit}_bl)"], sae)
-                     - march.value_at(time, waves[f"v({prefix}xarr.xcol{bit}_blb)"], sae))
+            split = (march.value_at(time, waves[f"v({prefix}xcore.xarr_xcol{bit}_bl)"], sae)
+                     - march.value_at(time, waves[f"v({prefix}xcore.xarr_xcol{bit}_blb)"], sae))
             splits[name].append(split if expected else -split)
             if int(march.value_at(time, output, edge) > half) == expected:
                 continue

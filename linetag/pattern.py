@@ -126,6 +126,17 @@ def march():
     return tuple(schedule.cycles)
 
 
+# A word and its inverse into rows 0 and 1, then both read, so that every bit
+# of Q flips between the reads.
+def core():
+    schedule = _Schedule()
+    schedule.write(0, checkerboard(1))
+    schedule.write(1, checkerboard(0))
+    schedule.read(0)
+    schedule.read(1)
+    return tuple(schedule.cycles)
+
+
 def power():
     schedule = _Schedule()
     schedule.idle()

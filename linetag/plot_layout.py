@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# plot_layout.py    PNGs of the drawn column and array
+# plot_layout.py    PNGs of the drawn column, array and core
 # ------------------------------------------------------------------------------
 import os
 import sys
@@ -14,11 +14,13 @@ PLOTS = ROOT / "doc" / "plots"
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
-# The array's own labels are hidden, because those of 16 columns cover it.
+# The array's and core's own labels are hidden, because those of 16 columns
+# cover them.
 # Plot     Layout                  Image                 Width  Height  Turned  Text
 FIGURES = {
     "column": ("linetag_column.gds", "column_layout.png", 2400, 260,    True,   True),
     "array":  ("linetag_array.gds",  "array_layout.png",   800, 690,    False,  False),
+    "core":   ("linetag_core.gds",   "core_layout.png",    900, 700,    False,  False),
 }
 
 

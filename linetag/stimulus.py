@@ -136,6 +136,13 @@ def _march():
     return cycles, parameters, "Input sources of the march bench"
 
 
+def _core():
+    cycles = pattern.core()
+    parameters = {"ramp_time": pattern.RAMP_TIME,
+                  "stop_time": pattern.stop_time(cycles)}
+    return cycles, parameters, "Input sources of the core bench"
+
+
 def _power():
     cycles = pattern.power()
     start, end = pattern.power_window(cycles)
@@ -156,7 +163,7 @@ def _leakage():
     return cycles, parameters, "Input sources of the leakage bench"
 
 
-BENCH_SCHEDULES = {"march": _march, "power": _power, "leakage": _leakage}
+BENCH_SCHEDULES = {"march": _march, "core": _core, "power": _power, "leakage": _leakage}
 
 
 def main(arguments):

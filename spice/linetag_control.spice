@@ -49,11 +49,13 @@ xbdt      bdt_inverse vss vss vdd vdd bdt sky130_fd_sc_hd__inv_16
 * Sense enable
 xwelb  wel vss vss vdd vdd welb sky130_fd_sc_hd__inv_1
 xread  clki enl welb vss vss vdd vdd read sky130_fd_sc_hd__and3_1
-* One instance per stage. The length sets SAE for the bitline split at fs_hot
-* and is checked at ss_cold.
+* One instance per stage. Three stages set the least split at SAE near
+* 150 mV over the five corners on the extracted core, where fs_hot and
+* ss_cold bind; two left 8 mV at ss_cold once the decoder was drawn.
 xdelay1 read delay1 vdd vss linetag_sae_delay
 xdelay2 delay1 delay2 vdd vss linetag_sae_delay
-xsaeb  delay2 read vss vss vdd vdd saeb sky130_fd_sc_hd__nand2_2
+xdelay3 delay2 delay3 vdd vss linetag_sae_delay
+xsaeb  delay3 read vss vss vdd vdd saeb sky130_fd_sc_hd__nand2_2
 xsae   saeb vss vss vdd vdd sae sky130_fd_sc_hd__inv_16
 
 * Wire estimate

@@ -56,15 +56,4 @@ xrow13 pa1 pb3 den wl13 doneb vdd vss linetag_rowgate
 xrow14 pa2 pb3 den wl14 doneb vdd vss linetag_rowgate
 xrow15 pa3 pb3 den wl15 doneb vdd vss linetag_rowgate
 
-* Wire estimates, 16 rows at 1.6 um
-cwpa0 pa0 vss 5f
-cwpa1 pa1 vss 5f
-cwpa2 pa2 vss 5f
-cwpa3 pa3 vss 5f
-cwpb0 pb0 vss 5f
-cwpb1 pb1 vss 5f
-cwpb2 pb2 vss 5f
-cwpb3 pb3 vss 5f
-cwden   den   vss 6f
-cwdoneb doneb vss 5f
 .ends

@@ -189,6 +189,7 @@ def test_clean_run_figures():
     assert result.wce_lead_ps == pytest.approx(
         1e3 * (BDT_FALL + pattern.SETUP - WCE_DELAY), abs=0.01)
     assert result.bdt_wordline_ps == pytest.approx(1e3 * (WORDLINE_ON - BDT_FALL), abs=0.01)
+    assert result.wordline_bdt_ps == pytest.approx(1e3 * (BDT_RISE - WORDLINE_OFF - 0.04), abs=0.01)
     assert result.findings == []
 
 
@@ -199,6 +200,7 @@ def test_figures_print_as_name_equals_number():
     assert lines["access_ns"] == "1.3000"
     assert lines["wce_lead_ps"] == "1150.0"
     assert lines["bdt_wordline_ps"] == "250.0"
+    assert lines["wordline_bdt_ps"] == "160.0"
 
 
 # ------------------------------------------------------------------------------
@@ -495,6 +497,7 @@ def test_wordline_left_high():
     result = analyse(macro.waves(), pattern.march(), VDD)
 
     assert result.bit_errors == 16
+    assert result.wordline_bdt_ps == pytest.approx(1e3 * (BDT_RISE - 7.8 - 0.04), abs=0.01)
 
 
 # ------------------------------------------------------------------------------
@@ -630,6 +633,45 @@ def test_bdt_wordline_is_negative_when_the_wordline_leads():
 
 
 # ------------------------------------------------------------------------------
+# Wordline low ahead of the BDT rise
+# ------------------------------------------------------------------------------
+# The 0.1 ns ramps put the wordline's 10% point 40 ps after its nominal fall.
+def _move_wordline_fall(macro, index, fall):
+    cycle = macro.cycles[index]
+    edge = macro.edges[index]
+    macro.move(march.WORDLINES[cycle.address], edge + WORDLINE_OFF, edge + fall)
+
+
+@pytest.mark.parametrize("first, second", [(1.50, 1.20), (1.20, 1.50)])
+def test_wordline_bdt_worst_in_both_orders(first, second):
+    macro = march_macro()
+    _move_wordline_fall(macro, WRITES[5], first)
+    _move_wordline_fall(macro, READS[12], second)
+
+    result = analyse(macro.waves(), pattern.march(), VDD)
+
+    assert result.wordline_bdt_ps == pytest.approx(1e3 * (BDT_RISE - 1.50 - 0.04), abs=0.01)
+
+
+def test_wordline_bdt_is_negative_when_bdt_rises_first():
+    macro = march_macro()
+    _move_wordline_fall(macro, READS[3], BDT_RISE + 0.2)
+
+    result = analyse(macro.waves(), pattern.march(), VDD)
+
+    assert result.wordline_bdt_ps == pytest.approx(-240.0, abs=0.01)
+
+
+def test_access_without_bdt_rise_fails():
+    macro = march_macro()
+    edge = macro.edges[WRITES[2]]
+    macro.remove(march.BDT, edge + BDT_RISE)
+    macro.remove(march.BDT, macro.edges[WRITES[2] + 1] + BDT_FALL)
+    with pytest.raises(MarchError, match=f"cycle {WRITES[2]} .*BDT never rises"):
+        analyse(macro.waves(), pattern.march(), VDD)
+
+
+# ------------------------------------------------------------------------------
 # Runs that cannot be measured
 # ------------------------------------------------------------------------------
 def test_missing_clock_edge_fails():
@@ -729,7 +771,7 @@ def test_post_prints_figures(tmp_path):
     assert set(printed) == {"bit_errors", "bits_compared", "reads_timed",
                             "wordline_pulses_min", "wordline_pulses_max",
                             "access_ns", "bitline_split_mv", "wce_lead_ps",
-                            "bdt_wordline_ps", "clk_bdt_ns", "bdt_wordline_ns",
+                            "bdt_wordline_ps", "wordline_bdt_ps", "clk_bdt_ns", "bdt_wordline_ns",
                             "wordline_sae_ns", "sae_q_ns", "wordline_sae_min_ps"}
 
     # The printed parts add up to the printed access within their rounding.

@@ -156,7 +156,13 @@ def test_real_macro_netlist_keeps_control_and_drops_the_column():
     text = "\n".join(model_bench.macro_netlist(ROOT / "spice" / "linetag.spice",
                                                {"linetag_column"}))
     assert model_bench.subcircuits(text) == {"linetag_control", "linetag_rowdec",
-                                             "linetag_array", "linetag"}
+                                             "linetag_array", "linetag_core", "linetag"}
+
+
+def test_real_macro_netlist_drops_the_drawn_core_and_its_blocks():
+    supplied = {"linetag_core", "linetag_rowdec", "linetag_array", "linetag_column"}
+    text = "\n".join(model_bench.macro_netlist(ROOT / "spice" / "linetag.spice", supplied))
+    assert model_bench.subcircuits(text) == {"linetag_control", "linetag"}
 
 
 # ------------------------------------------------------------------------------
@@ -370,8 +376,8 @@ def macro_waves(cycles, rise=1.2 * NS, fall=1.33 * NS, stuck=None, initial=0):
     vectors = {"clk": clock, "xdut.sae": sae}
     vectors.update({f"q{bit}": output for bit, output in enumerate(outputs)})
     for bit in range(pattern.WORD_BITS):
-        vectors[f"xdut.xarr.xcol{bit}_bl"] = bitlines[bit]
-        vectors[f"xdut.xarr.xcol{bit}_blb"] = complements[bit]
+        vectors[f"xdut.xcore.xarr_xcol{bit}_bl"] = bitlines[bit]
+        vectors[f"xdut.xcore.xarr_xcol{bit}_blb"] = complements[bit]
     return waves(time, **vectors)
 
 

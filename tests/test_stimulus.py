@@ -14,7 +14,12 @@ sys.path.insert(0, str(ROOT))
 from linetag import pattern, stimulus  # noqa: E402
 
 BENCHES = list(stimulus.BENCH_SCHEDULES)
-SCHEDULES = {"march": pattern.march, "power": pattern.power, "leakage": pattern.leakage}
+SCHEDULES = {
+    "march": pattern.march,
+    "power": pattern.power,
+    "leakage": pattern.leakage,
+    "core": pattern.core,
+}
 
 
 def committed(bench):

@@ -130,8 +130,9 @@ C {devices/lab_pin.sym} 500 200 0 1 {name=l21 sig_type=std_logic lab=dyn}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l22 sig_type=std_logic lab=wl}
 C {devices/lab_pin.sym} 540 170 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {Wordline pull-up for 32 access gates
-and 10 fF of wire. hvt, off in standby.} 500 250 0 0 0.2 0.2 {}
+T {Wordline pull-up for 32 access gates of 0.42/0.15
+and 21.2 to 21.9 fF of wire (signoff extract of the
+array at 3e9b4df), about 39 fF in all. hvt, off in standby.} 500 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=M7
 L=0.15
 W=1.50

@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {inv_1 devices} 1140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 200 0 0 {name=M5
 L=0.15
-W=2.00
+W=1.50
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,11 +106,12 @@ C {devices/lab_pin.sym} 180 200 0 1 {name=l17 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {Gate load of an inv_2, so each
-inverter works at a fanout of three} 180 250 0 0 0.2 0.2 {}
+T {Three quarters of an inv_2's gate. Three
+stages of this set SAE for about 150 mV of
+least split on the extracted core} 180 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=M6
 L=0.15
-W=1.30
+W=0.98
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -126,10 +127,10 @@ C {devices/lab_pin.sym} 500 200 0 1 {name=l21 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 540 170 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {Gate load of an inv_2} 500 250 0 0 0.2 0.2 {}
+T {Same load} 500 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 840 200 0 0 {name=M7
 L=0.15
-W=2.00
+W=1.50
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -145,10 +146,10 @@ C {devices/lab_pin.sym} 820 200 0 1 {name=l25 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 860 230 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 170 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 200 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {Gate load of an inv_2} 820 250 0 0 0.2 0.2 {}
+T {Same load} 820 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 200 0 0 {name=M8
 L=0.15
-W=1.30
+W=0.98
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -164,4 +165,4 @@ C {devices/lab_pin.sym} 1140 200 0 1 {name=l29 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1180 170 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 230 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {Gate load of an inv_2} 1140 250 0 0 0.2 0.2 {}
+T {Same load} 1140 250 0 0 0.2 0.2 {}

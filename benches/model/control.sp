@@ -5,7 +5,6 @@ linetag model bench, clock to wordline and SAE
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/linetag_control.spice
-.include @ROOT@/spice/linetag_rowdec.spice
 
 * Supplies
 vdd_macro vdd  0 pwl(0 0 {ramp_time} {vdd})

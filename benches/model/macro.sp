@@ -83,10 +83,10 @@ cwire_q15  q15 0 10f
 .save v(clk) v(vdd) v(xdut.sae)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .save v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.save v(xdut.xarr.xcol0_bl) v(xdut.xarr.xcol0_blb) v(xdut.xarr.xcol1_bl) v(xdut.xarr.xcol1_blb) v(xdut.xarr.xcol2_bl) v(xdut.xarr.xcol2_blb) v(xdut.xarr.xcol3_bl) v(xdut.xarr.xcol3_blb)
-.save v(xdut.xarr.xcol4_bl) v(xdut.xarr.xcol4_blb) v(xdut.xarr.xcol5_bl) v(xdut.xarr.xcol5_blb) v(xdut.xarr.xcol6_bl) v(xdut.xarr.xcol6_blb) v(xdut.xarr.xcol7_bl) v(xdut.xarr.xcol7_blb)
-.save v(xdut.xarr.xcol8_bl) v(xdut.xarr.xcol8_blb) v(xdut.xarr.xcol9_bl) v(xdut.xarr.xcol9_blb) v(xdut.xarr.xcol10_bl) v(xdut.xarr.xcol10_blb) v(xdut.xarr.xcol11_bl) v(xdut.xarr.xcol11_blb)
-.save v(xdut.xarr.xcol12_bl) v(xdut.xarr.xcol12_blb) v(xdut.xarr.xcol13_bl) v(xdut.xarr.xcol13_blb) v(xdut.xarr.xcol14_bl) v(xdut.xarr.xcol14_blb) v(xdut.xarr.xcol15_bl) v(xdut.xarr.xcol15_blb)
+.save v(xdut.xcore.xarr_xcol0_bl) v(xdut.xcore.xarr_xcol0_blb) v(xdut.xcore.xarr_xcol1_bl) v(xdut.xcore.xarr_xcol1_blb) v(xdut.xcore.xarr_xcol2_bl) v(xdut.xcore.xarr_xcol2_blb) v(xdut.xcore.xarr_xcol3_bl) v(xdut.xcore.xarr_xcol3_blb)
+.save v(xdut.xcore.xarr_xcol4_bl) v(xdut.xcore.xarr_xcol4_blb) v(xdut.xcore.xarr_xcol5_bl) v(xdut.xcore.xarr_xcol5_blb) v(xdut.xcore.xarr_xcol6_bl) v(xdut.xcore.xarr_xcol6_blb) v(xdut.xcore.xarr_xcol7_bl) v(xdut.xcore.xarr_xcol7_blb)
+.save v(xdut.xcore.xarr_xcol8_bl) v(xdut.xcore.xarr_xcol8_blb) v(xdut.xcore.xarr_xcol9_bl) v(xdut.xcore.xarr_xcol9_blb) v(xdut.xcore.xarr_xcol10_bl) v(xdut.xcore.xarr_xcol10_blb) v(xdut.xcore.xarr_xcol11_bl) v(xdut.xcore.xarr_xcol11_blb)
+.save v(xdut.xcore.xarr_xcol12_bl) v(xdut.xcore.xarr_xcol12_blb) v(xdut.xcore.xarr_xcol13_bl) v(xdut.xcore.xarr_xcol13_blb) v(xdut.xcore.xarr_xcol14_bl) v(xdut.xcore.xarr_xcol14_blb) v(xdut.xcore.xarr_xcol15_bl) v(xdut.xcore.xarr_xcol15_blb)
 
 * Transient
 * KLU and a 50 ps maximum step, as in the march.
