@@ -18,13 +18,15 @@ run's waveforms, with two drawn columns abutted and extracted in Magic)
 added rows 20 to 30. A review of release 0.4 (the sense amplifier's
 schematic and layout script, the threshold, tail and array benches and the
 CI run's cells.spice, with a copy of the threshold bench run at ff_hot on the
-extracted column) added rows 31 to 38. Rows 24, 28, 29, 30, 37 and 38 are
-repaired in later releases and stand in signoff/pending until then. Each
+extracted column) added rows 31 to 38. Drawing the decoder and the core
+added rows 39 to 43, found in their DRC, LVS and extraction and in runs of
+the march on the extracted core. Rows 24, 28, 29, 30, 37, 38 and 41 are
+open and stand in signoff/pending. Each
 row gives the failing case, its severity, the fix taken and the test or run
 that covers it. Section 4 lists the planted faults with the figure that
 each moves. A run named "signoff run" is the whole sign-off that CI runs,
-on the schematic with estimated wire loads, at the five locked corners unless
-the row says otherwise.
+with the drawn blocks extracted and the rest on the schematic, at the five
+locked corners unless the row says otherwise.
 
 2. Findings
 ===========
@@ -412,8 +414,9 @@ The table below lists every finding with its cover.
      - serious
      - The control is drawn and listed with its layout, and the SAE chain
        is re-sized again on the whole extracted macro.
-     - Not yet covered. signoff/pending, control_layout and
-       sae_chain_resize.
+     - Partly covered. The SAE chain was re-sized on the extracted core
+       (row 39). The control stays in signoff/pending, control_layout, and
+       the chain is sized again when the control is drawn.
    * - 38
      - The flow's corners lie outside the specified range: ss_n40C_1v60 is
        20 mV below 1.62 V, and no macro bench runs a fast cold corner like
@@ -422,6 +425,64 @@ The table below lists every finding with its cover.
      - The march runs at both flow corners before a Liberty view is
        characterised, and the datasheet says so.
      - Not yet covered. signoff/pending, flow_corner_march.
+   * - 39
+     - The drawn decoder carries 26.8 fF on DEN, 11.0 to 14.6 fF on each
+       predecode line and 8.4 fF on doneb, against the 6 and 5 fF that its
+       schematic estimated, so every wordline rises 115 to 240 ps later
+       while the SAE chain, started by the clock, does not move. With the
+       two-stage chain of release 0.4 the least split at SAE fell to 8 mV
+       at ss_cold (scratch runs of a four-cycle march on the extracted
+       core).
+     - fatal
+     - A third linetag_sae_delay stage with lighter loads, sized on the
+       extracted core for about 150 mV of least split.
+     - Rows bitline_split and march_one_wordline at five corners, with the
+       march's printed wordline to SAE interval (README section 2.1).
+       doc/failures.rst, note 35.
+   * - 40
+     - A decoder bench that loads the decoder with the whole extracted
+       array would triple its devices at eight corner runs, and one that
+       keeps the schematic decoder's estimated wire capacitors cannot be
+       checked by LVS.
+     - minor
+     - The decoder's SPICE carries no capacitor. The decoder bench keeps
+       a lumped load for the array, each value from the array-load run
+       (make array-load) written beside it.
+     - LVS of linetag_rowdec, and the array-load run of the array's
+       configuration (wordline 34.3 fF, BDT 104.5 fF, WCE 52.8 fF and SAE
+       114.7 fF at tt, charge over swing).
+   * - 41
+     - The predecode settles 0.444 ns after the clock edge at ss_cold with
+       the address at the setup limit, so DEN, which must follow it by
+       300 ps, cannot start earlier, and the access at ss_cold stays above
+       the aim of 1.8 ns.
+     - minor
+     - None in this release. The access limit of 4.0 ns is met with 1.8 ns
+       to spare, and a faster front end needs a faster input latch or
+       predecode.
+     - Row decoder_den_after_predecode (430.7 ps at ss_cold, decoder run
+       of the macro's configuration on the extracted decoder), and
+       signoff/pending, access_aim_ss_cold.
+   * - 42
+     - Kit cells in the decoder's foot end short of the decoder's right
+       edge and meet the array's periphery wells under the nwell spacing,
+       and the rowgate stack lies beyond the latch-up distance from any
+       substrate tap in its middle rows.
+     - serious
+     - The core script bridges the foot's wells to the array's well at
+       VDD, and the decoder script places substrate taps at the stack's
+       left edge on every second row boundary.
+     - DRC of linetag_rowdec and linetag_core in Magic's full rules and the
+       kit's KLayout deck. doc/failures.rst, notes 32 and 33.
+   * - 43
+     - The wordline must be low before BDT rises, or the bitlines are
+       restored through an open cell. Only the decoder bench checked it,
+       on a lumped array load.
+     - serious
+     - The march times BDT's rise against the addressed wordline's fall in
+       every enabled access.
+     - Row march_wordline_before_bdt (at least 0 ps, five corners, on the
+       extracted core).
 
 3. Runs outside CI
 ==================
@@ -451,11 +512,11 @@ one of supply or temperature.
      - 6.87
    * - fs, 1.62 V, -40 C
      - 394.1
-     - 7.32
-     - 10.2
+     - 6.88
+   * - ff, 1.62 V, 85 C
      - 291.6
-     - 7.32
-     - 8.9
+     - 6.73
+   * - sf, 1.62 V, -40 C
      - 276.8
      - 6.49
 
@@ -476,16 +537,16 @@ SPICE. Every run gave no column error.
      - 802
      - 0.633
    * - fs, 1.62 V, -40 C
-     - 7.32
-     - 10.2
+     - 0
+     - 1013
      - 0.518
    * - ff, 1.62 V, 85 C
-     - 7.32
-     - 8.9
+     - 0
+     - 1293
      - 0.418
 
-     - 7.13
-     - 10.2
+No block stopped working or missed a limit at these crossings, so no case was
+added as a row. Passives were not crossed against the transistors, because
 the column and its benches contain no kit resistor or capacitor, and the
 extracted wiring is capacitance only.
 
@@ -590,6 +651,13 @@ row says otherwise.
        of a pair, which leaves the BLB write stack open.
      - Column LVS: match, no match.
      - LVS of linetag_column
+   * - rowgate_short_keeper
+     - The rowgate's keeper is drawn at the 0.15 um length of the other
+       gates instead of 0.50 um, so that it fights the evaluate stack.
+     - LVS of linetag_rowdec and linetag_rowgate: match, then every row's
+       keeper reads L=0.15 in the layout against L=0.5 in the schematic
+       (CI run of 806909d, fault check of the decoder's configuration).
+     - LVS of linetag_rowgate and linetag_rowdec
    * - bist_descending_off_by_one
      - The first descending element of the controller walks upward.
      - Self-test bench wrong verdicts: 0, 36 of 36.

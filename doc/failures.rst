@@ -487,3 +487,29 @@ its control block, where the name is the supply node's vector, so every
 figure came out as a vector of the run's length, and a second version with
 .meas param lines found no parameter vdd and printed none. The deck now
 divides by the supply's first sample and prints four numbers.
+
+35. Two SAE stages left 8 mV of split once the decoder was drawn
+================================================================
+
+The extracted decoder carries 26.8 fF on DEN, 11 to 14 fF on each predecode
+line and 8.4 fF on doneb, against the 6 and 5 fF that its schematic
+estimated, so the wordline rose 115 to 240 ps later than on the schematic
+decoder while the SAE chain, which starts from the clock, did not move. In
+scratch runs of a four-cycle copy of the march on the extracted core, the
+wordline led SAE by only 13 to 38 ps with the two-stage chain of release
+0.4, and the least split at SAE was 8 mV at ss_cold and 21 mV at fs_hot,
+under the 100 mV limit. A third linetag_sae_delay stage, with the stage's
+load devices cut to 75% of their width, put the wordline 92 to 174 ps ahead
+of SAE and the least split at 153 mV (fs_hot) to 358 mV (ff_hot) in the same
+runs.
+
+36. The core configuration named the decoder without its schematic
+==================================================================
+
+The first full run of the core's configuration stopped its bench with
+"linetag_rowdec has no schematic": the core's schematic instantiates the
+decoder and the array, and the configuration listed them in its library
+without a [[cell]] giving their SPICE. The decoder, the array and the column
+now have [[cell]] entries with their hand-written SPICE and no layout, so
+the core is extracted flat and the bench simulates its extraction; the next
+run met the row core_function on the extracted core at three corners.

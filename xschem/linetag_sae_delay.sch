@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {inv_1 devices} 1140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 200 0 0 {name=M5
 L=0.15
-W=1.50
+W=1.60
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,12 +106,12 @@ C {devices/lab_pin.sym} 180 200 0 1 {name=l17 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {Three quarters of an inv_2's gate. Three
+T {80% of an inv_2's gate. Three
 stages of this set SAE for about 150 mV of
 least split on the extracted core} 180 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=M6
 L=0.15
-W=0.98
+W=1.04
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 540 200 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {Same load} 500 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 840 200 0 0 {name=M7
 L=0.15
-W=1.50
+W=1.60
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 860 200 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {Same load} 820 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 200 0 0 {name=M8
 L=0.15
-W=0.98
+W=1.04
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -338,6 +338,66 @@ Python in PYTHON_EXE).
 
 ![Array layout](doc/plots/array_layout.png)
 
+### 3.1 Decoder and core
+
+The decoder is drawn by layout/linetag_rowdec.tcl from two leaf scripts. The
+rowgate (layout/linetag_rowgate.tcl) holds the footed domino gate, its
+keeper, its self-reset and the wordline driver in one row pitch of 1.875 um,
+12.90 um wide, and odd rows are mirrored like the cells. The eight predecode
+lines run up the stack on metal2 tracks at the gate's inputs, and DEN, VDD,
+VSS and doneb on metal2 stripes, so each row lands its two predecode inputs
+on its own tracks. The done line (layout/linetag_done.tcl) sits below row 0.
+Below it four rows of the kit's own sky130_fd_sc_hd layouts, placed by the
+script with their taps, hold the predecode NORs and address inverters, the
+done latch, the enable NAND and the DEN chain, and a few metal1 bars and
+metal2 tracks join them to the stack. layout/linetag_core.tcl abuts the
+decoder to the array's left edge with each wordline driver on its row's
+wordline, bridges the foot's nwell to the array's periphery well, and labels
+the core's ports with the names of spice/linetag_core.spice.
+
+In the CI run of commit 806909d both configurations give zero DRC errors in
+Magic's full rules and the kit's KLayout deck and an LVS match, and each
+reads SIGNOFF OPEN only because its bench drives the block through the
+undrawn linetag_wce_driver and linetag_sae_delay (section 7). The rowgate
+matches its schematic with 15 devices, the done line with 8, the decoder
+spice/linetag_rowdec.spice with 222 and the core spice/linetag_core.spice
+with 2,593. The sizes are given below.
+
+| Cell | Width x height (um) | Area (um2) |
+|---|---|---|
+| linetag_rowgate | 12.90 x 1.875 | 24.19 |
+| linetag_done | 12.90 x 2.00 | 25.80 |
+| linetag_rowdec | 12.975 x 47.22 | 612.68 |
+| linetag_core | 89.775 x 74.90 | 6,724.1 |
+
+The core's own row core_area holds it under 7,000 um2. Of its 6,724.1 um2
+the array takes 5,752.3 and the decoder 612.7. The other 359 um2 is the
+strip beside the array's sense amplifiers and write drivers, below the
+decoder's foot, which the control is to use when it is drawn.
+
+The decoder's extracted wiring (capacitance only, same run) is far above the
+schematic's estimates, which left its SPICE when it was drawn (an ideal
+capacitor fails LVS). Each wordline carries 2.1 fF in the decoder and about
+24 fF in the core, with the array's 21.8 fF.
+
+| Net | Schematic estimate (fF) | Extracted (fF) |
+|---|---|---|
+| DEN | 6 | 26.8 |
+| Predecode pa0 to pa3, pb0 to pb3 | 5 | 11.0 to 14.6 |
+| doneb | none | 8.4 |
+| bdone | none | 3.6 |
+
+The decoder bench of the decoder's own configuration simulates the extracted
+decoder with the control from its schematic and a lumped array load, each
+value from `make array-load` (wordline 34.3 fF, BDT 104.5 fF, WCE 52.8 fF
+and SAE 114.7 fF at tt, charge over swing on the extracted array). The
+core bench (signoff/linetag_core.toml) writes 0x5555 and 0xAAAA into words
+0 and 1 of the extracted core through the decoder and reads both back, with
+no error at tt, ss_cold and ff_hot in the same run. The plot below is the
+core, decoder at the left (`make layout-plot`).
+
+![Core layout](doc/plots/core_layout.png)
+
 Five faults are planted in copies by signoff, and each was caught in the CI
 run of commit 6163fe2. A write-driver script whose DIN strap runs across the
 whole cell again, as in release 0.3, still gives a column that matches its
