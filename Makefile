@@ -183,16 +183,11 @@ plots: venv
 # ------------------------------------------------------------------------------
 # Self-test controller
 # ------------------------------------------------------------------------------
-.PHONY: bist bist-timing flow
+.PHONY: bist flow
 
 # Icarus benches of the controller, outside sign-off
 bist: venv
 	python3 tb/run_bist.py
-
-# The macro model's Q delay is the read model's slowest access in a signoff run
-# that ran the model bench at every corner.
-bist-timing: venv
-	python3 -m linetag.bist_timing $(RUN)
 
 # Stock OpenROAD flow of the controller, outside sign-off
 flow:

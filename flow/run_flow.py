@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # run_flow.py    Stock OpenROAD flow and final timing of the controller
 # ------------------------------------------------------------------------------
+import importlib.util
 import os
 import re
 import shutil
@@ -12,6 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
+BENCH = ROOT / "tb" / "run_bist.py"
 CONFIG = FLOW / "config.mk"
 DESIGN = "linetag_bist"
 PLATFORM = "sky130hd"
@@ -153,6 +155,31 @@ def route_violations(report_text, log_text):
 
 
 # ------------------------------------------------------------------------------
+# Routed netlist bench
+# ------------------------------------------------------------------------------
+def load_bench():
+    specification = importlib.util.spec_from_file_location("run_bist", BENCH)
+    bench = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(bench)
+    return bench
+
+
+def netlist_bench(netlist, folder):
+    """Self-test bench on the routed netlist: wrong verdicts, result lines, reset
+    test and the notes of cases left out."""
+    bench = load_bench()
+    cases = [case for case in bench.CASES if not case.netlist_skip]
+    notes = [f"note: {case.name} is not run on the routed netlist, because {case.netlist_skip}"
+             for case in bench.CASES if case.netlist_skip]
+    try:
+        controller = bench.netlist_sources(netlist)
+        failures, lines, reset = bench.run_benches(folder, controller, bench.NETLIST_OPTIONS, cases)
+    except (bench.BenchError, OSError) as error:
+        raise FlowError(f"netlist bench: {error}") from None
+    return failures, lines, reset, notes
+
+
+# ------------------------------------------------------------------------------
 # Tool runs
 # ------------------------------------------------------------------------------
 def run(command, log, environment):
@@ -234,6 +261,11 @@ def main():
     drc = route_violations(read(flow_reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
     violations = drc + antennas + figures["unrouted_nets"] + electrical
 
+    # Self-test bench on the routed netlist
+    netlist = results / "6_final.v"
+    read(netlist)
+    netlist_failures, verdicts, reset, notes = netlist_bench(netlist, run_dir / "netlist_bench")
+
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     for corner in CORNER_LIBS:
@@ -248,6 +280,14 @@ def main():
     print(f"area_um2 = {figures['area_um2']:.2f}")
     print(f"die_width_um = {figures['die_width_um']:.3f}")
     print(f"die_height_um = {figures['die_height_um']:.3f}")
+    for line in verdicts:
+        if "WRONG" in line:
+            print(line)
+    for line in notes:
+        print(line)
+    print(f"netlist_cases = {len(verdicts)}")
+    print(f"netlist_failures = {netlist_failures}")
+    print(f"netlist_unknown_outputs = {reset['unknown_outputs']}")
     print(f"wall_minutes = {(time.monotonic() - start) / 60:.2f}")
 
 

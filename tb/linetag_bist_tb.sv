@@ -11,6 +11,7 @@ module linetag_bist_tb;
   localparam int ELEMENTS    = 6;
   localparam int OPERATIONS  = BACKGROUNDS * 10 * WORDS;
   localparam int CYCLE_LIMIT = 1000;
+  localparam int IDLE_CYCLES = 8;
 
   // ---------------------------------------------------------------------------
   // Controller and macro
@@ -136,10 +137,13 @@ module linetag_bist_tb;
     string      case_name;
     int         cycles;
     int         unknown_results;
+    int         result_changes;
     logic [9:0] results;
+    logic [9:0] held;
 
-    case_name = "unnamed";
-    cycles    = 0;
+    case_name      = "unnamed";
+    cycles         = 0;
+    result_changes = 0;
 
     void'($value$plusargs("case=%s", case_name));
 
@@ -152,23 +156,31 @@ module linetag_bist_tb;
     @(negedge clk);
     start = 1'b0;
 
-    while (done !== 1'b1 && cycles < CYCLE_LIMIT) begin
+    // The result is sampled at the first rising edge that finds done high, and
+    // it must hold from there on.
+    do begin
       @(posedge clk);
       cycles++;
-    end
-
-    // idle tail, so that a stray access after done is seen
-    repeat (4) @(negedge clk);
+    end while (done !== 1'b1 && cycles < CYCLE_LIMIT);
     results = {done, pass, fail_addr, fail_bit};
 
     unknown_results = 0;
     foreach (results[index]) if ($isunknown(results[index])) unknown_results++;
 
-    $display("result case=%0s done=%0d pass=%0d fail_addr=%0d fail_bit=%0d unknown_results=%0d cycles=%0d operations=%0d reads=%0d writes=%0d sequence_errors=%0d window_violations=%0d unknown_pins=%0d late_reads=%0d",
-             case_name, done === 1'b1, pass === 1'b1, $isunknown(fail_addr) ? -1 : fail_addr,
-             $isunknown(fail_bit) ? -1 : fail_bit, unknown_results, cycles, operations, reads,
-             writes, sequence_errors, macro.window_violations, macro.unknown_inputs,
-             macro.late_reads);
+    // Idle tail, so that a stray access or a late change of the result is seen
+    held = results;
+    repeat (IDLE_CYCLES) begin
+      @(posedge clk);
+      if ({done, pass, fail_addr, fail_bit} !== held) result_changes++;
+      held = {done, pass, fail_addr, fail_bit};
+    end
+
+    $display("result case=%0s done=%0d pass=%0d fail_addr=%0d fail_bit=%0d unknown_results=%0d cycles=%0d result_changes=%0d operations=%0d reads=%0d writes=%0d sequence_errors=%0d window_violations=%0d unknown_pins=%0d late_reads=%0d fault_word=%0d",
+             case_name, results[9] === 1'b1, results[8] === 1'b1,
+             $isunknown(results[7:4]) ? -1 : int'(results[7:4]),
+             $isunknown(results[3:0]) ? -1 : int'(results[3:0]), unknown_results, cycles,
+             result_changes, operations, reads, writes, sequence_errors,
+             macro.window_violations, macro.unknown_inputs, macro.late_reads, macro.fault_word);
     $finish;
   end
 

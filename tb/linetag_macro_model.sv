@@ -2,7 +2,6 @@
 // linetag_macro_model.sv    Behavioural linetag macro with fault injection
 // -----------------------------------------------------------------------------
 `timescale 1ps / 1ps
-`include "linetag_macro_timing.svh"
 
 module linetag_macro_model (
   input  logic        clk,
@@ -13,13 +12,16 @@ module linetag_macro_model (
   output logic [15:0] q
 );
 
-  localparam int WORDS    = 16;
-  localparam int SETUP_PS = 1000;
-  localparam int HOLD_PS  = 600;
+  localparam int WORDS     = 16;
+
+  // Datasheet timing
+  localparam int ACCESS_PS = 4000;
+  localparam int SETUP_PS  = 1000;
+  localparam int HOLD_PS   = 600;
 
   typedef enum {
     NO_FAULT, STUCK, TRANSITION, DECODER_ALIAS, DECODER_NONE, DECODER_DOUBLE,
-    COUPLING_IDEMPOTENT, COUPLING_INVERSION
+    COUPLING_IDEMPOTENT, COUPLING_INVERSION, READ_FLIP, READ_UNKNOWN
   } fault_kind_t;
 
   // ---------------------------------------------------------------------------
@@ -38,12 +40,15 @@ module linetag_macro_model (
   int          fault_address  = 0;
   int          target_word    = 0;
   logic [15:0] float_word     = 16'h0000;
+  int          fault_read     = 0;
 
   // Checks, counted once the bench sets checking after reset
   bit          checking          = 1'b0;
   int          window_violations = 0;
   int          unknown_inputs    = 0;
   int          late_reads        = 0;
+  int          read_count        = 0;
+  int          fault_word        = -1;
 
   function automatic bit in_range(input int value, input int limit);
     return value >= 0 && value < limit;
@@ -69,6 +74,7 @@ module linetag_macro_model (
     void'($value$plusargs("address=%d", fault_address));
     void'($value$plusargs("target_word=%d", target_word));
     void'($value$plusargs("float_word=%h", float_word));
+    void'($value$plusargs("read=%d", fault_read));
     if ($value$plusargs("edge=%s", edge_name)) begin
       if (edge_name == "rise")      rising = 1'b1;
       else if (edge_name == "fall") rising = 1'b0;
@@ -84,12 +90,16 @@ module linetag_macro_model (
     else if (fault_name == "decoder_double")      fault_kind = DECODER_DOUBLE;
     else if (fault_name == "coupling_idempotent") fault_kind = COUPLING_IDEMPOTENT;
     else if (fault_name == "coupling_inversion")  fault_kind = COUPLING_INVERSION;
+    else if (fault_name == "read_flip")           fault_kind = READ_FLIP;
+    else if (fault_name == "read_unknown")        fault_kind = READ_UNKNOWN;
     else $fatal(1, "macro model: unknown fault %s", fault_name);
 
     if (!in_range(victim_word, WORDS) || !in_range(aggressor_word, WORDS)
         || !in_range(target_word, WORDS) || !in_range(fault_address, WORDS)
         || !in_range(victim_bit, 16) || !in_range(aggressor_bit, 16) || !in_range(fault_value, 2))
       $fatal(1, "macro model: fault cell, address or value out of range");
+    if ((fault_kind == READ_FLIP || fault_kind == READ_UNKNOWN) && fault_read < 1)
+      $fatal(1, "macro model: a read fault needs +read from 1 on");
 
     if (fault_kind == STUCK) words[victim_word][victim_bit] = fault_value[0];
   end
@@ -158,6 +168,18 @@ module linetag_macro_model (
   endtask
 
   // ---------------------------------------------------------------------------
+  // Read faults
+  // ---------------------------------------------------------------------------
+  // Reads are counted from 1 once checking is set. The faulty read returns
+  // the stored word with one bit inverted, or an unknown word, and the cells
+  // keep their contents.
+  function automatic logic [15:0] faulty_read(input logic [15:0] value);
+    if (fault_kind == READ_FLIP)    value[victim_bit] = ~value[victim_bit];
+    if (fault_kind == READ_UNKNOWN) value = 'x;
+    return value;
+  endfunction
+
+  // ---------------------------------------------------------------------------
   // Access
   // ---------------------------------------------------------------------------
   // Q goes unknown at the edge of a read and holds the word from the access
@@ -166,6 +188,7 @@ module linetag_macro_model (
 
   always @(posedge clk) begin
     logic [WORDS-1:0] selection;
+    logic [15:0]      value;
 
     if (checking && previous_read && $isunknown(q)) late_reads++;
     previous_read = 1'b0;
@@ -176,9 +199,18 @@ module linetag_macro_model (
         if (selection[word]) write_word(word, d);
       end
     end else if (en === 1'b1 && we === 1'b0) begin
+      value = read_word(a);
+      if (checking) begin
+        read_count++;
+        if (read_count == fault_read && (fault_kind == READ_FLIP || fault_kind == READ_UNKNOWN)) begin
+          value      = faulty_read(value);
+          fault_word = a;
+        end
+      end
       q <= 'x;
-      q <= #(`LINETAG_ACCESS_PS) read_word(a);
-      previous_read = 1'b1;
+      q <= #(ACCESS_PS) value;
+      // The unknown word of a read fault is no late read
+      previous_read = !(fault_kind == READ_UNKNOWN && read_count == fault_read);
     end
   end
 

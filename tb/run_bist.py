@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # run_bist.py    Icarus bench of the March C- self-test controller
 # ------------------------------------------------------------------------------
+import argparse
 import os
 import subprocess
 import sys
@@ -15,13 +16,22 @@ MODEL      = ["tb/linetag_macro_model.sv"]
 BENCH      = ["tb/linetag_bist_tb.sv"]
 RESET      = ["tb/linetag_bist_reset_tb.sv"]
 
+# Routed netlist on the kit's functional cell models, with 1 ns in each register
+CELL_MODELS     = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+NETLIST_OPTIONS = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+
 OPERATIONS = 800
 READS      = 400
 WRITES     = 400
+CYCLES     = 803
+
+# Word named by the model as the one that its faulty read addressed
+FAULTY_READ = "faulty read"
 
 RESULT_KEYS = (
-    "done", "pass", "fail_addr", "fail_bit", "unknown_results", "cycles", "operations",
-    "reads", "writes", "sequence_errors", "window_violations", "unknown_pins", "late_reads",
+    "done", "pass", "fail_addr", "fail_bit", "unknown_results", "cycles", "result_changes",
+    "operations", "reads", "writes", "sequence_errors", "window_violations", "unknown_pins",
+    "late_reads", "fault_word",
 )
 RESET_KEYS = ("done", "pass", "cycles", "edges", "unknown_outputs")
 
@@ -39,6 +49,7 @@ class Case:
     plusargs: tuple = ()
     faulty: bool = True
     location: tuple = None      # (word, bit) that the first failing read must name
+    netlist_skip: str = None    # why the routed netlist run leaves the case out
 
 
 def stuck(word, bit, value):
@@ -53,14 +64,14 @@ def transition(word, bit, edge):
                 location=(word, bit))
 
 
-def decoder(kind, address, target=None, float_word=None):
+def decoder(kind, address, target=None, float_word=None, location=None):
     name = f"decoder_{kind}_a{address}" + (f"_w{target}" if target is not None else "")
     plusargs = [f"+fault=decoder_{kind}", f"+address={address}"]
     if target is not None:
         plusargs.append(f"+target_word={target}")
     if float_word is not None:
         plusargs.append(f"+float_word={float_word:04x}")
-    return Case(name, tuple(plusargs))
+    return Case(name, tuple(plusargs), location=location)
 
 
 def coupling(aggressor, victim, edge, value=None):
@@ -76,6 +87,19 @@ def coupling(aggressor, victim, edge, value=None):
     return Case(name, tuple(plusargs), location=victim)
 
 
+def read_flip(read, bit):
+    return Case(f"read_flip_r{read}_b{bit}",
+                ("+fault=read_flip", f"+read={read}", f"+victim_bit={bit}"),
+                location=(FAULTY_READ, bit))
+
+
+# An unknown word has no lowest bit, so only the word is checked.
+def read_unknown(read):
+    return Case(f"read_unknown_r{read}", ("+fault=read_unknown", f"+read={read}"),
+                location=(FAULTY_READ, None),
+                netlist_skip="the gate models carry an unknown Q into pass and fail_addr")
+
+
 # Word pairs with the aggressor below and above the victim, and bit pairs of
 # one word in both orders.
 COUPLED = [
@@ -85,17 +109,28 @@ COUPLED = [
     ((11, 12), (11, 1)),
 ]
 
+# First and last read of every element in the last background (0x00FF), with
+# bits from both bytes
+FLIPPED = [
+    (321, 0), (336, 15), (337, 8), (352, 7), (353, 1),
+    (368, 14), (369, 9), (384, 6), (385, 3), (400, 12),
+]
+
+# A decoder fault is first seen in the first background, in a read whose
+# difference includes bit 0 (all ones, or the floating word 0xA5C3).
 CASES = (
     [Case("fault_free", faulty=False)]
     + [stuck(5, 3, 0), stuck(10, 12, 1), stuck(15, 15, 0), stuck(0, 0, 1)]
     + [transition(3, 0, "rise"), transition(12, 15, "fall")]
-    + [decoder("alias", 6, 9), decoder("alias", 12, 1),
-       decoder("none", 4, float_word=0xA5C3),
-       decoder("double", 11, 2), decoder("double", 2, 13)]
+    + [decoder("alias", 6, 9, location=(9, 0)), decoder("alias", 12, 1, location=(12, 0)),
+       decoder("none", 4, float_word=0xA5C3, location=(4, 0)),
+       decoder("double", 11, 2, location=(11, 0)), decoder("double", 2, 13, location=(13, 0))]
     + [coupling(aggressor, victim, edge, value)
        for aggressor, victim in COUPLED
        for edge in ("rise", "fall")
        for value in (0, 1, None)]
+    + [read_flip(read, bit) for read, bit in FLIPPED]
+    + [read_unknown(170)]
 )
 
 
@@ -157,11 +192,19 @@ def judge(case, result):
         wrong.append("fault-free run failed")
     if case.faulty and result["pass"] != 0:
         wrong.append("fault passed")
-    if case.location and (result["fail_addr"], result["fail_bit"]) != case.location:
-        wrong.append(f"first failure at word {result['fail_addr']} bit {result['fail_bit']}")
+    if case.location:
+        word, bit = case.location
+        if word == FAULTY_READ:
+            word = result["fault_word"]
+        if word < 0:
+            wrong.append("faulty read never came")
+        elif result["fail_addr"] != word or (bit is not None and result["fail_bit"] != bit):
+            wrong.append(f"first failure at word {result['fail_addr']} bit {result['fail_bit']}")
+    if result["cycles"] != CYCLES:
+        wrong.append(f"done after {result['cycles']} cycles")
     expected = {"operations": OPERATIONS, "reads": READS, "writes": WRITES}
-    for key in ("unknown_results", "sequence_errors", "window_violations", "unknown_pins",
-                "late_reads"):
+    for key in ("unknown_results", "result_changes", "sequence_errors", "window_violations",
+                "unknown_pins", "late_reads"):
         expected[key] = 0
     for key, value in expected.items():
         if result[key] != value:
@@ -208,39 +251,71 @@ def run(command, log):
     return output
 
 
-def compile_bench(folder, name, sources):
+def compile_bench(folder, name, sources, options=()):
     image = folder / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", "tb", "-o", str(image), *sources],
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", *options, "-I", "tb",
+         "-o", str(image), *sources],
         folder / f"{name}.compile.log")
     return image
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bist")
+def netlist_sources(netlist):
+    """Cell models and the routed netlist, in place of the RTL."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    models = Path(pdk) / CELL_MODELS
+    sources = [models / "primitives.v", models / "sky130_fd_sc_hd.v", Path(netlist)]
+    for path in sources:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return [str(path) for path in sources]
+
+
+def run_benches(folder, controller, options=(), cases=CASES):
+    """Every case and the reset test on one controller: failures, lines, reset."""
     folder.mkdir(parents=True, exist_ok=True)
+    bench = compile_bench(folder, "bist_tb", BENCH + MODEL + controller, options)
+    reset = compile_bench(folder, "bist_reset_tb", RESET + MODEL + controller, options)
+
+    outputs = []
+    for case in cases:
+        outputs.append(run(["vvp", "-n", str(bench), f"+case={case.name}", *case.plusargs],
+                           folder / f"case_{case.name}.log"))
+    failures, lines = count_failures(cases, "".join(outputs))
+    reset_result = parse_reset(run(["vvp", "-n", str(reset)], folder / "reset.log"))
+    return failures, lines, reset_result
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Icarus bench of the self-test controller")
+    parser.add_argument("--netlist", help="routed netlist to run in place of the RTL")
+    options = parser.parse_args(arguments)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bist")
 
     try:
-        bench = compile_bench(folder, "bist_tb", BENCH + MODEL + CONTROLLER)
-        reset = compile_bench(folder, "bist_reset_tb", RESET + MODEL + CONTROLLER)
-
-        outputs = []
-        for case in CASES:
-            outputs.append(run(["vvp", "-n", str(bench), f"+case={case.name}", *case.plusargs],
-                               folder / f"case_{case.name}.log"))
-        failures, lines = count_failures(CASES, "".join(outputs))
-        reset_result = parse_reset(run(["vvp", "-n", str(reset)], folder / "reset.log"))
+        if options.netlist:
+            cases = [case for case in CASES if not case.netlist_skip]
+            controller = netlist_sources(Path(options.netlist).resolve())
+            failures, lines, reset_result = run_benches(folder, controller, NETLIST_OPTIONS, cases)
+        else:
+            cases = CASES
+            failures, lines, reset_result = run_benches(folder, CONTROLLER)
     except (BenchError, OSError) as error:
         print(f"run_bist: {error}", file=sys.stderr)
         return 1
 
     print("\n".join(lines))
+    for case in CASES:
+        if case not in cases:
+            print(f"note: {case.name} is not run on the routed netlist, because {case.netlist_skip}")
     print(f"reset test: {reset_result['edges']} edges after release, "
           f"{reset_result['cycles']} cycles to done")
-    print(f"cases = {len(CASES)}")
+    print(f"cases = {len(cases)}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {reset_result['unknown_outputs']}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

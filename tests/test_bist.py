@@ -2,6 +2,7 @@
 # test_bist.py    Tests of the self-test bench's log parser and verdicts
 # ------------------------------------------------------------------------------
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -13,17 +14,17 @@ specification = importlib.util.spec_from_file_location("run_bist", ROOT / "tb" /
 run_bist = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(run_bist)
 
-LISTED = [
-    run_bist.Case("fault_free", faulty=False),
-    run_bist.stuck(5, 3, 0),
-    run_bist.decoder("alias", 6, 9),
-    run_bist.coupling((5, 2), (5, 9), "rise", 0),
-]
+BY_NAME = {case.name: case for case in run_bist.CASES}
+
+LISTED = [BY_NAME[name] for name in
+          ("fault_free", "stuck0_w5_b3", "decoder_alias_a6_w9", "coupling_rise_to0_w5b2_w5b9")]
+READ_FAULTS = [BY_NAME[name] for name in
+               ("read_flip_r321_b0", "read_flip_r400_b12", "read_unknown_r170")]
 
 CLEAN = {
-    "done": 1, "pass": 0, "fail_addr": 5, "fail_bit": 3, "unknown_results": 0, "cycles": 802,
-    "operations": 800, "reads": 400, "writes": 400, "sequence_errors": 0,
-    "window_violations": 0, "unknown_pins": 0, "late_reads": 0,
+    "done": 1, "pass": 0, "fail_addr": 5, "fail_bit": 3, "unknown_results": 0, "cycles": 803,
+    "result_changes": 0, "operations": 800, "reads": 400, "writes": 400, "sequence_errors": 0,
+    "window_violations": 0, "unknown_pins": 0, "late_reads": 0, "fault_word": -1,
 }
 
 
@@ -78,6 +79,34 @@ def test_misspelt_result_line_raises():
         run_bist.count_failures(LISTED, text)
 
 
+@pytest.mark.parametrize("key", ["result_changes", "fault_word"])
+def test_line_without_new_key_raises(key):
+    text = re.sub(rf" {key}=-?\d+", "", log("clean.log"))
+    with pytest.raises(run_bist.BenchError, match=f"lacks {key}"):
+        run_bist.count_failures(LISTED, text)
+
+
+def test_read_fault_log_counts_no_failure():
+    failures, lines = run_bist.count_failures(READ_FAULTS, log("read_faults.log"))
+    assert failures == 0
+    assert "first failure 15.12" in lines[1]
+
+
+def test_early_done_fails_every_case():
+    cases = [BY_NAME["fault_free"], BY_NAME["read_flip_r400_b12"]]
+    failures, lines = run_bist.count_failures(cases, log("early_done.log"))
+    assert failures == 2
+    assert lines[0].endswith("WRONG done after 802 cycles")
+    assert "fault passed" in lines[1] and "result_changes 1" in lines[1]
+
+
+def test_unknown_word_taken_as_match_fails():
+    failures, lines = run_bist.count_failures([BY_NAME["read_unknown_r170"]],
+                                              log("unknown_match.log"))
+    assert failures == 1
+    assert "fault passed" in lines[0]
+
+
 # ------------------------------------------------------------------------------
 # Verdicts
 # ------------------------------------------------------------------------------
@@ -86,6 +115,8 @@ def test_misspelt_result_line_raises():
     ("pass", 1, "fault passed"),
     ("fail_addr", 4, "first failure at word 4 bit 3"),
     ("fail_bit", 2, "first failure at word 5 bit 2"),
+    ("cycles", 802, "done after 802 cycles"),
+    ("result_changes", 1, "result_changes 1"),
     ("operations", 799, "operations 799"),
     ("reads", 401, "reads 401"),
     ("sequence_errors", 1, "sequence_errors 1"),
@@ -106,9 +137,33 @@ def test_fault_free_run_must_pass():
     assert run_bist.judge(case, CLEAN) == ["fault-free run failed"]
 
 
-def test_decoder_fault_has_no_location():
-    case = run_bist.decoder("none", 4, float_word=0xA5C3)
-    assert run_bist.judge(case, dict(CLEAN, fail_addr=12, fail_bit=7)) == []
+def test_decoder_fault_names_its_word():
+    case = BY_NAME["decoder_none_a4"]
+    assert run_bist.judge(case, dict(CLEAN, fail_addr=4, fail_bit=0)) == []
+    assert run_bist.judge(case, dict(CLEAN, fail_addr=0, fail_bit=0)) == [
+        "first failure at word 0 bit 0"]
+
+
+def test_read_flip_names_the_word_of_its_read():
+    case = BY_NAME["read_flip_r400_b12"]
+    assert run_bist.judge(case, dict(CLEAN, fail_addr=15, fail_bit=12, fault_word=15)) == []
+    assert run_bist.judge(case, dict(CLEAN, fail_addr=15, fail_bit=3, fault_word=15)) == [
+        "first failure at word 15 bit 3"]
+    assert run_bist.judge(case, dict(CLEAN, fail_addr=0, fail_bit=12, fault_word=15)) == [
+        "first failure at word 0 bit 12"]
+
+
+def test_read_fault_that_never_came_fails():
+    case = BY_NAME["read_flip_r400_b12"]
+    assert run_bist.judge(case, dict(CLEAN, fault_word=-1)) == ["faulty read never came"]
+
+
+def test_unknown_word_checks_the_word_alone():
+    case = BY_NAME["read_unknown_r170"]
+    assert run_bist.judge(case, dict(CLEAN, fail_addr=9, fail_bit=0, fault_word=9)) == []
+    assert run_bist.judge(case, dict(CLEAN, fail_addr=9, fail_bit=5, fault_word=9)) == []
+    assert run_bist.judge(case, dict(CLEAN, fail_addr=8, fail_bit=0, fault_word=9)) == [
+        "first failure at word 8 bit 0"]
 
 
 # ------------------------------------------------------------------------------
@@ -154,8 +209,27 @@ def test_case_list_covers_every_fault_family():
     assert sum(not case.faulty for case in run_bist.CASES) == 1
     plusargs = [" ".join(case.plusargs) for case in run_bist.CASES]
     for family in ("stuck", "transition", "decoder_alias", "decoder_none", "decoder_double",
-                   "coupling_idempotent", "coupling_inversion"):
+                   "coupling_idempotent", "coupling_inversion", "read_flip", "read_unknown"):
         assert any(f"+fault={family}" in line for line in plusargs), family
+
+
+def test_every_faulty_case_names_a_location():
+    assert all(case.location for case in run_bist.CASES if case.faulty)
+
+
+def test_read_flips_hit_first_and_last_read_of_each_element():
+    reads = sorted(read for read, _ in run_bist.FLIPPED)
+    last_background = run_bist.READS - 5 * 16
+    expected = []
+    for element in range(5):
+        first = last_background + 16 * element + 1
+        expected += [first, first + 15]
+    assert reads == expected
+
+
+def test_only_the_unknown_word_is_left_out_of_the_netlist_run():
+    skipped = [case.name for case in run_bist.CASES if case.netlist_skip]
+    assert skipped == ["read_unknown_r170"]
 
 
 def test_coupling_pairs_cover_both_orders():

@@ -153,3 +153,21 @@ def test_truncated_checks_raise():
 def test_missing_antenna_count_raises():
     with pytest.raises(FlowError, match="check_antennas"):
         run_flow.antenna_violations(case("timing_fast_clean.log"))
+
+
+# ------------------------------------------------------------------------------
+# Routed netlist bench
+# ------------------------------------------------------------------------------
+def test_missing_netlist_raises(tmp_path):
+    with pytest.raises(FlowError, match="netlist bench"):
+        run_flow.netlist_bench(tmp_path / "6_final.v", tmp_path / "bench")
+
+
+def test_unknown_word_case_is_noted_when_left_out(tmp_path, monkeypatch):
+    bench = run_flow.load_bench()
+    monkeypatch.setattr(run_flow, "load_bench", lambda: bench)
+    monkeypatch.setattr(bench, "netlist_sources", lambda netlist: [])
+    monkeypatch.setattr(bench, "run_benches", lambda *arguments: (0, ["ok"], {"unknown_outputs": 0}))
+    failures, lines, reset, notes = run_flow.netlist_bench(tmp_path / "6_final.v", tmp_path)
+    assert notes == ["note: read_unknown_r170 is not run on the routed netlist, because "
+                     "the gate models carry an unknown Q into pass and fail_addr"]
