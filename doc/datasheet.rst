@@ -628,9 +628,11 @@ start is raised in idle: up w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0,
 up r0. It repeats the march for five data backgrounds (0x0000, 0x5555,
 0x3333, 0x0F0F and 0x00FF, each with its inverse as the written 1), so that
 every pair of bits in a word is written to opposite values and coupling
-between the bits of a word can be found as well as between words. One test is 800 operations
-and ends with done 803 cycles after start. Reset is synchronous and active
-low. The ports are given below.
+between the bits of a word can be found as well as between words. One test is
+800 operations. done is first high at the 803rd rising edge after the edge
+that samples start, and done, pass, fail_addr and fail_bit then hold until
+the next start. Reset is synchronous and active low. The ports are given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -694,53 +696,96 @@ together.
 ----------------
 
 The controller is simulated in Icarus Verilog against a behavioural model of
-the macro (tb/linetag_macro_model.sv), whose Q is unknown from the rising
-edge of a read until the access time and then holds the word. The access
-time is the read model's slowest, 2413 ps at ss_cold, written into
-tb/linetag_macro_timing.svh by `make bist-timing` from the model bench's
-runs at the five corners in the CI run of commit 9d5bc9c. The macro model also counts every
-change of EN inside the setup and hold window of a rising edge, and of WE,
-A or D inside the window of an enabled edge. The bench runs a
-fault-free test and one test for each injected fault below, and also
-compares every operation with a reference list of March C- operations. A
-verdict is wrong when the fault-free test does not pass, a faulty test
-passes, the test does not finish, an input window is violated, a
-macro-facing output is unknown while EN is high, or the first failure of a
-stuck-at, transition or coupling case does not name the faulty cell.
+the macro (tb/linetag_macro_model.sv). Its Q is unknown from the rising edge
+of a read until 4.0 ns later, the maximum access of section 4, and then
+holds the word. The model also counts every change of EN inside the setup
+and hold window of a rising edge, and of WE, A or D inside the window of an
+enabled edge. The bench runs a fault-free test and one test for each
+injected fault below, and compares every operation with a reference list of
+March C- operations. The result is sampled at the first rising edge that
+finds done high and is watched for eight more edges.
+
+A verdict is wrong when any of the following holds:
+
+* the fault-free test does not pass, or a faulty test passes,
+* done is first high at an edge other than the 803rd after start, or the
+  result changes after that edge,
+* the first failure does not name the expected word and bit,
+* an operation differs from the reference, or a stray access follows done,
+* an input window is violated, a macro-facing output is unknown while EN is
+  high, or Q is still unknown at the edge after a read.
+
+The injected faults are given below. Reads are counted from 1 at the start
+of the test, so reads 321 to 400 are those of the last background (0x00FF).
+A read fault changes what Q returns on one read and leaves the cells as they
+are. An unknown word has no lowest bit, so that case checks the word alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 48
+   :widths: 30 10 60
 
    * - Case
      - Runs
-     - Fault
+     - Fault and expected first failure
    * - Fault-free
      - 1
      - none
    * - Stuck-at
      - 4
-     - one bit at 0 or 1, words 0, 5, 10 and 15
+     - one bit at 0 or 1, words 0, 5, 10 and 15, named by word and bit
    * - Transition
      - 2
-     - a bit that cannot rise, a bit that cannot fall
+     - a bit that cannot rise, a bit that cannot fall, named by word and bit
    * - Address decoder
      - 5
      - two addresses on one word, an address on no word, an address on two
-       words
+       words, each named by the word where the first background finds it
+       and bit 0
    * - Coupling
      - 24
      - idempotent to 0 and to 1, and inversion, on rising and falling
        aggressors, for two word pairs (aggressor below and above) and two
-       bit pairs of one word (both orders)
+       bit pairs of one word (both orders), named by the victim
+   * - Read flip
+     - 10
+     - one bit inverted on the first and on the last read of each element
+       of the last background, named by that read's word and the bit
+   * - Unknown read
+     - 1
+     - every bit of Q unknown on read 170, named by that read's word (9)
 
-In the CI runs of commits 4b108c7, 9d5bc9c and 6163fe2 the bench (row bist_bench) gave no wrong
-verdict in 36 cases, and every stuck-at, transition and coupling case named
-its cell. The reset test (row bist_reset) starts every register unknown,
-holds rst_n low, and counts every unknown output bit at each clock edge
-through idle and a whole test (1638 edges). It counted none. A planted fault
-(tests/faults/bist_descending_off_by_one.patch) makes the first descending
-element walk upward, and the bench reports 36 wrong verdicts.
+In a run of the bench at commit 26422f6 (signoff sim) the 47 cases gave no
+wrong verdict. The reset test (row bist_reset) starts every register
+unknown, holds rst_n low, and counts every unknown output bit at each clock
+edge through idle and a whole test (1638 edges). It counted none.
+
+Each planted fault below is a patch in tests/faults that signoff applies to
+a copy of the project. The wrong verdicts are those of the bench on a
+patched copy at commit 26422f6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 46 20
+
+   * - Planted fault
+     - Change
+     - Wrong verdicts
+   * - bist_descending_off_by_one
+     - The first descending element walks upward.
+     - 47 of 47
+   * - bist_final_read_unchecked
+     - No read of element 5 is compared.
+     - 2 (reads 385 and 400 pass)
+   * - bist_drain_one_short
+     - done rises one cycle early.
+     - 47 of 47 (done at edge 802, read 400 passes on that edge)
+   * - bist_unknown_read_matches
+     - The match is a plain assignment, so an unknown Q matches.
+     - 1 (read 170 passes)
+   * - bist_decoder_target_misspelt
+     - The bench passes the decoder target under a name the model does not
+       read, so the target is word 0.
+     - 2 (first failures at words 6 and 2)
 
 9.3 Implementation
 ------------------
@@ -752,8 +797,21 @@ flow/linetag_bist.sdc. These give the macro-facing outputs an output delay of
 1.0 ns maximum and -0.6 ns minimum and the Q inputs an input delay of 4.0 ns
 maximum, counted from the mean clock arrival at the registers. The routed
 design is then timed once per corner with its extracted parasitics. The
-results of the CI run of commit 4b108c7 are given below, and the CI runs of
-9d5bc9c and 6163fe2 gave the same.
+setup and hold slack of rows flow_setup_slack and flow_hold_slack are the
+worst of both corners.
+
+After routing, the flow runs the bench of section 9.2 on its final netlist,
+with the PDK's functional Verilog models of sky130_fd_sc_hd (FUNCTIONAL,
+1 ns in each register) in place of the RTL. The run checks function only,
+because the slack rows hold the timing. The unknown-read case is not run on
+the netlist, because the gate models carry an unknown Q into pass and
+fail_addr, and the flow prints a note saying so. The bench of the other 46
+cases and the reset test are held by rows flow_netlist_bench and
+flow_netlist_reset.
+
+The results of the CI run of commit 4b108c7 are given below. The CI runs of
+9d5bc9c and 6163fe2 and a run of commit 26422f6 (signoff sim) gave the
+same, and the last also gave the netlist figures.
 
 .. list-table::
    :header-rows: 1
@@ -762,13 +820,19 @@ results of the CI run of commit 4b108c7 are given below, and the CI runs of
    * - Figure
      - Value
      - Limit
-   * - Setup slack at ss_n40C_1v60
+   * - Setup slack, worst of both corners (ss_n40C_1v60 binds)
      - 0.761 ns
      - 0 min
-   * - Hold slack at ff_n40C_1v95
+   * - Hold slack, worst of both corners (ff_n40C_1v95 binds)
      - 0.122 ns
      - 0 min
    * - Routing, DRC, antenna and electrical violations, unrouted nets
+     - 0
+     - 0
+   * - Wrong verdicts of the routed netlist, 46 cases
+     - 0
+     - 0
+   * - Unknown outputs of the routed netlist after reset
      - 0
      - 0
    * - Standard cells (fill, decap and taps left out)
@@ -1066,9 +1130,5 @@ The items below are open, and signoff/pending lists each of them.
    * - Model split and failure rate
      - The model's split lies below the march, and its failure rate treats
        frozen mismatch as drawn again on every read.
-   * - Self-test bench
-     - It passes controllers that skip the final r0 compare, end the drain a
-       cycle early, take an unknown Q as a match or misplace a decoder
-       fault.
 
 A replica-bitline self-timed sense enable is left to a later release.
