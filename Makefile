@@ -147,6 +147,21 @@ model: netlist layout venv
 	$(SIGNOFF) sim signoff/linetag.toml model --corner tt
 
 # ------------------------------------------------------------------------------
+# Model and macro under a weak cell, at tt
+# ------------------------------------------------------------------------------
+.PHONY: model-perturb
+
+# The access devices are drawn longer in a copy of the nominal run's cells,
+# and the model bench runs again on that copy outside signoff.
+PERTURB        ?= build/runs/perturb
+ACCESS_LENGTH  ?= 0.6
+
+model-perturb: netlist layout venv
+	$(SIGNOFF) sim -j 1 --out $(PERTURB)/nominal signoff/linetag.toml model --corner tt
+	python3 -m linetag.model_perturb $(PERTURB)/nominal/spec/model/tt $(PERTURB)/weak \
+	  --length $(ACCESS_LENGTH)
+
+# ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
 .PHONY: stimulus

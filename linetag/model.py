@@ -1,21 +1,26 @@
 # ------------------------------------------------------------------------------
-# model.py    Access time, bitline split and read failure rate
+# model.py    Access time, bitline split and read yield
 # ------------------------------------------------------------------------------
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy import integrate, interpolate, stats
 
-LN10 = np.log(10.0)
-
 # ------------------------------------------------------------------------------
 # Read failure target
 # ------------------------------------------------------------------------------
-# The split that the offset requires is the one that fails once in 1e12 reads
-# on the offset alone, so 1e9 reads fail with a probability of 1e-3.
+# The split that the offset requires fails one bit in 1e9 on the offset alone,
+# which is the offset mean plus six sigma.
+BIT_FAILURE       = 1e-9
+REQUIRED_SIGMA    = float(stats.norm.isf(BIT_FAILURE))
+
+# Organisation and long runs
+WORD_BITS         = 16
+WORDS             = 16
 READS             = 1e9
-REQUIRED_FAILURE  = 1e-12
-REQUIRED_SIGMA    = float(stats.norm.isf(REQUIRED_FAILURE))
+
+# Upper bound of a sigma from a few draws
+CONFIDENCE        = 0.95
 
 # ------------------------------------------------------------------------------
 # Integration
@@ -23,10 +28,13 @@ REQUIRED_SIGMA    = float(stats.norm.isf(REQUIRED_FAILURE))
 RELATIVE_TOLERANCE = 1e-8
 ABSOLUTE_TOLERANCE = 1e-9
 MAXIMUM_STEP       = 1e-12
-SEARCH_LIMIT       = 10e-9
 
 # A current below this share of the largest is taken as the simulator's zero.
 CURRENT_NOISE      = 1e-3
+
+# Offset grid of the yield integral, in sigma either side of the mean
+OFFSET_GRID_SIGMA  = 10.0
+OFFSET_GRID_POINTS = 4001
 
 
 class ModelError(Exception):
@@ -145,11 +153,32 @@ class BitlineCapacitance:
 
 
 # ------------------------------------------------------------------------------
-# Wordline
+# Waveforms
 # ------------------------------------------------------------------------------
-class Wordline:
-    """Wordline waveform after the clock edge. A step gives the full level at
-    its time, a waveform gives the simulated ramp."""
+class Waveform:
+    """A line's voltage against time after the clock edge, held at its end
+    values outside the run."""
+
+    def __init__(self, time, voltage):
+        self.time = _finite("waveform time", time)
+        _ascending("waveform time", self.time)
+        self.voltage = _finite("waveform voltage", voltage)
+        if self.voltage.shape != self.time.shape:
+            raise ModelError(f"{self.voltage.size} voltages for {self.time.size} times")
+        self._slope = np.gradient(self.voltage, self.time)
+
+    def __call__(self, time):
+        return float(np.interp(time, self.time, self.voltage))
+
+    def slope(self, time):
+        if time < self.time[0] or time > self.time[-1]:
+            return 0.0
+        return float(np.interp(time, self.time, self._slope))
+
+
+class Wordline(Waveform):
+    """Wordline after the clock edge. A step gives the full level at its time,
+    a waveform the simulated ramp."""
 
     def __init__(self, time, voltage=None):
         if voltage is None:
@@ -157,89 +186,105 @@ class Wordline:
             self.time = None
             return
         self.step = None
-        self.time = _finite("wordline time", time)
-        _ascending("wordline time", self.time)
-        self.voltage = _finite("wordline voltage", voltage)
-        if self.voltage.shape != self.time.shape:
-            raise ModelError(f"{self.voltage.size} wordline voltages for {self.time.size} times")
+        super().__init__(time, voltage)
 
     @property
     def start(self):
         return self.step if self.step is not None else float(self.time[0])
 
-    def __call__(self, time):
-        return float(np.interp(time, self.time, self.voltage))
+    def slope(self, time):
+        return 0.0 if self.step is not None else super().slope(time)
+
+
+# ------------------------------------------------------------------------------
+# Coupling into the bitlines
+# ------------------------------------------------------------------------------
+@dataclass
+class Coupling:
+    """A wire capacitance of the extraction from a switching line into one
+    bitline, which adds C dV/dt of that line to the bitline's charge."""
+    name: str
+    capacitance: float
+    wave: Waveform
+
+    def __post_init__(self):
+        if not np.isfinite(self.capacitance) or self.capacitance < 0:
+            raise ModelError(f"coupling {self.name} of {self.capacitance} F")
+
+
+@dataclass
+class Bitlines:
+    """Start level at the wordline rise and the couplings of the two bitlines
+    of a read. The neighbour is the wire capacitance from each bitline to the
+    adjacent bitline of the next column that moves the other way in this
+    read, so the falling neighbour pulls the high bitline down."""
+    start: float
+    low: list = field(default_factory=list)
+    high: list = field(default_factory=list)
+    neighbour_low: float = 0.0
+    neighbour_high: float = 0.0
+
+    def __post_init__(self):
+        if not np.isfinite(self.start) or not self.start > 0:
+            raise ModelError(f"bitline start level of {self.start} V")
+        for value in (self.neighbour_low, self.neighbour_high):
+            if not np.isfinite(value) or value < 0:
+                raise ModelError(f"neighbour coupling of {value} F")
+
+
+def _injection(couplings, time):
+    return sum(coupling.capacitance * coupling.wave.slope(time) for coupling in couplings)
 
 
 # ------------------------------------------------------------------------------
 # Bitline discharge
 # ------------------------------------------------------------------------------
-def _slope(cell, capacitance, wordline):
+def _pair_slope(cell, capacitance, wordline, lines):
+    """dV/dt of the discharging and the high bitline. Each neighbour wire is
+    charged by the difference of the slopes at its two ends, which gives a
+    2 x 2 system at every step."""
     def slope(time, state):
-        voltage = state[0]
+        low, high = state
         if wordline.step is not None:
-            current = cell.at_full_wordline(voltage)
+            current = cell.at_full_wordline(low) if time >= wordline.step else 0.0
         else:
-            current = cell(voltage, wordline(time))
-        return [-current / capacitance(voltage)]
+            current = cell(low, wordline(time))
+        total_low = capacitance(low)
+        total_high = capacitance(high)
+        charge_low = -current + _injection(lines.low, time)
+        charge_high = _injection(lines.high, time)
+        determinant = total_low * total_high - lines.neighbour_low * lines.neighbour_high
+        return [(total_high * charge_low + lines.neighbour_low * charge_high) / determinant,
+                (total_low * charge_high + lines.neighbour_high * charge_low) / determinant]
     return slope
 
 
-def bitline_voltage(cell, capacitance, wordline, vdd, time):
-    """Bitline voltage at a time after the clock edge, from dV/dt = -I(V)/C(V)
-    with the bitline at vdd until the wordline starts."""
+def bitline_pair(cell, capacitance, wordline, vdd, time, lines=None):
+    """Discharging and high bitline voltages at a time after the clock edge,
+    from C(V) dV/dt = -I(V, VWL) + sum of C dV/dt of the coupled lines, with
+    both bitlines at the start level when the wordline starts."""
     if not vdd > 0:
         raise ModelError(f"supply of {vdd} V")
+    lines = Bitlines(vdd) if lines is None else lines
     start = wordline.start
     if time <= start:
-        return vdd
-    solution = integrate.solve_ivp(_slope(cell, capacitance, wordline), (start, time), [vdd],
+        return lines.start, lines.start
+    solution = integrate.solve_ivp(_pair_slope(cell, capacitance, wordline, lines),
+                                   (start, time), [lines.start, lines.start],
                                    rtol=RELATIVE_TOLERANCE, atol=ABSOLUTE_TOLERANCE,
                                    max_step=MAXIMUM_STEP)
     if not solution.success:
         raise ModelError(f"bitline integration failed: {solution.message}")
-    return float(solution.y[0, -1])
+    return float(solution.y[0, -1]), float(solution.y[1, -1])
 
 
-def split_at(cell, capacitance, wordline, vdd, time):
-    return vdd - bitline_voltage(cell, capacitance, wordline, vdd, time)
+def bitline_voltage(cell, capacitance, wordline, vdd, time, lines=None):
+    return bitline_pair(cell, capacitance, wordline, vdd, time, lines)[0]
 
 
-def time_to_split(cell, capacitance, wordline, vdd, split, limit):
-    """Time after the clock edge at which the split reaches its value, or None
-    if it does not within the limit."""
-    if not split > 0:
-        raise ModelError(f"split of {split} V")
-    if split >= vdd:
-        return None
-
-    def reached(time, state):
-        return state[0] - (vdd - split)
-    reached.terminal = True
-    reached.direction = -1
-
-    solution = integrate.solve_ivp(_slope(cell, capacitance, wordline), (wordline.start, limit),
-                                   [vdd], rtol=RELATIVE_TOLERANCE, atol=ABSOLUTE_TOLERANCE,
-                                   max_step=MAXIMUM_STEP, events=reached)
-    if not solution.success:
-        raise ModelError(f"bitline integration failed: {solution.message}")
-    if len(solution.t_events[0]) == 0:
-        return None
-    return float(solution.t_events[0][0])
-
-
-# Closed form for a step wordline: t = integral of C(V) / I(V) dV
-def time_to_split_step(cell, capacitance, step, vdd, split):
-    if not 0 < split < vdd:
-        raise ModelError(f"split of {split} V for a supply of {vdd} V")
-
-    def inverse_slope(voltage):
-        current = cell.at_full_wordline(voltage)
-        if not current > 0:
-            raise ModelError(f"no cell current at {voltage:.3f} V")
-        return capacitance(voltage) / current
-    duration, _ = integrate.quad(inverse_slope, vdd - split, vdd, limit=200)
-    return step + duration
+def split_at(cell, capacitance, wordline, vdd, time, lines=None):
+    low, high = bitline_pair(cell, capacitance, wordline, vdd, time, lines)
+    return high - low
 
 
 # ------------------------------------------------------------------------------
@@ -248,9 +293,12 @@ def time_to_split_step(cell, capacitance, step, vdd, split):
 class SenseDelay:
     """Delay from SAE to Q against the split at SAE, for one Q edge. It is
     interpolated in the logarithm of the split, as a latch resolves. Past the
-    last point the bitline is at ground, so the last delay holds."""
+    last point the bitline is at ground, so the last delay holds. Below the
+    first point the latch law of the two smallest points is carried down to
+    a quarter of the first split, and no further."""
 
     FULL_SWING_SHARE = 0.95
+    EXTENSION        = 0.25
 
     def __init__(self, split, delay, vdd):
         split = _finite("sense split", split)
@@ -269,13 +317,21 @@ class SenseDelay:
         if self.split[-1] < self.FULL_SWING_SHARE * vdd:
             raise ModelError(f"the largest sense split is {self.split[-1] * 1e3:.0f} mV, "
                              f"short of the full swing of {vdd:.2f} V")
+        rise = self.delay[0] - self.delay[1]
+        self._law = max(rise, 0.0) / np.log(self.split[1] / self.split[0])
+
+    @property
+    def lowest(self):
+        return float(self.split[0] * self.EXTENSION)
 
     def __call__(self, split):
         if not split > 0 or not np.isfinite(split):
             raise ModelError(f"split of {split} V at SAE")
+        if split < self.lowest:
+            raise ModelError(f"split of {split * 1e3:.1f} mV lies below a quarter of the "
+                             f"smallest sense point of {self.split[0] * 1e3:.1f} mV")
         if split < self.split[0]:
-            raise ModelError(f"split of {split * 1e3:.1f} mV lies below the smallest "
-                             f"sense point of {self.split[0] * 1e3:.1f} mV")
+            return float(self.delay[0] + self._law * np.log(self.split[0] / split))
         if split >= self.split[-1]:
             return float(self.delay[-1])
         return float(np.interp(np.log(split), np.log(self.split), self.delay))
@@ -284,11 +340,21 @@ class SenseDelay:
 # ------------------------------------------------------------------------------
 # Spread
 # ------------------------------------------------------------------------------
+def sigma_upper(sigma, draws, confidence=CONFIDENCE):
+    """Upper bound of a sigma estimated from a number of draws, from the
+    chi-squared distribution of the sample variance."""
+    if draws < 2:
+        raise ModelError(f"{draws} draws give no sigma")
+    degrees = draws - 1
+    return float(sigma * np.sqrt(degrees / stats.chi2.ppf(1 - confidence, degrees)))
+
+
 @dataclass
 class Spread:
     offset_mean: float
     offset_sigma: float
     current_sigma: float
+    draws: int = 0
 
     def __post_init__(self):
         for name in ("offset_mean", "offset_sigma", "current_sigma"):
@@ -305,23 +371,19 @@ class Spread:
         currents = _finite("cell current draws", currents)
         if offsets.size < 2 or currents.size < 2:
             raise ModelError("a spread needs two draws or more")
+        if offsets.size != currents.size:
+            raise ModelError(f"{offsets.size} offset draws for {currents.size} current draws")
         if np.any(currents <= 0):
             raise ModelError("a cell current draw is not positive")
         return cls(float(np.mean(offsets)), float(np.std(offsets, ddof=1)),
-                   float(np.std(currents, ddof=1) / np.mean(currents)))
+                   float(np.std(currents, ddof=1) / np.mean(currents)), int(offsets.size))
 
-
-def log_failure(margin_sigma, reads=1.0):
-    """Natural logarithm of the probability of at least one failure in a
-    number of reads, each failing when a unit normal exceeds the margin."""
-    per_read = float(stats.norm.logsf(margin_sigma))
-    if reads == 1:
-        return per_read
-    # 1 - (1 - p)^n, kept in logarithms where n p is small
-    count = np.log(reads)
-    if per_read + count < np.log(1e-6):
-        return per_read + count + np.log1p(-0.5 * np.exp(per_read + count))
-    return float(np.log(-np.expm1(reads * np.log1p(-np.exp(per_read)))))
+    def upper(self, confidence=CONFIDENCE):
+        """The same spread with both sigmas at their upper bound."""
+        if self.draws < 2:
+            raise ModelError("the spread does not say how many draws gave it")
+        return Spread(self.offset_mean, sigma_upper(self.offset_sigma, self.draws, confidence),
+                      sigma_upper(self.current_sigma, self.draws, confidence), self.draws)
 
 
 # ------------------------------------------------------------------------------
@@ -339,55 +401,52 @@ class Edge:
 @dataclass
 class Prediction:
     edge: str
+    sign: int
     access: float
     split: float
+    sensitivity: float
     required: float
-    limited: bool
-    margin_sigma: float
-    log_failure_read: float
-    log_failure_reads: float
+    fails: bool
+
+    def split_sigma(self, spread):
+        return abs(self.sensitivity) * spread.current_sigma
+
+    def margin(self, spread):
+        """Frozen margin of a bit in sigma of the offset and split spread."""
+        return ((self.split - self.sign * spread.offset_mean)
+                / np.hypot(spread.offset_sigma, self.split_sigma(spread)))
 
 
-def predict(edge, wordline, sae, vdd, spread):
+def required_split(sign, spread):
+    return sign * spread.offset_mean + REQUIRED_SIGMA * spread.offset_sigma
+
+
+def predict(edge, wordline, sae, vdd, spread, lines=None):
     """Access of one Q edge after the clock edge.
 
     A Q rising read discharges BLB and needs split - offset > 0, a falling one
-    discharges BL and needs split + offset > 0, so sign is +1 or -1. The split
-    required is the larger of the offset's and the least that the nominal
-    sense amplifier was seen to resolve."""
+    discharges BL and needs split + offset > 0, so sign is +1 or -1. SAE fires
+    from the inverter chain at its own time, so a split below the one that the
+    offset requires is a failing read, never a later access."""
     if edge.sign not in (1, -1):
         raise ModelError(f"edge sign {edge.sign}")
     if not sae > wordline.start:
         raise ModelError(f"SAE at {sae * 1e9:.3f} ns is not after the wordline "
                          f"at {wordline.start * 1e9:.3f} ns")
 
-    split = split_at(edge.cell, edge.capacitance, wordline, vdd, sae)
-    bias = edge.sign * spread.offset_mean
-    required = max(bias + REQUIRED_SIGMA * spread.offset_sigma, float(edge.sense.split[0]))
-    if required <= 0:
+    split = split_at(edge.cell, edge.capacitance, wordline, vdd, sae, lines)
+    required = required_split(edge.sign, spread)
+    if not required > 0:
         raise ModelError(f"required split of {required * 1e3:.1f} mV")
+    fails = split < required
+    access = None if fails else sae + edge.sense(split)
 
-    if split >= required:
-        access = sae + edge.sense(split)
-        limited = False
-    else:
-        reached = time_to_split(edge.cell, edge.capacitance, wordline, vdd, required,
-                                limit=sae + SEARCH_LIMIT)
-        if reached is None:
-            raise ModelError(f"{edge.name}: the bitline never reaches the "
-                             f"{required * 1e3:.1f} mV that the offset requires")
-        access = reached + edge.sense(required)
-        limited = True
-
-    # Split spread from the current spread, by central difference
+    # Split against the relative cell current, by central difference
     step = max(spread.current_sigma, 1e-3)
-    high = split_at(edge.cell.scaled(1 + step), edge.capacitance, wordline, vdd, sae)
-    low = split_at(edge.cell.scaled(1 - step), edge.capacitance, wordline, vdd, sae)
-    split_sigma = (high - low) / (2 * step) * spread.current_sigma
-    margin = (split - bias) / np.hypot(spread.offset_sigma, split_sigma)
-
-    return Prediction(edge.name, access, split, required, limited, float(margin),
-                      log_failure(margin), log_failure(margin, READS))
+    high = split_at(edge.cell.scaled(1 + step), edge.capacitance, wordline, vdd, sae, lines)
+    low = split_at(edge.cell.scaled(1 - step), edge.capacitance, wordline, vdd, sae, lines)
+    return Prediction(edge.name, edge.sign, access, split, (high - low) / (2 * step),
+                      required, fails)
 
 
 def worst(predictions, key):
@@ -395,12 +454,75 @@ def worst(predictions, key):
     if not predictions:
         raise ModelError("no prediction to choose from")
     values = [key(prediction) for prediction in predictions]
-    if not all(np.isfinite(values)):
+    if not all(value is not None and np.isfinite(value) for value in values):
         raise ModelError("a prediction is not a number")
     return predictions[int(np.argmax(values))]
 
 
 def error_pct(model, measured):
-    if not measured > 0 or not np.isfinite(model):
-        raise ModelError(f"cannot compare a model access of {model} with {measured}")
+    if model is None or not measured > 0 or not np.isfinite(model):
+        raise ModelError(f"cannot compare a model figure of {model} with {measured}")
     return 100.0 * abs(model - measured) / measured
+
+
+# ------------------------------------------------------------------------------
+# Yield
+# ------------------------------------------------------------------------------
+# Offset and cell current are frozen in a die, so a bit either fails every read
+# or none. A bit is one cell and the sense amplifier of its column. Both edges
+# of a bit share the amplifier's offset and use the two access devices of the
+# cell, and the 16 words of a column share one amplifier.
+def _cell_fails(prediction, spread, offsets):
+    margin = prediction.split - prediction.sign * offsets
+    sigma = prediction.split_sigma(spread)
+    if sigma > 0:
+        return stats.norm.sf(margin / sigma)
+    return (margin < 0).astype(float)
+
+
+@dataclass
+class Yield:
+    bit: float
+    word: float
+    macro: float
+    margin_sigma: float
+
+
+def read_yield(predictions, spread):
+    """Yield of a bit, a word and the macro, taking the given predictions of
+    one column for every column."""
+    signs = {prediction.sign for prediction in predictions}
+    if signs != {1, -1}:
+        raise ModelError("a yield needs a rise and a fall prediction")
+    unit = np.linspace(-OFFSET_GRID_SIGMA, OFFSET_GRID_SIGMA, OFFSET_GRID_POINTS)
+    weight = stats.norm.pdf(unit)
+    weight /= np.trapezoid(weight, unit)
+    offsets = spread.offset_mean + spread.offset_sigma * unit
+
+    # A cell given its column's offset
+    passes = np.ones_like(offsets)
+    for prediction in predictions:
+        passes *= 1.0 - _cell_fails(prediction, spread, offsets)
+
+    bit = float(np.clip(np.trapezoid(passes * weight, unit), 0.0, 1.0))
+    column = float(np.clip(np.trapezoid(passes ** WORDS * weight, unit), 0.0, 1.0))
+    margin = min(prediction.margin(spread) for prediction in predictions)
+    return Yield(bit, bit ** WORD_BITS, column ** WORD_BITS, float(margin))
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+def noise_failure(margin, noise_sigma, reads=READS):
+    """Base-10 logarithms of the failure of one read, and of at least one in a
+    number of reads, of a bit whose frozen margin is given, from the sense
+    amplifier's input-referred noise."""
+    if not noise_sigma > 0 or not np.isfinite(noise_sigma):
+        raise ModelError(f"noise sigma of {noise_sigma} V")
+    per_read = float(stats.norm.logsf(margin / noise_sigma))
+    count = np.log(reads)
+    if per_read + count < np.log(1e-6):
+        many = per_read + count
+    else:
+        many = float(np.log(-np.expm1(reads * np.log1p(-np.exp(per_read)))))
+    return per_read / np.log(10.0), many / np.log(10.0)

@@ -22,10 +22,13 @@ COLUMNS           = 16
 BITLINE_STEP      = 0.02
 WORDLINE_LEVELS   = 10
 
-# Bitline discharge of the column run, in ns and A
+# Bitline discharge of the column run, in ns and C
+# The constant current is the cell's own at full wordline, because the sense
+# nodes behind the isolation pair lag a fast discharge. A slow 50 uA ramp read
+# about 30 fF near VDD at tt against 25 fF at the cell's 133 uA, and the model's
+# split at SAE fell 20% short of the macro read.
 DISCHARGE_START   = 1.0
-DISCHARGE_CURRENT = 50e-6
-DISCHARGE_LENGTH  = 1.6
+DISCHARGE_CHARGE  = 80e-15
 CAPACITANCE_STEP  = 0.05
 CAPACITANCE_GUARD = 0.05
 
@@ -33,6 +36,12 @@ CAPACITANCE_GUARD = 0.05
 PIN_WINDOWS       = {"bdt": 1.0, "wl": 2.0, "sae": 3.0, "din": 4.0, "wce": 5.0}
 PIN_WIDTH         = 1.0
 PIN_EDGE          = 0.05
+
+# The wordline's charge is taken over its rise only. Over the whole window the
+# cell discharges the floating bitline and pulls about 10% more charge through
+# the access device's gate-drain capacitance, which a wordline of the macro
+# does not carry before SAE, and at tt its rise came 9 ps late.
+WORDLINE_WIDTH    = 0.15
 
 # SAE delays of the sense run after the wordline at the sources, in ns
 # The sense amplifier takes its split when the isolation pair closes, up to
@@ -55,6 +64,14 @@ OFFSET_STEPS      = 8
 OFFSET_STOP       = 4.5
 
 SUPPLY_TOLERANCE  = 0.02
+
+# Sense noise band, in Hz
+NOISE_START       = 1.0
+NOISE_STOP        = 100e9
+
+# Extracted core, whose wire capacitances couple edges into the bitlines
+CORE              = "linetag_core"
+CONTROL_LINES     = {"sae": "sae", "xdec_doneb": "xdec.doneb"}
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
                         re.IGNORECASE | re.MULTILINE)
@@ -169,6 +186,40 @@ def subcircuits(text):
                                                 re.IGNORECASE | re.MULTILINE)}
 
 
+def coupling_capacitances(text, subcircuit):
+    """Wire capacitance between each pair of nets of one extracted subcircuit,
+    in F, keyed by the pair in either order."""
+    found = {}
+    inside = False
+    for line in text.splitlines():
+        start = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if start:
+            inside = start.group(1).lower() == subcircuit.lower()
+            continue
+        if re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+            inside = False
+            continue
+        if not inside or not re.match(r"\s*c", line, re.IGNORECASE):
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise BenchError(f"{subcircuit}: capacitor line {line.strip()!r} is short")
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise BenchError(f"{subcircuit}: capacitor value {fields[3]!r} is not a "
+                             "number") from None
+        pair = frozenset((fields[1].lower(), fields[2].lower()))
+        found[pair] = found.get(pair, 0.0) + value
+    if not found:
+        raise BenchError(f"no extracted capacitor in subcircuit {subcircuit}")
+    return found
+
+
+def coupling(capacitances, first, second):
+    return capacitances.get(frozenset((first.lower(), second.lower())), 0.0)
+
+
 # The macro's SPICE includes its own copy of the column, and the extraction in
 # the cell netlist must take its place, so every subcircuit that the netlist
 # defines is dropped while the includes are inlined.
@@ -270,11 +321,55 @@ def pin_capacitance(time, current, start, width, vdd):
     return charge / vdd
 
 
+def start_level(time, bitline, complement, instant, vdd):
+    """Mean level of the two floating bitlines as the wordline starts. The BDT
+    fall lifts both above the supply, and a level far from it means that the
+    precharge or the run is wrong."""
+    level = (march.value_at(time, bitline, instant) + march.value_at(time, complement, instant)) / 2
+    if not 0.9 * vdd < level < 1.2 * vdd:
+        raise BenchError(f"the bitlines start at {level:.3f} V for a supply of {vdd:.3f} V")
+    return level
+
+
+# ------------------------------------------------------------------------------
+# Bitline couplings
+# ------------------------------------------------------------------------------
+def bitline_names(column):
+    return f"xarr_xcol{column}_bl", f"xarr_xcol{column}_blb"
+
+
+def read_lines(capacitances, column, read, start):
+    """Bitlines of one column in one read of the macro: the discharging and
+    the high line, with the edges that couple into each and the neighbouring
+    bitlines that move the other way."""
+    def ends(index):
+        true, complement = bitline_names(index)
+        return (complement, true) if (read["word"] >> index) & 1 else (true, complement)
+
+    low, high = ends(column)
+    for line in (low, high):
+        if not any(line in pair for pair in capacitances):
+            raise BenchError(f"the extracted core has no net {line}")
+
+    def edges(line):
+        return [model.Coupling(name, coupling(capacitances, line, name), wave)
+                for name, wave in read["lines"].items()]
+
+    neighbour_low = neighbour_high = 0.0
+    for other in (column - 1, column + 1):
+        if 0 <= other < COLUMNS:
+            other_low, other_high = ends(other)
+            neighbour_high += coupling(capacitances, high, other_low)
+            neighbour_low += coupling(capacitances, low, other_high)
+    return model.Bitlines(start, edges(low), edges(high), neighbour_low, neighbour_high)
+
+
 # ------------------------------------------------------------------------------
 # Control and decoder
 # ------------------------------------------------------------------------------
 def clock_timing(waves, cycles, vdd, prefix=""):
-    """Wordline waveform and SAE rise after the clock edge, for each read."""
+    """Wordline waveform and SAE rise after the clock edge for each read, with
+    the waveforms of the lines that couple into the bitlines."""
     half = vdd / 2
     time = waves.time
     edges = march.crossings(time, waves["v(clk)"], half, rising=True)
@@ -293,8 +388,11 @@ def clock_timing(waves, cycles, vdd, prefix=""):
             raise BenchError(f"cycle {index}: SAE does not rise")
         window = (time >= edge) & (time <= sae + 0.5 * NS)
         wave = model.Wordline(time[window] - edge, wordline[window])
-        reads.append({"cycle": index, "row": row, "wordline": rise - edge,
-                      "sae": sae - edge, "wave": wave})
+        lines = {f"wl{row}": wave}
+        for name, vector in CONTROL_LINES.items():
+            lines[name] = model.Waveform(time[window] - edge, waves[f"v({prefix}{vector})"][window])
+        reads.append({"cycle": index, "row": row, "word": word, "wordline": rise - edge,
+                      "sae": sae - edge, "wave": wave, "lines": lines})
     return reads
 
 
@@ -445,16 +543,22 @@ def run_cell(settings):
     return cell_current(read_table(settings["directory"] / "cell.txt", 6), vdd, WORDLINE_LEVELS)
 
 
-def run_column(settings):
+def run_column(settings, current):
     vdd = settings["vdd"]
+    if not current > 0:
+        raise BenchError(f"discharge current of {current} A")
+    length = DISCHARGE_CHARGE / current / NS
+    stop = max(PIN_WINDOWS.values()) + PIN_WIDTH
+    if DISCHARGE_START + length + 0.01 >= stop:
+        raise BenchError(f"a discharge of {length:.2f} ns runs past the end of the run")
     ns = lambda value: f"{value:.3f}n"
     values = dict(_common(settings),
-                  CURRENT=f"{DISCHARGE_CURRENT:g}",
+                  CURRENT=f"{current:g}",
                   CURRENT_START=ns(DISCHARGE_START),
                   CURRENT_RISE=ns(DISCHARGE_START + 0.01),
-                  CURRENT_END=ns(DISCHARGE_START + DISCHARGE_LENGTH),
-                  CURRENT_STOP=ns(DISCHARGE_START + DISCHARGE_LENGTH + 0.01),
-                  STOP=ns(max(PIN_WINDOWS.values()) + PIN_WIDTH))
+                  CURRENT_END=ns(DISCHARGE_START + length),
+                  CURRENT_STOP=ns(DISCHARGE_START + length + 0.01),
+                  STOP=ns(stop))
     for pin, start in PIN_WINDOWS.items():
         values[f"{pin.upper()}_EDGE"] = ns(start)
         values[f"{pin.upper()}_END"] = ns(start + PIN_EDGE)
@@ -462,13 +566,15 @@ def run_column(settings):
 
     waves = rawfile.read(settings["directory"] / "column.raw")
     start = (DISCHARGE_START + 0.01) * NS
-    bitline = capacitance_curve(waves.time, waves["v(xbitline.bl)"], DISCHARGE_CURRENT, start, vdd)
-    complement = capacitance_curve(waves.time, waves["v(xbitline_b.blb)"], DISCHARGE_CURRENT,
-                                   start, vdd)
+    bitline = capacitance_curve(waves.time, waves["v(xbitline.bl)"], current, start, vdd)
+    complement = capacitance_curve(waves.time, waves["v(xbitline_b.blb)"], current, start, vdd)
+    widths = dict.fromkeys(PIN_WINDOWS, PIN_WIDTH) | {"wl": WORDLINE_WIDTH}
     pins = {pin: pin_capacitance(waves.time, waves[f"i(v{pin})"], window * NS,
-                                 PIN_WIDTH * NS, vdd)
+                                 widths[pin] * NS, vdd)
             for pin, window in PIN_WINDOWS.items()}
-    return bitline, complement, pins
+    start = start_level(waves.time, waves["v(xpins.bl)"], waves["v(xpins.blb)"],
+                        PIN_WINDOWS["wl"] * NS, vdd)
+    return bitline, complement, pins, start
 
 
 def run_control(settings, cycles, pins):
@@ -514,6 +620,20 @@ def run_draws(settings, pins):
     return spread_from_draws(draws, (REPEATED_SEED, again))
 
 
+def run_noise(settings):
+    values = dict(_common(settings), START=f"{NOISE_START:g}", STOP=f"{NOISE_STOP:g}")
+    content = run_deck("noise", fill(_template("noise"), values), settings["directory"])
+    found = read_values(content, ["sense_common", "sense_noise"],
+                        settings["directory"] / "noise.log")
+    vdd = settings["vdd"]
+    if not 0.9 * vdd < found["sense_common"] < 1.2 * vdd:
+        raise BenchError(f"the sense nodes sit at {found['sense_common']:.3f} V, not at "
+                         f"the precharged bitlines")
+    if not 0 < found["sense_noise"] < 0.1:
+        raise BenchError(f"sense noise of {found['sense_noise']} V")
+    return found["sense_noise"]
+
+
 def run_macro(settings, cycles):
     directory = settings["directory"]
     supplied = subcircuits(settings["netlist"].read_text())
@@ -531,37 +651,97 @@ def run_macro(settings, cycles):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+def predictions(reads, edges, vdd, spread, capacitances, start):
+    """Every column of every read, each with its own couplings. Columns whose
+    couplings are alike share one solution."""
+    found = []
+    solved = {}
+    for number, read in enumerate(reads):
+        for column in range(COLUMNS):
+            edge = edges["rise"] if (read["word"] >> column) & 1 else edges["fall"]
+            lines = read_lines(capacitances, column, read, start)
+            key = (number, edge.name, lines.neighbour_low, lines.neighbour_high,
+                   tuple(c.capacitance for c in lines.low), tuple(c.capacitance for c in lines.high))
+            if key not in solved:
+                solved[key] = model.predict(edge, read["wave"], read["sae"], vdd, spread, lines)
+            found.append((column, read, lines, solved[key]))
+    return found
+
+
+def split_budget(edge, read, vdd, lines):
+    """Split of one read from the discharge alone, with the start level, and
+    with every coupling."""
+    plain = model.split_at(edge.cell, edge.capacitance, read["wave"], vdd, read["sae"])
+    started = model.split_at(edge.cell, edge.capacitance, read["wave"], vdd, read["sae"],
+                             model.Bitlines(lines.start))
+    return plain, started
+
+
 def figures(settings):
     vdd = settings["vdd"]
     directory = settings["directory"]
     cycles = model_stimulus.macro_cycles()
     (directory / "model_stimulus.spice").write_text(model_stimulus.render_macro(cycles))
+    capacitances = coupling_capacitances(settings["netlist"].read_text(), CORE)
 
     cell = run_cell(settings)
-    bitline, complement, pins = run_column(settings)
+    bitline, complement, pins, start = run_column(settings, cell.at_full_wordline(vdd))
     reads = run_control(settings, cycles, pins)
     sense, unresolved = run_sense(settings, pins)
     spread = run_draws(settings, pins)
+    noise = run_noise(settings)
     timed, measured_splits = run_macro(settings, cycles)
 
-    edges = [model.Edge("rise", 1, cell, complement, sense["rise"]),
-             model.Edge("fall", -1, cell, bitline, sense["fall"])]
-    predictions = [model.predict(edge, read["wave"], read["sae"], vdd, spread)
-                   for read in reads for edge in edges]
-    slowest = model.worst(predictions, lambda prediction: prediction.access)
-    weakest = model.worst(predictions, lambda prediction: -prediction.margin_sigma)
-    smallest = model.worst(predictions, lambda prediction: -prediction.split)
+    edges = {"rise": model.Edge("rise", 1, cell, complement, sense["rise"]),
+             "fall": model.Edge("fall", -1, cell, bitline, sense["fall"])}
+    found = predictions(reads, edges, vdd, spread, capacitances, start)
+    every = [prediction for _, _, _, prediction in found]
+    failing = [prediction for prediction in every if prediction.fails]
+
+    # Least split and its budget
+    column, read, lines, smallest = min(found, key=lambda item: item[3].split)
+    plain, started = split_budget(edges[smallest.edge], read, vdd, lines)
+    measured_split = min(min(measured_splits["rise"]), min(measured_splits["fall"]))
+
+    # Yield, taking the weakest rise and fall of any column for every column
+    weakest = [min((p for p in every if p.sign == sign), key=lambda p: p.margin(spread))
+               for sign in (1, -1)]
+    estimate = model.read_yield(weakest, spread)
+    bound = model.read_yield(weakest, spread.upper())
+
+    # Noise of the bit that sits at the failure target
+    weakest_margin = min(p.split - p.sign * spread.offset_mean
+                         - model.REQUIRED_SIGMA * np.hypot(spread.offset_sigma, p.split_sigma(spread))
+                         for p in weakest)
+    per_read, per_run = model.noise_failure(weakest_margin, noise)
 
     measured = max(max(timed["rise"]), max(timed["fall"]))
     rows = [
-        ("access_error_pct",        model.error_pct(slowest.access, measured), "{:.2f}"),
-        ("access_ns",               slowest.access / NS, "{:.4f}"),
-        ("access_offset_limited",   int(slowest.limited), "{:d}"),
+        ("split_error_pct",         model.error_pct(smallest.split, measured_split), "{:.2f}"),
         ("split_mv",                smallest.split * 1e3, "{:.1f}"),
-        ("required_split_mv",       weakest.required * 1e3, "{:.1f}"),
-        ("margin_sigma",            weakest.margin_sigma, "{:.2f}"),
-        ("log10_failure_read",      weakest.log_failure_read / model.LN10, "{:.2f}"),
-        ("log10_failure_1e9_reads", weakest.log_failure_reads / model.LN10, "{:.2f}"),
+        ("measured_split_mv",       measured_split * 1e3, "{:.1f}"),
+        ("split_column",            column, "{:d}"),
+        ("split_discharge_mv",      plain * 1e3, "{:.1f}"),
+        ("split_start_mv",          started * 1e3, "{:.1f}"),
+        ("start_above_vdd_mv",      (start - vdd) * 1e3, "{:.1f}"),
+        ("neighbour_ff",            lines.neighbour_high * 1e15, "{:.3f}"),
+        ("wordline_coupling_ff",    lines.high[0].capacitance * 1e15, "{:.3f}"),
+        ("doneb_coupling_ff",       max(c.capacitance for c in lines.high + lines.low
+                                        if c.name == "xdec_doneb") * 1e15, "{:.3f}"),
+        ("required_split_mv",       max(p.required for p in every) * 1e3, "{:.1f}"),
+        ("reads_failing",           len(failing), "{:d}"),
+        ("margin_sigma",            estimate.margin_sigma, "{:.2f}"),
+        ("margin_sigma_upper",      bound.margin_sigma, "{:.2f}"),
+        ("bit_yield_pct",           estimate.bit * 100, "{:.6f}"),
+        ("word_yield_pct",          estimate.word * 100, "{:.6f}"),
+        ("macro_yield_pct",         estimate.macro * 100, "{:.6f}"),
+        ("macro_yield_upper_pct",   bound.macro * 100, "{:.6f}"),
+        ("offset_sigma_upper_mv",   spread.upper().offset_sigma * 1e3, "{:.3f}"),
+        ("current_sigma_upper_pct", spread.upper().current_sigma * 100, "{:.2f}"),
+        ("sense_noise_uv",          noise * 1e6, "{:.1f}"),
+        ("noise_margin_mv",         weakest_margin * 1e3, "{:.1f}"),
+        ("noise_log10_read",        per_read, "{:.1f}"),
+        ("noise_log10_1e9_reads",   per_run, "{:.1f}"),
         ("clock_wl_ns",             np.mean([read["wordline"] for read in reads]) / NS, "{:.4f}"),
         ("clock_sae_ns",            np.mean([read["sae"] for read in reads]) / NS, "{:.4f}"),
         ("cell_current_ua",         cell.at_full_wordline(vdd) * 1e6, "{:.2f}"),
@@ -575,15 +755,19 @@ def figures(settings):
         ("offset_sigma_mv",         spread.offset_sigma * 1e3, "{:.3f}"),
         ("offset_mean_mv",          spread.offset_mean * 1e3, "{:.3f}"),
         ("cell_current_sigma_pct",  spread.current_sigma * 100, "{:.2f}"),
-        ("draws",                   len(SEEDS), "{:d}"),
+        ("draws",                   spread.draws, "{:d}"),
         ("measured_access_ns",      measured / NS, "{:.4f}"),
         ("measured_rise_mean_ns",   np.mean(timed["rise"]) / NS, "{:.4f}"),
         ("measured_fall_mean_ns",   np.mean(timed["fall"]) / NS, "{:.4f}"),
-        ("measured_split_mv",       min(min(measured_splits["rise"]),
-                                        min(measured_splits["fall"])) * 1e3, "{:.1f}"),
         ("edges_rising",            len(timed["rise"]), "{:d}"),
         ("edges_falling",           len(timed["fall"]), "{:d}"),
     ]
+
+    # A failing read has no access, so the access rows print nothing
+    if not failing:
+        slowest = model.worst(every, lambda prediction: prediction.access)
+        rows[:0] = [("access_error_pct", model.error_pct(slowest.access, measured), "{:.2f}"),
+                    ("access_ns",        slowest.access / NS, "{:.4f}")]
     return [(name, template.format(value)) for name, value, template in rows]
 
 

@@ -121,23 +121,6 @@ def test_wordline_ramp_integrates_its_area():
         pytest.approx(expected, rel=1e-3)
 
 
-def test_time_to_split_matches_both_ways():
-    step = model.Wordline(0.4 * NS)
-    cap = model.BitlineCapacitance(CAP)
-    target = 0.2
-    expected = 0.4 * NS + target * CAP / CURRENT
-    assert model.time_to_split(constant_cell(), cap, step, VDD, target, 5 * NS) == \
-        pytest.approx(expected, rel=1e-6)
-    assert model.time_to_split_step(constant_cell(), cap, 0.4 * NS, VDD, target) == \
-        pytest.approx(expected, rel=1e-6)
-
-
-def test_time_to_split_beyond_reach_is_none():
-    step = model.Wordline(0.0)
-    assert model.time_to_split(resistive_cell(), model.BitlineCapacitance(CAP), step, VDD,
-                               0.5, 10e-12) is None
-
-
 # ------------------------------------------------------------------------------
 # Inputs that must be refused
 # ------------------------------------------------------------------------------
@@ -233,11 +216,112 @@ def test_sense_delay_order_of_points_does_not_matter():
     assert table(0.2) == pytest.approx(latch_delay(0.2))
 
 
-def test_sense_delay_holds_past_full_swing_and_refuses_below():
-    table = latch_table()
-    assert table(1.8) == pytest.approx(latch_delay(1.75))
+def test_sense_delay_holds_past_full_swing():
+    assert latch_table()(1.8) == pytest.approx(latch_delay(1.75))
+
+
+def test_sense_delay_below_the_table_follows_its_two_smallest_points():
+    split = np.array([0.08, 0.1, 0.4, 1.75])
+    table = model.SenseDelay(split, latch_delay(split), VDD)
+    assert table(0.04) == pytest.approx(latch_delay(0.04), rel=1e-9)
     with pytest.raises(ModelError):
-        table(0.01)
+        table(0.019)
+
+
+def test_sense_delay_below_the_table_never_falls():
+    split = np.array([0.08, 0.1, 0.4, 1.75])
+    delay = np.array([300e-12, 310e-12, 280e-12, 250e-12])
+    table = model.SenseDelay(split, delay, VDD)
+    assert table(0.04) == pytest.approx(300e-12)
+
+
+# ------------------------------------------------------------------------------
+# Start level and coupling
+# ------------------------------------------------------------------------------
+def ramp_line(start, width, swing, stop=2 * NS):
+    time = np.linspace(0, stop, 2001)
+    return model.Waveform(time, swing * np.clip((time - start) / width, 0, 1))
+
+
+def test_waveform_slope_of_a_ramp():
+    line = ramp_line(0.5 * NS, 100e-12, VDD)
+    assert line.slope(0.55 * NS) == pytest.approx(VDD / 100e-12, rel=1e-6)
+    assert line.slope(0.3 * NS) == 0.0
+    assert line.slope(3 * NS) == 0.0
+
+
+def test_start_level_moves_both_bitlines_and_not_the_split():
+    lifted = VDD + 0.04
+    low, high = model.bitline_pair(constant_cell(), model.BitlineCapacitance(CAP),
+                                   model.Wordline(0.0), VDD, 100e-12, model.Bitlines(lifted))
+    assert high == pytest.approx(lifted)
+    assert low == pytest.approx(lifted - CURRENT * 100e-12 / CAP, rel=1e-6)
+
+
+def test_cell_above_the_supply_draws_its_current_at_the_supply():
+    # The sweep ends at VDD, so a resistive cell draws VDD / R until the
+    # bitline has fallen to VDD, 16.7 ps from 0.1 V above it
+    lifted = VDD + 0.1
+    time = 10e-12
+    low, _ = model.bitline_pair(resistive_cell(), model.BitlineCapacitance(CAP),
+                                model.Wordline(0.0), VDD, time, model.Bitlines(lifted))
+    assert low == pytest.approx(lifted - VDD / 10e3 * time / CAP, rel=1e-6)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_edge_coupled_into_one_bitline(side):
+    coupling = model.Coupling("sae", 1e-15, ramp_line(50e-12, 20e-12, VDD))
+    lines = model.Bitlines(VDD, **{side: [coupling]})
+    low, high = model.bitline_pair(constant_cell(), model.BitlineCapacitance(CAP),
+                                   model.Wordline(0.0), VDD, 100e-12, lines)
+    lift = 1e-15 * VDD / CAP
+    discharge = CURRENT * 100e-12 / CAP
+    assert high == pytest.approx(VDD + (lift if side == "high" else 0), rel=1e-6)
+    assert low == pytest.approx(VDD - discharge + (lift if side == "low" else 0), rel=1e-6)
+
+
+def test_edge_coupled_into_both_bitlines_leaves_the_split():
+    coupling = model.Coupling("wl", 2e-15, ramp_line(20e-12, 30e-12, VDD))
+    lines = model.Bitlines(VDD, [coupling], [coupling])
+    alone = model.split_at(constant_cell(), model.BitlineCapacitance(CAP), model.Wordline(0.0),
+                           VDD, 100e-12)
+    coupled = model.split_at(constant_cell(), model.BitlineCapacitance(CAP), model.Wordline(0.0),
+                             VDD, 100e-12, lines)
+    assert coupled == pytest.approx(alone, rel=1e-6)
+
+
+def test_falling_neighbour_pulls_the_high_bitline():
+    neighbour = 2e-15
+    lines = model.Bitlines(VDD, neighbour_high=neighbour)
+    low, high = model.bitline_pair(constant_cell(), model.BitlineCapacitance(CAP),
+                                   model.Wordline(0.0), VDD, 100e-12, lines)
+    fall = CURRENT * 100e-12 / CAP
+    assert low == pytest.approx(VDD - fall, rel=1e-6)
+    assert high == pytest.approx(VDD - fall * neighbour / CAP, rel=1e-6)
+
+
+def test_neighbours_on_both_sides_share_the_charge():
+    # With equal neighbours on both lines the split is I t / (C + Cn)
+    neighbour = 3e-15
+    lines = model.Bitlines(VDD, neighbour_low=neighbour, neighbour_high=neighbour)
+    split = model.split_at(constant_cell(), model.BitlineCapacitance(CAP), model.Wordline(0.0),
+                           VDD, 100e-12, lines)
+    assert split == pytest.approx(CURRENT * 100e-12 / (CAP + neighbour), rel=1e-6)
+
+
+@pytest.mark.parametrize("value", [-1e-15, np.nan])
+def test_bad_coupling_is_refused(value):
+    with pytest.raises(ModelError):
+        model.Coupling("sae", value, ramp_line(0, 1e-11, VDD))
+    with pytest.raises(ModelError):
+        model.Bitlines(VDD, neighbour_high=value)
+
+
+def test_bad_start_level_is_refused():
+    with pytest.raises(ModelError):
+        model.Bitlines(np.nan)
+    with pytest.raises(ModelError):
+        model.Bitlines(-0.1)
 
 
 # ------------------------------------------------------------------------------
@@ -250,30 +334,36 @@ def test_access_is_sae_plus_sense_delay():
     split = CURRENT * 0.2 * NS / CAP
     assert result.split == pytest.approx(split, rel=1e-6)
     assert result.access == pytest.approx(0.8 * NS + latch_delay(split), rel=1e-6)
-    assert not result.limited
+    assert not result.fails
 
 
-def test_offset_limited_access_waits_for_the_required_split():
+def test_required_split_is_the_offset_at_the_failure_target():
+    skewed = spread(mean=0.01, sigma=0.02)
+    multiple = stats.norm.isf(model.BIT_FAILURE)
+    assert model.required_split(1, skewed) == pytest.approx(0.01 + multiple * 0.02)
+    assert model.required_split(-1, skewed) == pytest.approx(-0.01 + multiple * 0.02)
+
+
+def test_too_small_a_split_is_a_failing_read():
     cap = model.BitlineCapacitance(CAP)
     edge = model.Edge("rise", 1, constant_cell(), cap, latch_table())
     wide = spread(mean=0.01, sigma=0.02)
-    required = 0.01 + model.REQUIRED_SIGMA * 0.02
     result = model.predict(edge, model.Wordline(0.6 * NS), 0.61 * NS, VDD, wide)
-    assert result.limited
-    assert result.required == pytest.approx(required)
-    reached = 0.6 * NS + required * CAP / CURRENT
-    assert result.access == pytest.approx(reached + latch_delay(required), rel=1e-6)
+    assert result.fails
+    assert result.access is None
+    assert result.required == pytest.approx(model.required_split(1, wide))
+    assert result.split < result.required
 
 
 def test_margin_by_hand():
     cap = model.BitlineCapacitance(CAP)
     edge = model.Edge("rise", 1, constant_cell(), cap, latch_table())
-    result = model.predict(edge, model.Wordline(0.6 * NS), 0.7 * NS, VDD,
-                           spread(mean=0.004, sigma=0.007, current=0.05))
+    spreads = spread(mean=0.004, sigma=0.007, current=0.05)
+    result = model.predict(edge, model.Wordline(0.6 * NS), 0.7 * NS, VDD, spreads)
     split = CURRENT * 0.1 * NS / CAP
-    margin = (split - 0.004) / np.hypot(0.007, 0.05 * split)
-    assert result.margin_sigma == pytest.approx(margin, rel=1e-5)
-    assert result.log_failure_read == pytest.approx(stats.norm.logsf(margin), rel=1e-6)
+    assert result.split_sigma(spreads) == pytest.approx(0.05 * split, rel=1e-5)
+    assert result.margin(spreads) == pytest.approx((split - 0.004) / np.hypot(0.007, 0.05 * split),
+                                                   rel=1e-5)
 
 
 def test_offset_sign_follows_the_edge():
@@ -283,36 +373,106 @@ def test_offset_sign_follows_the_edge():
                          model.Wordline(0.6 * NS), 0.7 * NS, VDD, skewed)
     fall = model.predict(model.Edge("fall", -1, constant_cell(), cap, latch_table()),
                          model.Wordline(0.6 * NS), 0.7 * NS, VDD, skewed)
-    assert rise.margin_sigma < fall.margin_sigma
+    assert rise.margin(skewed) < fall.margin(skewed)
+    assert rise.required > fall.required
     assert rise.split == pytest.approx(fall.split)
+
+
+def test_worst_in_both_orders():
+    first = model.Prediction("rise", 1, 1.2 * NS, 0.5, 0.5, 0.05, False)
+    second = model.Prediction("fall", -1, 1.4 * NS, 0.4, 0.4, 0.05, False)
+    for order in ([first, second], [second, first]):
+        assert model.worst(order, lambda p: p.access) is second
+        assert model.worst(order, lambda p: -p.split) is second
+    with pytest.raises(ModelError):
+        model.worst([], lambda p: p.access)
+
+
+def test_worst_refuses_a_failing_read_without_access():
+    failing = model.Prediction("rise", 1, None, 0.01, 0.01, 0.05, True)
+    passing = model.Prediction("fall", -1, 1.4 * NS, 0.4, 0.4, 0.05, False)
+    with pytest.raises(ModelError):
+        model.worst([passing, failing], lambda p: p.access)
+
+
+# ------------------------------------------------------------------------------
+# Yield and noise
+# ------------------------------------------------------------------------------
+def test_sigma_upper_bound_of_16_draws():
+    # Chi-squared at 5% with 15 degrees of freedom is 7.261
+    assert model.sigma_upper(1.0, 16) == pytest.approx(np.sqrt(15 / 7.261), rel=1e-3)
+    assert model.sigma_upper(1.0, 100) < model.sigma_upper(1.0, 16)
+    with pytest.raises(ModelError):
+        model.sigma_upper(1.0, 1)
+
+
+def test_spread_upper_needs_its_draw_count():
+    found = model.Spread.from_draws([0.001, -0.002, 0.004, 0.003], [1e-4, 1.1e-4, 0.9e-4, 1e-4])
+    upper = found.upper()
+    assert upper.offset_sigma > found.offset_sigma
+    assert upper.current_sigma > found.current_sigma
+    assert upper.offset_mean == found.offset_mean
+    with pytest.raises(ModelError):
+        spread().upper()
+
+
+def pair(split, sensitivity=0.0):
+    return [model.Prediction("rise", 1, 1 * NS, split, sensitivity, 0.05, False),
+            model.Prediction("fall", -1, 1 * NS, split, sensitivity, 0.05, False)]
+
+
+def test_offset_alone_fails_a_whole_column_at_once():
+    # With no current spread every cell of a column passes or fails with its
+    # amplifier, so the macro fails exactly as often as a word
+    offsets = model.Spread(0.002, 0.01, 0.0)
+    split = 0.025
+    expected = stats.norm.cdf((split - 0.002) / 0.01) - stats.norm.cdf((-split - 0.002) / 0.01)
+    found = model.read_yield(pair(split), offsets)
+    # The offset grid resolves a step to about 1e-4
+    assert found.bit == pytest.approx(expected, rel=1e-4)
+    assert found.word == pytest.approx(found.bit ** 16, rel=1e-9)
+    assert found.macro == pytest.approx(expected ** 16, rel=2e-3)
+
+
+def test_current_spread_alone_fails_cells_one_by_one():
+    # With a negligible offset spread the cells fail on their own, so the
+    # macro fails as 256 independent bits
+    currents = model.Spread(0.0, 1e-9, 0.1)
+    split = 0.2
+    cell = stats.norm.cdf(split / (0.1 * split * 0.4))
+    found = model.read_yield(pair(split, 0.4 * split), currents)
+    assert found.bit == pytest.approx(cell ** 2, rel=1e-6)
+    assert found.macro == pytest.approx(cell ** 512, rel=1e-5)
+
+
+def test_yield_needs_both_edges():
+    with pytest.raises(ModelError):
+        model.read_yield(pair(0.2)[:1], spread())
+
+
+def test_wider_spread_lowers_the_yield():
+    narrow = model.Spread(0.002, 0.01, 0.05, 16)
+    assert model.read_yield(pair(0.04, 0.04), narrow.upper()).macro < \
+        model.read_yield(pair(0.04, 0.04), narrow).macro
+
+
+def test_noise_failure_known_values():
+    per_read, many = model.noise_failure(0.0, 1e-3)
+    assert per_read == pytest.approx(np.log10(0.5))
+    assert many == pytest.approx(0.0, abs=1e-9)
+    per_read, many = model.noise_failure(3e-3, 1e-3, reads=1e3)
+    assert per_read == pytest.approx(np.log10(stats.norm.sf(3.0)))
+    assert many == pytest.approx(np.log10(1 - (1 - stats.norm.sf(3.0)) ** 1e3), rel=1e-6)
+    per_read, many = model.noise_failure(0.1, 1e-3)
+    assert many == pytest.approx(per_read + 9, rel=1e-9)
+    with pytest.raises(ModelError):
+        model.noise_failure(0.1, 0.0)
 
 
 def test_wrong_edge_sign_is_refused():
     edge = model.Edge("rise", 0, constant_cell(), model.BitlineCapacitance(CAP), latch_table())
     with pytest.raises(ModelError):
         model.predict(edge, model.Wordline(0.6 * NS), 0.7 * NS, VDD, spread())
-
-
-def test_failure_probability_known_values():
-    assert model.log_failure(0.0) == pytest.approx(np.log(0.5))
-    deep = model.log_failure(40.0)
-    assert np.isfinite(deep) and deep < -800
-    assert model.log_failure(40.0, 1e9) == pytest.approx(deep + np.log(1e9), rel=1e-9)
-    assert model.log_failure(-3.0, 1e9) == pytest.approx(0.0, abs=1e-9)
-    many = model.log_failure(5.0, 1e9)
-    p = stats.norm.sf(5.0)
-    assert many == pytest.approx(np.log(1 - (1 - p) ** 1e9), rel=1e-6)
-
-
-def test_worst_in_both_orders():
-    first = model.Prediction("rise", 1.2 * NS, 0.5, 0.05, False, 20.0, -200.0, -180.0)
-    second = model.Prediction("fall", 1.4 * NS, 0.4, 0.05, False, 15.0, -110.0, -90.0)
-    for order in ([first, second], [second, first]):
-        assert model.worst(order, lambda p: p.access) is second
-        assert model.worst(order, lambda p: -p.margin_sigma) is second
-        assert model.worst(order, lambda p: -p.split) is second
-    with pytest.raises(ModelError):
-        model.worst([], lambda p: p.access)
 
 
 def test_error_pct():

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from linetag import model, model_bench, model_stimulus, pattern  # noqa: E402
 from linetag.model_bench import BenchError  # noqa: E402
-from linetag.rawfile import Waveforms  # noqa: E402
+from linetag.rawfile import RawFileError, Waveforms  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 VDD   = 1.8
@@ -60,7 +60,8 @@ def test_fill_refuses_unknown_and_left_tokens():
         model_bench.fill("a @ONE@ @TWO@", {"ONE": 1})
 
 
-@pytest.mark.parametrize("name", ["cell", "column", "control", "sense", "mismatch", "macro"])
+@pytest.mark.parametrize("name", ["cell", "column", "control", "sense", "mismatch", "noise",
+                                  "macro"])
 def test_every_template_has_a_title_and_its_tokens(name):
     text = (ROOT / "benches" / "model" / f"{name}.sp").read_text()
     assert text.splitlines()[0].startswith("linetag model bench")
@@ -208,15 +209,18 @@ def control_waves(cycles, wordline_delay=0.65 * NS, sae_delay=0.87 * NS, skip=No
     lines = {row: np.zeros_like(time) for row in (model_stimulus.FIRST_ROW,
                                                    model_stimulus.SECOND_ROW)}
     sae = np.zeros_like(time)
+    done = np.full_like(time, VDD)
     for index, cycle in enumerate(cycles):
         edge = pattern.edge_time(index) * NS
         clock += ramp(time, edge, 0, VDD) - ramp(time, edge + 4 * NS, 0, VDD)
         if cycle.enable and index != skip:
             lines[cycle.address] += (ramp(time, edge + wordline_delay, 0, VDD)
                                      - ramp(time, edge + 1.4 * NS, 0, VDD))
+            done -= (ramp(time, edge + wordline_delay + 50e-12, 0, VDD)
+                     - ramp(time, edge + 1.5 * NS, 0, VDD))
         if cycle.enable and not cycle.write:
             sae += ramp(time, edge + sae_delay, 0, VDD) - ramp(time, edge + 4 * NS, 0, VDD)
-    vectors = {"clk": clock, "sae": sae}
+    vectors = {"clk": clock, "sae": sae, "xdec.doneb": done}
     vectors.update({f"wl{row}": line for row, line in lines.items()})
     return waves(time, **vectors)
 
@@ -225,16 +229,103 @@ def test_clock_timing_of_every_read():
     cycles = model_stimulus.macro_cycles()
     reads = model_bench.clock_timing(control_waves(cycles), cycles, VDD)
     assert len(reads) == model_stimulus.READS
-    for read in reads:
+    for read, (_, row, word) in zip(reads, model_stimulus.expected_reads(cycles)):
         assert read["wordline"] == pytest.approx(0.65 * NS, abs=1e-12)
         assert read["sae"] == pytest.approx(0.87 * NS, abs=1e-12)
         assert read["wave"](0.5 * NS) == 0 and read["wave"](0.8 * NS) == pytest.approx(VDD)
+        assert (read["row"], read["word"]) == (row, word)
+        assert set(read["lines"]) == {f"wl{row}", "sae", "xdec_doneb"}
+        assert read["lines"]["xdec_doneb"](0.65 * NS) == pytest.approx(VDD)
+        assert read["lines"]["xdec_doneb"](0.8 * NS) == pytest.approx(0.0, abs=1e-9)
+        assert read["lines"]["sae"].slope(0.87 * NS) == pytest.approx(VDD / 20e-12, rel=1e-2)
 
 
 def test_clock_timing_fails_without_a_wordline():
     cycles = model_stimulus.macro_cycles()
     with pytest.raises(BenchError):
         model_bench.clock_timing(control_waves(cycles, skip=4), cycles, VDD)
+
+
+def test_clock_timing_fails_without_the_done_line():
+    cycles = model_stimulus.macro_cycles()
+    found = control_waves(cycles)
+    names = [name.replace("xdec.doneb", "xdec.other") for name in found.names]
+    with pytest.raises(RawFileError):
+        model_bench.clock_timing(Waveforms("renamed", found.plotname, names, found.data),
+                                 cycles, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Couplings
+# ------------------------------------------------------------------------------
+def core_caps():
+    return model_bench.coupling_capacitances((CASES / "core_caps.spice").read_text(),
+                                             "linetag_core")
+
+
+def test_capacitances_of_one_subcircuit_in_either_order():
+    found = core_caps()
+    assert model_bench.coupling(found, "xarr_xcol1_bl", "wl5") == pytest.approx(1.0e-16)
+    assert model_bench.coupling(found, "wl5", "xarr_xcol1_bl") == pytest.approx(1.0e-16)
+    assert model_bench.coupling(found, "bl", "sae") == 0.0
+    assert model_bench.coupling(found, "xarr_xcol0_bl", "xdec_doneb") == pytest.approx(1.2e-15)
+
+
+def test_capacitances_of_a_missing_or_garbled_core_fail():
+    text = (CASES / "core_caps.spice").read_text()
+    with pytest.raises(BenchError):
+        model_bench.coupling_capacitances(text, "linetag_top")
+    with pytest.raises(BenchError):
+        model_bench.coupling_capacitances((CASES / "core_caps_garbled.spice").read_text(),
+                                          "linetag_core")
+
+
+def coupling_read(word):
+    time = np.linspace(0, 2 * NS, 201)
+    line = model.Waveform(time, np.zeros_like(time))
+    return {"word": word, "lines": {"wl5": line, "sae": line, "xdec_doneb": line}}
+
+
+def test_read_lines_of_a_checkerboard_middle_column():
+    # Column 1 holds 1 and discharges BLB; column 0 holds 0 and discharges BL,
+    # so its BLB beside column 1's BLB stays high; column 2 holds 0, so its BL
+    # beside column 1's high BL falls.
+    lines = model_bench.read_lines(core_caps(), 1, coupling_read(0b010), VDD + 0.04)
+    assert lines.start == pytest.approx(VDD + 0.04)
+    assert lines.neighbour_high == pytest.approx(1.9e-15)
+    assert lines.neighbour_low == pytest.approx(1.8e-15)
+    low = {coupling.name: coupling.capacitance for coupling in lines.low}
+    high = {coupling.name: coupling.capacitance for coupling in lines.high}
+    assert low == {"wl5": 0.0, "sae": pytest.approx(3e-17), "xdec_doneb": 0.0}
+    assert high == {"wl5": pytest.approx(1.0e-16), "sae": 0.0, "xdec_doneb": 0.0}
+
+
+def test_read_lines_of_the_edge_column_beside_the_decoder():
+    lines = model_bench.read_lines(core_caps(), 0, coupling_read(0b001), VDD)
+    high = {coupling.name: coupling.capacitance for coupling in lines.high}
+    assert high["xdec_doneb"] == pytest.approx(1.2e-15)
+    assert lines.neighbour_high == 0.0
+    assert lines.neighbour_low == pytest.approx(1.8e-15)
+
+
+def test_read_lines_with_alike_neighbours_see_no_neighbour():
+    lines = model_bench.read_lines(core_caps(), 1, coupling_read(0b111), VDD)
+    assert lines.neighbour_high == 0.0 and lines.neighbour_low == 0.0
+
+
+def test_read_lines_of_an_unknown_column_fail():
+    with pytest.raises(BenchError):
+        model_bench.read_lines(core_caps(), 9, coupling_read(0), VDD)
+
+
+def test_start_level_of_the_floating_bitlines():
+    time = np.linspace(0, 3 * NS, 301)
+    bitline = VDD + 0.04 * (time > 1 * NS)
+    complement = VDD + 0.02 * (time > 1 * NS)
+    assert model_bench.start_level(time, bitline, complement, 2 * NS, VDD) == \
+        pytest.approx(VDD + 0.03)
+    with pytest.raises(BenchError):
+        model_bench.start_level(time, 0 * bitline, complement, 2 * NS, VDD)
 
 
 # ------------------------------------------------------------------------------

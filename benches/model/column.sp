@@ -40,7 +40,7 @@ vdin din_pin 0 pwl(0 0  @DIN_EDGE@ 0  @DIN_END@ {vdd})
 .control
 set num_threads=1
 set filetype=binary
-save v(xbitline.bl) v(xbitline_b.blb)
+save v(xbitline.bl) v(xbitline_b.blb) v(xpins.bl) v(xpins.blb)
 save i(vwl) i(vbdt) i(vwce) i(vsae) i(vdin)
 tran 2p @STOP@ 0 5p
 write column.raw

@@ -99,7 +99,7 @@ cdl15 dl15 0 @C_DATA@
 .control
 set num_threads=1
 set filetype=binary
-save v(clk) v(sae) v(wl@FIRST_ROW@) v(wl@SECOND_ROW@)
+save v(clk) v(sae) v(xdec.doneb) v(wl@FIRST_ROW@) v(wl@SECOND_ROW@)
 tran 50p @STOP@ 0 50p
 write control.raw
 .endc
