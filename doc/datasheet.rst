@@ -844,56 +844,132 @@ layout-plot`, which runs linetag/plot_layout.py).
 11.1 Equations
 --------------
 
-linetag/model.py predicts the access of each Q edge from block figures at
-the same corner. After the wordline rises, the read cell discharges one
-bitline as
+linetag/model.py predicts the split at SAE and the access of every bit of a
+read from block figures at the same corner. Both bitlines of a column start
+at the level V0 that the extracted column shows when the wordline rises,
+about 30 to 50 mV above VDD, where the BDT fall has lifted them. The read
+cell then discharges one of them (VL), and the other (VH) moves only by
+coupling:
 
 .. math::
 
-   C_{BL}(V)\,\frac{dV}{dt} = -I_{cell}(V_{WL}(t), V),
+   C_{BL}(V_L)\,\frac{dV_L}{dt} = -I_{cell}(V_{WL}(t), V_L)
+      + \sum_k C_{kL}\,\frac{dV_k}{dt} + C_{nL}\,\frac{dV_H}{dt}
 
-where the cell current is a table of one cell against bitline and wordline
-voltage, and the bitline capacitance comes from a current-step run of the
-extracted column. The current falls as the bitline nears ground, so the
-split saturates. The split at SAE is VDD less the bitline voltage at the SAE
-rise. The access is
+   C_{BL}(V_H)\,\frac{dV_H}{dt} = \sum_k C_{kH}\,\frac{dV_k}{dt}
+      + C_{nH}\,\frac{dV_L}{dt}
+
+The sum runs over the edges that reach the bitlines through wire
+capacitance: the wordline of the read row, SAE and the decoder's done line
+(doneb), each with its own waveform. Mirrored columns put like bitlines side
+by side, so in a checkerboard the high bitline of one column lies beside a
+falling bitline of the next. CnH is the capacitance from the high bitline to
+such a neighbour, and CnL that from the falling bitline to a neighbour that
+stays high. The neighbours are taken to move as the column itself does. The
+cell table ends at VDD, so above VDD the cell draws its current at VDD.
+
+The split at SAE is VH - VL at the SAE rise. It is found for each of the 16
+columns in each of the four reads, and the least is compared with the least
+of the macro read. The access of a bit is
 
 .. math::
 
    t_{access} = t_{SAE} + t_{sense}(\Delta V_{SAE}),
 
-where the sense-to-Q delay is interpolated from reads of one extracted
-column at set SAE times. Where the split at SAE is below the split that the
-sense amplifier needs, the access is the time at which the bitline reaches
-that split plus the sense delay there. The split needed is the larger of the
-offset mean plus 7.03 sigma (one failure in 1e12 reads on the offset alone)
-and the smallest split that the nominal column was seen to resolve.
+where the sense-to-Q delay is interpolated in the logarithm of the split
+from reads of one extracted column at set SAE times. Below the smallest
+split of that table the latch law of its two smallest points is carried
+down to a quarter of it, and no further.
 
-The read fails when the split less the offset falls below zero. The margin
-is
-
-.. math::
-
-   m = \frac{\Delta V_{SAE} - \mu_{os}}{\sqrt{\sigma_{os}^2 + \sigma_{\Delta V}^2}},
-
-where the split sigma follows from the spread of the cell current through
-the discharge equation. A read fails with probability Q(m) of the unit
-normal, and 1e9 reads fail at least once with probability
-1 - (1 - Q(m))^1e9.
+The split needed is the offset mean plus 6.0 sigma of the offset, which
+fails one bit in 1e9 on the offset alone. SAE fires from the inverter chain
+at its own time and does not wait for the bitline, so a split below the one
+needed is a failing read with no access. The model bench then prints no
+access figure and the number of failing reads.
 
 11.2 Inputs
 -----------
 
-The model bench (linetag/model_bench.py) runs its blocks at the corner that
-it is given: the control and row decoder with the array as their load
-(clock to wordline and SAE), one schematic cell (read current), the
-extracted column (bitline capacitance, sense delay against split), and 16
-fixed-seed mismatch draws of the cell and of the sense amplifier in the
-extracted column with the kit's mismatch switch. It then reads the whole
-macro on the extracted array for seven cycles (one idle cycle, two writes
-of a word and its inverse into rows 5 and 10, and four reads that alternate
-between them), and fails unless every Q bit is timed rising and falling. The
-figures of the CI run of commit 6163fe2 are given below.
+The model bench (linetag/model_bench.py) takes every input from its own
+runs at the corner that it is given. Benches share no results, so the split
+and access are compared with a short read of the macro that the same bench
+runs: one idle cycle, two writes of a word and its inverse into rows 5 and
+10, and four reads that alternate between them, which fail unless every Q
+bit is timed rising and falling. The inputs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Input
+     - Run
+   * - Cell current against wordline and bitline voltage
+     - DC sweep of one schematic cell
+   * - Bitline capacitance against voltage
+     - Extracted column, each bitline discharged by a constant current equal
+       to the cell's current at full wordline
+   * - Start level V0
+     - Extracted column, mean of BL and BLB as the wordline rises, 1 ns
+       after the BDT fall
+   * - Wordline, SAE and doneb waveforms
+     - Control and extracted decoder, with every array line loaded by 16
+       times the charge of one extracted column
+   * - Coupling capacitances
+     - Capacitors of the extracted core (linetag_core) in the cell netlist
+       that signoff writes for the run
+   * - Sense-to-Q delay against split
+     - Reads of the extracted column at seven SAE delays
+   * - Offset and cell current spread
+     - 16 fixed-seed draws of the extracted column and one schematic cell
+       with the kit's mismatch switch
+   * - Sense amplifier noise
+     - .noise of the extracted column at the end of the precharge
+
+Two of these runs are set up against an effect that is easy to miss. The
+sense nodes sit behind the isolation pair and lag a fast discharge, so a
+slow 50 uA ramp read about 30 fF near VDD at tt, against 25 fF at the cell's
+own 133 uA, and left the model's split about 20% short. The wordline's load
+is its charge over its 0.15 ns rise only. Over a whole nanosecond the cell
+discharges the floating bitline and pulls about 10% more charge through the
+access device's gate-drain capacitance, which delayed the wordline by 9 ps
+at tt.
+
+The coupling capacitances below are those of the extracted core in the tt
+run. The core is extracted with capacitance only, so the figures are the
+same at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Nets of the extracted core
+     - C (fF)
+   * - Wordline 5 and BL of column 1 (xarr_xcol1_bl)
+     - 0.095
+   * - Wordline 5 and BLB of column 1
+     - 0.098
+   * - SAE and either bitline of any column
+     - 0
+   * - doneb (xdec_doneb) and BL of column 0
+     - 1.184
+   * - BLB of column 0 and BLB of column 1
+     - 1.851
+   * - BL of column 7 and BL of column 8
+     - 1.847
+
+Column 0 has the least split at every corner. When it reads a 1, its high
+BL lies beside doneb, which every wordline pulls low during the read. At tt
+the split of that read is 322 mV from the discharge alone, 333 mV with the
+start level and 283 mV with every coupling.
+
+11.3 Agreement
+--------------
+
+The figures below are from `signoff sim -j 3 signoff/linetag.toml model`
+at the five locked corners on the tree of commit 8fcae43. The model bench
+took 5.6 to 6.1 minutes at each corner, three corners side by side. The
+specification's limit on the access difference is 15% at every corner, and
+the own row model_split_agreement holds the split to 15% as well.
 
 .. list-table::
    :header-rows: 1
@@ -906,78 +982,102 @@ figures of the CI run of commit 6163fe2 are given below.
      - sf_hot
      - fs_hot
    * - Clock to wordline (ns)
-     - 0.689
-     - 1.036
-     - 0.574
-     - 0.840
-     - 0.840
+     - 0.800
+     - 1.276
+     - 0.648
+     - 0.993
+     - 0.983
    * - Clock to SAE (ns)
-     - 0.839
-     - 1.302
-     - 0.673
-     - 1.006
-     - 1.025
-   * - Sense to Q at full split, Q falling (ps)
-     - 452
-     - 690
-     - 343
-     - 564
-     - 579
-   * - Offset mean, 16 draws (mV)
-     - 9.26
-     - 7.24
-     - 9.96
-     - 8.41
-     - 8.58
-   * - Cell current sigma, 16 draws (%)
-     - 7.56
-     - 10.03
-     - 5.97
-     - 7.75
-     - 10.27
-   * - Split needed (mV)
-     - 213.4
-     - 53.6
-     - 365.9
-     - 184.9
-     - 180.0
-   * - Margin (sigma)
-     - 13.1
-     - 10.0
-     - 16.2
-     - 12.8
-     - 9.8
-   * - log10 of failure over 1e9 reads
-     - -30.0
-     - -14.0
-     - -49.7
-     - -28.0
-     - -13.1
+     - 0.924
+     - 1.437
+     - 0.736
+     - 1.111
+     - 1.128
+   * - Start level above VDD (mV)
+     - 45.6
+     - 29.1
+     - 51.6
+     - 43.1
+     - 37.2
+   * - Model split, least (mV)
+     - 283.0
+     - 156.0
+     - 326.1
+     - 239.8
+     - 158.6
+   * - Extracted macro read, least split (mV)
+     - 288.6
+     - 148.1
+     - 351.1
+     - 227.2
+     - 154.2
+   * - Split difference (%)
+     - 1.95
+     - 5.35
+     - 7.11
+     - 5.58
+     - 2.81
+   * - Model access (ns)
+     - 1.407
+     - 2.157
+     - 1.116
+     - 1.714
+     - 1.770
+   * - Extracted macro read, slowest edge (ns)
+     - 1.426
+     - 2.158
+     - 1.138
+     - 1.727
+     - 1.770
+   * - Access difference (%)
+     - 1.32
+     - 0.05
+     - 1.88
+     - 0.77
+     - 0.01
+   * - Edges timed, rising and falling
+     - 32, 24
+     - 32, 24
+     - 32, 24
+     - 32, 24
+     - 32, 24
 
-The sense-to-Q delay at full split fell by 35 to 324 ps against release 0.4
-(588, 1014, 378, 740 and 681 ps), because the repaired sense amplifier
-drives Q through split detectors and a NAND latch. The offset mean of the
-16 draws is now +7.2 to +10.0 mV, on the same side as the threshold of
-+7.1 to +8.3 mV that the threshold bench finds on the nominal column, and
-the sigma of the draws is 4.7 to 6.6 mV. The cell current sigma of the draws
-is 6.0 to 10.3%, against 6.4 to 10.9% in release 0.4; the draws that a
-seed gives the cell changed again with the devices of the new amplifier.
-The split needed is the offset mean plus 7.03 sigma only at ss_cold
-(53.6 mV). At the other four corners it is the smallest split of the sense
-run's table, whose first SAE delay leaves 180 to 366 mV there
-(doc/failures.rst, note 28), so it says nothing about the offset; at ff_hot
-it lies above the model's own split, and the model then gives the access of
-a later SAE, not a failure. The margin and failure figures are taken from
-these draws as they stand. The failure figure treats the frozen mismatch of
-a die as drawn again on every read, which a later release replaces with
-yields (signoff/pending, model_failure_rate).
+The model's split was 13 to 30% low before the start level, the couplings
+and the two measurement choices of section 11.2 were added (CI run of
+commit 806909d: 223, 113, 247, 173 and 135 mV against 289, 148, 351, 227
+and 154 mV). The access agrees closely because it is set by the clock-to-SAE
+chain and the sense delay, which change little over the large splits of
+this macro.
 
-11.3 Agreement
---------------
+The plot below is drawn by `python3 -m linetag.plot_datasheet model RUN
+doc/plots/model_agreement.png` from the same run.
 
-The model's slowest edge is compared with the slowest of the timed edges of
-the macro read in the same run. The specification's limit on the difference
-is 15% at every corner.
+.. image:: plots/model_agreement.png
+
+11.4 Yield and noise
+--------------------
+
+Offset and cell current are frozen in each die, so a bit fails on every read
+or on none. A bit is one cell and the sense amplifier of its column. Given
+the amplifier's offset, a cell fails when its split, spread by the cell
+current through the discharge equation, falls below the offset on either
+edge. The bit yield is that pass probability averaged over the offset
+distribution. A word holds 16 bits of 16 amplifiers, so its yield is the bit
+yield to the 16th power. The 16 cells of a column share one amplifier, so
+the macro's yield is the 16th power of the column's, which is the average
+over the offset of the 16th power of the cell's pass probability. The
+weakest rise and fall of any column are taken for every column. The upper
+bound of each sigma that 16 draws allow is the sigma times
+sqrt(15 / 7.26), the 5% point of chi-squared with 15 degrees of freedom,
+which is 1.44 times the sigma of the draws.
+
+Reads fail at random only from noise. Its input-referred sigma is estimated
+from .noise of the extracted column at the end of the precharge, which is
+the noise that the bitlines and sense nodes hold when BDT falls. It is an
+estimate: ngspice has no periodic noise analysis, and the latch's own
+noise while it regenerates is not in it. The per-read rate is that of a bit
+whose frozen margin lies at the failure target (6.0 sigma of the offset and
+split spread below the mean), and the rate over 1e9 reads follows from it.
 
 .. list-table::
    :header-rows: 1
@@ -989,48 +1089,75 @@ is 15% at every corner.
      - ff_hot
      - sf_hot
      - fs_hot
-   * - Model access (ns)
-     - 1.320
-     - 2.010
-     - 1.058
-     - 1.603
-     - 1.662
-   * - Extracted macro read, slowest edge (ns)
-     - 1.333
-     - 2.007
-     - 1.046
-     - 1.612
-     - 1.666
-   * - Difference (%)
-     - 1.00
-     - 0.19
-     - 1.19
-     - 0.54
-     - 0.24
-   * - Edges timed, rising and falling
-     - 32, 24
-     - 32, 24
-     - 32, 24
-     - 32, 24
-     - 32, 24
+   * - Offset mean, 16 draws (mV)
+     - 9.26
+     - 7.24
+     - 9.96
+     - 8.41
+     - 8.58
+   * - Offset sigma, 16 draws, and its bound (mV)
+     - 4.77, 6.86
+     - 6.59, 9.47
+     - 4.93, 7.08
+     - 4.81, 6.91
+     - 4.74, 6.81
+   * - Cell current sigma, 16 draws, and its bound (%)
+     - 7.56, 10.86
+     - 10.03, 14.41
+     - 5.97, 8.58
+     - 7.75, 11.14
+     - 10.27, 14.75
+   * - Split needed (mV)
+     - 37.9
+     - 46.8
+     - 39.5
+     - 37.2
+     - 37.0
+   * - Failing reads predicted
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Margin of the weakest bit, and at the bound (sigma)
+     - 12.29, 8.55
+     - 8.15, 5.67
+     - 16.04, 11.16
+     - 12.16, 8.46
+     - 8.25, 5.74
+   * - Macro yield at the bound (%)
+     - 100.000000
+     - 99.999815
+     - 100.000000
+     - 100.000000
+     - 99.999881
+   * - Sense noise, estimate (uV)
+     - 633
+     - 553
+     - 693
+     - 691
+     - 684
+   * - Margin at the failure target (mV)
+     - 140.1
+     - 39.2
+     - 197.9
+     - 117.3
+     - 41.0
+   * - log10 of the noise failure of one read
+     - -10642
+     - -1096
+     - -17727
+     - -6248
+     - -783
 
-The access agrees closely because it is set by the clock-to-SAE chain and
-the sense delay, which change little over the large splits of this macro.
-The model's split is lower than the macro's (332 against 420 mV at tt in
-the model bench's own read of the extracted array). The floating bitlines
-stand above VDD when the wordline rises, and the wordline's edge couples
-into them, and the model holds neither effect. SAE no longer couples into
-the bitlines at all in the extraction (0.0505 and 0.0513 fF in release
-0.4, 1.11 and 0.10 fF in release 0.3). The offset sigma of the 16 draws at
-tt (4.77 mV) is below the 30-sample schematic row (7.78 mV). The draws are
-of the extracted sense amplifier, and a sigma from 16 samples has a
-standard error of about 18%. Every figure of this paragraph is from the CI
-run of commit 6163fe2.
-
-The plot below is drawn by `python3 -m linetag.plot_datasheet model RUN
-doc/plots/model_agreement.png`.
-
-.. image:: plots/model_agreement.png
+The bit, word and macro yields at the sigmas of the draws print as
+100.000000% at every corner, so the macro loses less than one in 1e8 there.
+At the upper bounds the macro loses 1.9 parts per million at ss_cold and
+1.2 at fs_hot, where the cell current spreads most. A bit at the failure
+target still holds 39 mV at ss_cold, about 70 times the noise sigma, so
+noise adds no failure that the frozen spread does not already set. The
+figures of 16 draws say nothing about a tail beyond about three sigma, and
+the yields below one in a million rest on the normal law alone.
 
 12. Open items
 ==============

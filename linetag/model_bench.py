@@ -623,9 +623,11 @@ def run_draws(settings, pins):
 def run_noise(settings):
     values = dict(_common(settings), START=f"{NOISE_START:g}", STOP=f"{NOISE_STOP:g}")
     content = run_deck("noise", fill(_template("noise"), values), settings["directory"])
-    found = read_values(content, ["sense_common", "sense_noise"],
-                        settings["directory"] / "noise.log")
-    vdd = settings["vdd"]
+    return sense_noise(content, settings["vdd"], settings["directory"] / "noise.log")
+
+
+def sense_noise(content, vdd, path):
+    found = read_values(content, ["sense_common", "sense_noise"], path)
     if not 0.9 * vdd < found["sense_common"] < 1.2 * vdd:
         raise BenchError(f"the sense nodes sit at {found['sense_common']:.3f} V, not at "
                          f"the precharged bitlines")

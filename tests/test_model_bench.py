@@ -100,6 +100,17 @@ def test_twice_printed_and_garbled_values_fail():
         model_bench.read_values("offset = 1.0.2\n", ["offset"], "log")
 
 
+def test_sense_noise_from_a_log():
+    content = (CASES / "noise.log").read_text()
+    assert model_bench.sense_noise(content, VDD, "noise.log") == pytest.approx(632.853e-6)
+
+
+@pytest.mark.parametrize("name", ["noise_floating.log", "noise_empty.log"])
+def test_sense_noise_of_floating_bitlines_or_no_total_fails(name):
+    with pytest.raises(BenchError):
+        model_bench.sense_noise((CASES / name).read_text(), VDD, name)
+
+
 def test_timestep_failure_is_an_error():
     with pytest.raises(BenchError):
         model_bench.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-07\n", "log")

@@ -1,6 +1,6 @@
-linetag model bench, sense amplifier noise as the split is taken
+linetag model bench, sense amplifier noise at the end of the precharge
 * ------------------------------------------------------------------------------
-* noise.sp    Noise on the sense nodes of the extracted column
+* noise.sp    Sense node noise of the extracted column
 * ------------------------------------------------------------------------------
 .include @HEADER@
 .include @NETLIST@
