@@ -884,8 +884,10 @@ down to a quarter of it, and no further.
 The split needed is the offset mean plus 6.0 sigma of the offset, which
 fails one bit in 1e9 on the offset alone. SAE fires from the inverter chain
 at its own time and does not wait for the bitline, so a split below the one
-needed is a failing read with no access. The model bench then prints no
-access figure and the number of failing reads.
+needed is counted as a failing read, never turned into a later access. The
+access is that of a bit with the mean offset at the SAE's own time. A read
+that fails even at the mean offset has no access, and the model bench then
+prints no access figure.
 
 11.2 Inputs
 -----------

@@ -427,7 +427,9 @@ def predict(edge, wordline, sae, vdd, spread, lines=None):
     A Q rising read discharges BLB and needs split - offset > 0, a falling one
     discharges BL and needs split + offset > 0, so sign is +1 or -1. SAE fires
     from the inverter chain at its own time, so a split below the one that the
-    offset requires is a failing read, never a later access."""
+    offset requires at the failure target is a failing read, never a later
+    access. The access is that of a bit with the mean offset, and there is
+    none where even that bit reads wrong."""
     if edge.sign not in (1, -1):
         raise ModelError(f"edge sign {edge.sign}")
     if not sae > wordline.start:
@@ -436,17 +438,15 @@ def predict(edge, wordline, sae, vdd, spread, lines=None):
 
     split = split_at(edge.cell, edge.capacitance, wordline, vdd, sae, lines)
     required = required_split(edge.sign, spread)
-    if not required > 0:
-        raise ModelError(f"required split of {required * 1e3:.1f} mV")
-    fails = split < required
-    access = None if fails else sae + edge.sense(split)
+    resolves = split > edge.sign * spread.offset_mean
+    access = sae + edge.sense(split) if resolves else None
 
     # Split against the relative cell current, by central difference
     step = max(spread.current_sigma, 1e-3)
     high = split_at(edge.cell.scaled(1 + step), edge.capacitance, wordline, vdd, sae, lines)
     low = split_at(edge.cell.scaled(1 - step), edge.capacitance, wordline, vdd, sae, lines)
     return Prediction(edge.name, edge.sign, access, split, (high - low) / (2 * step),
-                      required, fails)
+                      required, split < required)
 
 
 def worst(predictions, key):
@@ -523,6 +523,8 @@ def noise_failure(margin, noise_sigma, reads=READS):
     count = np.log(reads)
     if per_read + count < np.log(1e-6):
         many = per_read + count
+    elif per_read > np.log1p(-1e-15):
+        many = 0.0
     else:
         many = float(np.log(-np.expm1(reads * np.log1p(-np.exp(per_read)))))
     return per_read / np.log(10.0), many / np.log(10.0)

@@ -47,8 +47,9 @@ WORDLINE_WIDTH    = 0.15
 # The sense amplifier takes its split when the isolation pair closes, up to
 # 0.15 ns after SAE at ss_cold, so a delay under 0.09 ns gives a split of a few
 # mV of either sign that still resolves, and has no place on a log axis. The
-# longest delay lets the bitline reach ground at fs_hot.
-SENSE_DELAYS      = (0.09, 0.12, 0.16, 0.22, 0.35, 0.6, 1.5)
+# longest delay lets the bitline reach ground at fs_hot and with a cell of half
+# the current (make model-perturb).
+SENSE_DELAYS      = (0.09, 0.12, 0.16, 0.22, 0.35, 0.6, 2.0)
 SENSE_POINTS      = 4
 
 # The sense run ends a little after its last read. Under the trapezoidal rule a
@@ -765,8 +766,9 @@ def figures(settings):
         ("edges_falling",           len(timed["fall"]), "{:d}"),
     ]
 
-    # A failing read has no access, so the access rows print nothing
-    if not failing:
+    # A read that fails even at the mean offset has no access, so the access
+    # rows print nothing
+    if all(prediction.access is not None for prediction in every):
         slowest = model.worst(every, lambda prediction: prediction.access)
         rows[:0] = [("access_error_pct", model.error_pct(slowest.access, measured), "{:.2f}"),
                     ("access_ns",        slowest.access / NS, "{:.4f}")]

@@ -94,8 +94,9 @@ def supply(header):
 # Run
 # ------------------------------------------------------------------------------
 def run(nominal, output, length):
-    nominal = Path(nominal)
-    output = Path(output)
+    # ngspice runs in the output folder, so every include path is absolute
+    nominal = Path(nominal).resolve()
+    output = Path(output).resolve()
     output.mkdir(parents=True, exist_ok=True)
     shutil.copy(nominal / "header.spice", output / "header.spice")
     text, count = lengthen_access((nominal / "cells.spice").read_text(), length)

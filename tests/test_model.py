@@ -344,15 +344,29 @@ def test_required_split_is_the_offset_at_the_failure_target():
     assert model.required_split(-1, skewed) == pytest.approx(-0.01 + multiple * 0.02)
 
 
-def test_too_small_a_split_is_a_failing_read():
+def test_too_small_a_split_is_a_failing_read_at_its_own_sae():
+    # 10 ps of 100 uA into 30 fF is 33 mV, above the mean offset of 10 mV and
+    # below the 130 mV that six sigma of 20 mV need
     cap = model.BitlineCapacitance(CAP)
     edge = model.Edge("rise", 1, constant_cell(), cap, latch_table())
     wide = spread(mean=0.01, sigma=0.02)
     result = model.predict(edge, model.Wordline(0.6 * NS), 0.61 * NS, VDD, wide)
+    split = CURRENT * 10e-12 / CAP
     assert result.fails
-    assert result.access is None
+    assert result.split == pytest.approx(split, rel=1e-6)
     assert result.required == pytest.approx(model.required_split(1, wide))
-    assert result.split < result.required
+    assert result.access == pytest.approx(0.61 * NS + latch_delay(split), rel=1e-6)
+
+
+def test_a_split_below_the_mean_offset_has_no_access():
+    cap = model.BitlineCapacitance(CAP)
+    skewed = spread(mean=0.05, sigma=0.002)
+    rise = model.predict(model.Edge("rise", 1, constant_cell(), cap, latch_table()),
+                         model.Wordline(0.6 * NS), 0.61 * NS, VDD, skewed)
+    fall = model.predict(model.Edge("fall", -1, constant_cell(), cap, latch_table()),
+                         model.Wordline(0.6 * NS), 0.61 * NS, VDD, skewed)
+    assert rise.fails and rise.access is None
+    assert not fall.fails and fall.access is not None
 
 
 def test_margin_by_hand():
@@ -465,6 +479,8 @@ def test_noise_failure_known_values():
     assert many == pytest.approx(np.log10(1 - (1 - stats.norm.sf(3.0)) ** 1e3), rel=1e-6)
     per_read, many = model.noise_failure(0.1, 1e-3)
     assert many == pytest.approx(per_read + 9, rel=1e-9)
+    per_read, many = model.noise_failure(-0.1, 1e-3)
+    assert per_read == pytest.approx(0.0, abs=1e-12) and many == 0.0
     with pytest.raises(ModelError):
         model.noise_failure(0.1, 0.0)
 
