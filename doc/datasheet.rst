@@ -970,6 +970,7 @@ start level and 283 mV with every coupling.
 The figures below are from `signoff sim -j 3 signoff/linetag.toml model`
 at the five locked corners on the tree of commit 8fcae43. The model bench
 took 5.6 to 6.1 minutes at each corner, three corners side by side. The
+same command with -j 2 on the tree of commit d971a9e gave the same figures. The
 specification's limit on the access difference is 15% at every corner, and
 the own row model_split_agreement holds the split to 15% as well.
 
@@ -1160,6 +1161,71 @@ target still holds 39 mV at ss_cold, about 70 times the noise sigma, so
 noise adds no failure that the frozen spread does not already set. The
 figures of 16 draws say nothing about a tail beyond about three sigma, and
 the yields below one in a million rest on the normal law alone.
+
+11.5 Weak cell
+--------------
+
+`make model-perturb` runs the model bench at tt, then runs it again on a
+copy of the run's cell netlist in which every access device (an nfet gated
+by a wordline with a bitline on its drain or source) is drawn at 0.6 um
+instead of 0.15 um. The copy halves the cell current and is used by every
+block run and by the macro read, so the model and the transistors see the
+same weak cell. The record below is from that target on the tree of commit
+d971a9e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure at tt
+     - Nominal
+     - Weak cell
+     - Shift
+     - Shift difference (%)
+   * - Cell current (uA)
+     - 133.43
+     - 68.59
+     - -64.84
+     -
+   * - Clock to wordline (ns)
+     - 0.800
+     - 0.844
+     - 0.044
+     -
+   * - Model split, least (mV)
+     - 283.0
+     - 38.6
+     - -244.4
+     - 4.2
+   * - Extracted macro read, least split (mV)
+     - 288.6
+     - 33.5
+     - -255.1
+     -
+   * - Model access (ns)
+     - 1.4069
+     - 1.4662
+     - 0.0593
+     - 315
+   * - Extracted macro read, slowest edge (ns)
+     - 1.4258
+     - 1.4401
+     - 0.0143
+     -
+
+The longer access devices also load the wordline more, which rises 44 ps
+later, so the split falls by almost 90%. The model follows the split within
+4.2%, and flags two reads of the weak cell as failing at the failure
+target (split needed 52.7 mV). The access shift is missed. The macro's
+SAE-to-Q delay grows by 14 ps only, while the sense run's table gives 59 ps
+more at 39 mV than at 283 mV, so the model's access moves from 1.3% fast to
+1.8% slow. A likely cause, not yet shown by a run, is that the short SAE
+delays of the sense run fire while its wordline, driven from a kit buffer,
+is still rising at the cell, whereas the macro's wordline is mostly up at
+SAE, so that the table's small splits grow more slowly after SAE than the
+macro's. Taking the table and the model at the split 50 or 100 ps after SAE
+instead, from the same runs, left the weak cell's model access at 1.463 and
+1.474 ns. The access shift stays an open finding of the model.
 
 12. Open items
 ==============
