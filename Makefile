@@ -197,3 +197,52 @@ bist-timing: venv
 # Stock OpenROAD flow of the controller, outside sign-off
 flow:
 	python3 flow/run_flow.py
+
+# ------------------------------------------------------------------------------
+# Datasheet runs, outside CI
+# ------------------------------------------------------------------------------
+.PHONY: datasheet-runs sheet-timing sheet-clock-q sheet-pins sheet-energy sheet-standby column-rc
+
+# Three jobs at most, with one thread each. A macro run holds about 2.7 GB.
+SHEET_JOBS    ?= 3
+SHEET_OUT     := build/sheet
+SHEET_CORNERS := ss_cold,ff_hot
+ALL_CORNERS   := tt,ss_cold,ff_hot,sf_hot,fs_hot
+SEARCHES      ?= 1,2,3,4,5,6,7,8,9,10
+
+datasheet-runs: sheet-timing sheet-clock-q sheet-pins sheet-energy sheet-standby column-rc
+
+# Setup and hold of EN, WE, A and D (searches 1 to 8) and the least CLK high and
+# low times (9 and 10), each a bisection in one run
+sheet-timing: netlist layout venv
+	$(SIGNOFF) sim signoff/linetag.toml timing --corner $(SHEET_CORNERS) --at search=$(SEARCHES) \
+	  -j $(SHEET_JOBS) --out $(SHEET_OUT)/timing
+
+sheet-clock-q: netlist layout venv
+	$(SIGNOFF) sim signoff/linetag.toml clock_q --corner $(SHEET_CORNERS) -j $(SHEET_JOBS) \
+	  --out $(SHEET_OUT)/clock_q
+
+sheet-pins: netlist layout venv
+	$(SIGNOFF) sim signoff/linetag.toml pin_cap --corner $(SHEET_CORNERS) -j $(SHEET_JOBS) \
+	  --out $(SHEET_OUT)/pin_cap
+
+sheet-energy: netlist layout venv
+	$(SIGNOFF) sim signoff/linetag.toml energy --corner tt -j 1 --out $(SHEET_OUT)/energy
+
+# Standby current of the macro and of one cell at every corner
+sheet-standby: netlist layout venv
+	$(SIGNOFF) sim signoff/linetag.toml leakage cell_leakage --corner $(ALL_CORNERS) \
+	  -j $(SHEET_JOBS) --out $(SHEET_OUT)/standby
+
+# Wire resistance of the column from an extraction with parasitics "rc". The
+# configuration is written under build, so that CI never runs it.
+column-rc: layout venv
+	@mkdir -p $(SHEET_OUT)/rc
+	sed -e 's|^name = "linetag_column"|name = "linetag_column_rc"|' \
+	    -e 's|^layout    = "build/layout/linetag_column.mag"|&\nparasitics = "rc"|' \
+	    signoff/linetag_column.toml > $(SHEET_OUT)/rc/linetag_column_rc.toml
+	@grep -q '^parasitics = "rc"' $(SHEET_OUT)/rc/linetag_column_rc.toml || \
+	  { echo "no parasitics line in $(SHEET_OUT)/rc/linetag_column_rc.toml"; exit 1; }
+	$(SIGNOFF) extract $(SHEET_OUT)/rc/linetag_column_rc.toml linetag_column \
+	  --out $(SHEET_OUT)/rc/signoff --to $(SHEET_OUT)/rc
+	python3 -m linetag.column_rc $(SHEET_OUT)/rc/linetag_column.spice

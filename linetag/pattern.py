@@ -29,6 +29,12 @@ ADDRESS_BITS    = 4
 POWER_OFFSET    = 3.5
 POWER_CYCLES    = 16
 
+# Energy window
+# Each cycle is charged from 1.5 ns before its edge, so that it holds its own
+# input change, its access, the clock fall and the restore.
+ENERGY_OFFSET   = 1.5
+ENERGY_IDLE     = 3
+
 # Standby window
 STANDBY_DELAY   = 40.0
 STANDBY_LENGTH  = 20.0
@@ -134,6 +140,51 @@ def core():
     schedule.write(1, checkerboard(0))
     schedule.read(0)
     schedule.read(1)
+    return tuple(schedule.cycles)
+
+
+# Write, read straight after a write of the other word, an ignored write into
+# the row just read, and a read of the other row. Every bit of Q flips between
+# the two reads.
+def timing():
+    schedule = _Schedule()
+    schedule.write(0, checkerboard(1))
+    schedule.write(1, checkerboard(0))
+    schedule.read(0)
+    schedule.ignored_write(0)
+    schedule.read(1)
+    return tuple(schedule.cycles)
+
+
+# Two rows of opposite words read three times, so that every bit of Q rises
+# and falls once after the first read.
+def clock_q():
+    schedule = _Schedule()
+    schedule.write(0, checkerboard(1))
+    schedule.write(1, checkerboard(0))
+    schedule.read(0)
+    schedule.read(1)
+    schedule.read(0)
+    return tuple(schedule.cycles)
+
+
+# Idle cycles with the clock running, then writes and reads. The second pair
+# of writes flips every cell written, and every read after the first flips
+# every bit of Q.
+def energy():
+    schedule = _Schedule()
+    for _ in range(ENERGY_IDLE):
+        schedule.idle()
+    schedule.write(0, checkerboard(1))
+    schedule.write(1, checkerboard(0))
+    schedule.read(0)
+    schedule.read(1)
+    schedule.write(0, checkerboard(0))
+    schedule.write(1, checkerboard(1))
+    schedule.read(1)
+    schedule.read(0)
+    for _ in range(ENERGY_IDLE):
+        schedule.idle()
     return tuple(schedule.cycles)
 
 

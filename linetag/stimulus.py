@@ -67,6 +67,17 @@ def input_transitions(cycles, name):
     return initial, transitions
 
 
+# An input that holds still between windows changes only where the next
+# window's value differs, at that window's opening.
+def steady_transitions(cycles, name):
+    values = [input_level(cycle, name) for cycle in cycles]
+    transitions = []
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            transitions.append((pattern.edge_time(index) - pattern.SETUP, values[index]))
+    return values[0], transitions
+
+
 def pwl_points(initial, transitions):
     points = [(0.0, 0), (pattern.RAMP_TIME, initial)]
     level = initial
@@ -100,6 +111,7 @@ def source_lines(name, points):
 
 def render(bench):
     cycles, parameters, description = BENCH_SCHEDULES[bench]()
+    transitions = steady_transitions if bench in STEADY else input_transitions
     filename = f"{bench}_stimulus.spice"
     rule = "* " + "-" * 78
     lines = [
@@ -121,7 +133,7 @@ def render(bench):
     for title, names in groups:
         lines += ["", f"* {title}"]
         for name in names:
-            lines += source_lines(name, pwl_points(*input_transitions(cycles, name)))
+            lines += source_lines(name, pwl_points(*transitions(cycles, name)))
 
     return "\n".join(lines) + "\n"
 
@@ -163,15 +175,37 @@ def _leakage():
     return cycles, parameters, "Input sources of the leakage bench"
 
 
-BENCH_SCHEDULES = {"march": _march, "core": _core, "power": _power, "leakage": _leakage}
+def _clock_q():
+    cycles = pattern.clock_q()
+    parameters = {"ramp_time": pattern.RAMP_TIME,
+                  "stop_time": pattern.stop_time(cycles)}
+    return cycles, parameters, "Input sources of the clock-to-Q bench"
 
 
+def _energy():
+    cycles = pattern.energy()
+    parameters = {"ramp_time": pattern.RAMP_TIME,
+                  "stop_time": pattern.stop_time(cycles)}
+    return cycles, parameters, "Input sources of the energy bench"
+
+
+BENCH_SCHEDULES = {"march": _march, "core": _core, "power": _power, "leakage": _leakage,
+                   "clock_q": _clock_q, "energy": _energy}
+
+# Benches whose inputs hold still outside their windows
+STEADY = {"energy"}
+
+
+# The timing bench's sources depend on this module, so it is imported here.
 def main(arguments):
+    from linetag import timing
+
     directory = Path(arguments[0]) if arguments else BENCHES
     for bench in BENCH_SCHEDULES:
         path = directory / f"{bench}_stimulus.spice"
         path.write_text(render(bench))
         print(f"wrote {path}")
+    print(f"wrote {timing.write(directory)}")
 
 
 if __name__ == "__main__":

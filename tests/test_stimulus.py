@@ -14,11 +14,14 @@ sys.path.insert(0, str(ROOT))
 from linetag import pattern, stimulus  # noqa: E402
 
 BENCHES = list(stimulus.BENCH_SCHEDULES)
+WINDOWED = [bench for bench in BENCHES if bench not in stimulus.STEADY]
 SCHEDULES = {
     "march": pattern.march,
     "power": pattern.power,
     "leakage": pattern.leakage,
     "core": pattern.core,
+    "clock_q": pattern.clock_q,
+    "energy": pattern.energy,
 }
 
 
@@ -76,7 +79,7 @@ def test_main_writes_every_file(tmp_path):
 # ------------------------------------------------------------------------------
 # Windows
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("bench", WINDOWED)
 def test_inputs_valid_only_in_their_window(bench):
     cycles = SCHEDULES[bench]()
     found = sources(committed(bench))
@@ -94,7 +97,7 @@ def test_inputs_valid_only_in_their_window(bench):
             assert level(source, edge + pattern.HOLD) == pytest.approx(0.5), (name, index)
 
 
-@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("bench", WINDOWED)
 def test_inverse_of_the_nearest_window_between_windows(bench):
     cycles = SCHEDULES[bench]()
     found = sources(committed(bench))
@@ -106,6 +109,24 @@ def test_inverse_of_the_nearest_window_between_windows(bench):
             source = found[name]
             assert level(source, middle - 0.06) == 1 - input_value(cycles[index], name)
             assert level(source, middle + 0.06) == 1 - input_value(cycles[index + 1], name)
+
+
+# A steady input holds its value from one window's opening to the next one's,
+# so it moves only where the value changes.
+@pytest.mark.parametrize("bench", sorted(stimulus.STEADY))
+def test_steady_inputs_move_only_between_values(bench):
+    cycles = SCHEDULES[bench]()
+    found = sources(committed(bench))
+    for name in stimulus.INPUTS:
+        source = found[name]
+        times, levels = source
+        moves = np.count_nonzero(np.diff(levels[1:]))
+        values = [input_value(cycle, name) for cycle in cycles]
+        assert moves == sum(first != second for first, second in zip(values, values[1:])), name
+        for index, value in enumerate(values):
+            edge = pattern.edge_time(index)
+            assert level(source, edge - pattern.SETUP + 0.06) == value, (name, index)
+            assert level(source, edge + pattern.PERIOD - pattern.SETUP - 0.06) == value, (name, index)
 
 
 @pytest.mark.parametrize("bench", BENCHES)
@@ -275,3 +296,11 @@ def test_deck_uses_its_own_stimulus(bench):
     for bit in range(pattern.WORD_BITS):
         assert re.search(rf"^xload_q{bit}\s+0 q{bit}\s", deck, re.M)
         assert re.search(rf"^cwire_q{bit}\s+q{bit}\s+0 10f$", deck, re.M)
+
+
+# Every read after the first flips every bit of Q.
+def test_clock_q_reads_alternate():
+    cycles = pattern.clock_q()
+    reads = [pattern.inverse(cycle.data) for cycle in cycles if cycle.enable and not cycle.write]
+    assert len(reads) == 3
+    assert all(first ^ second == pattern.WORD_MASK for first, second in zip(reads, reads[1:]))
