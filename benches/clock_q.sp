@@ -100,7 +100,7 @@ foreach load 5f 10f 20f 50f
     set column = "$&next"
   end
   tran 50p 60n 0 50p
-  write clock_q$index.raw
+  write clock_q{$index}.raw
   let next = $index + 1
   set index = "$&next"
 end

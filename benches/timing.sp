@@ -224,9 +224,10 @@ repeat $steps
   end
 
   * Expected rows and reads
-  * Row -1 is no row. A read of 1 gives 5555 (even bits high), of 0 AAAA.
-  compose rows values 0 1 0 -1 1
-  compose reads values -1 -1 1 -1 0
+  * Row 16 is no row, and a read of 2 no read, because compose takes "0 -1" as
+  * one difference. A read of 1 gives 5555 (even bits high), of 0 AAAA.
+  compose rows values 0 1 0 16 1
+  compose reads values 2 2 1 2 0
   let errors = 0
   let period = (8 + ($low_shift)) * 1n
 
@@ -256,7 +257,7 @@ repeat $steps
 
     * Read data
     * Q must hold the word over the last 0.2 ns to 0.5 ns before the next edge.
-    if reads[$cycle] ge 0
+    if reads[$cycle] lt 1.5
       let sample = edge + period - 0.5n
       let window = (time ge (sample - 0.2n)) * (time le sample)
       let even = reads[$cycle]
@@ -285,7 +286,7 @@ repeat $steps
   end
 
   echo "timing step $step value $value errors $&errors"
-  write timing_step$step.raw v(vdd) v(clk) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+  write timing_step{$step}.raw v(vdd) v(clk) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
   * Ends of the bracket
   * A top that fails or a bottom that passes leaves nothing to bisect, so the
