@@ -31,6 +31,7 @@ class Device:
 class Result:
     bitline_ohm: float
     bitline_cell: str
+    trunk_ohm: float
     storage_ohm: float
     storage_net: str
     resistors: int
@@ -138,7 +139,11 @@ def bitline(resistors, devices, net="bl"):
                               "sense-amplifier devices on its resistors")
     worst = max(((resistance[index[terminal(cell)], index[terminal(amplifier)]], cell)
                  for cell in cells for amplifier in sense), key=lambda pair: pair[0])
-    return float(worst[0]), net_of(worst[1].gate)
+
+    # Trunk: the wire between the taps, without any device's own tap
+    taps = {node for device in devices for node in (device.drain, device.source)}
+    trunk = [index[node] for node in nodes if node not in taps]
+    return float(worst[0]), net_of(worst[1].gate), float(resistance[np.ix_(trunk, trunk)].max())
 
 
 # Storage nodes are drawn in li1 inside the cell, so their resistance is the
@@ -167,9 +172,9 @@ def storage(resistors, devices):
 
 def analyse(text):
     resistors, devices = parse(text)
-    bitline_ohm, cell = bitline(resistors, devices)
+    bitline_ohm, cell, trunk_ohm = bitline(resistors, devices)
     storage_ohm, net = storage(resistors, devices)
-    return Result(bitline_ohm, cell, storage_ohm, net, len(resistors))
+    return Result(bitline_ohm, cell, trunk_ohm, storage_ohm, net, len(resistors))
 
 
 def main(arguments):
@@ -183,6 +188,7 @@ def main(arguments):
         return 1
     print(f"resistors = {result.resistors}")
     print(f"bitline_ohm = {result.bitline_ohm:.1f}    worst cell on {result.bitline_cell}")
+    print(f"trunk_ohm = {result.trunk_ohm:.1f}")
     print(f"storage_ohm = {result.storage_ohm:.1f}    on {result.storage_net}")
     return 0
 

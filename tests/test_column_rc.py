@@ -21,11 +21,13 @@ def case(name):
 
 
 # Cell 0 reaches the sense device through 200 + 10 + 100 ohm, cell 1 through
-# 200 + 100 ohm. The storage node has 700 ohm in parallel with 300 + 400 ohm.
+# 200 + 100 ohm, and the trunk runs 1 + 10 ohm from the port. The storage node
+# has 700 ohm in parallel with 300 + 400 ohm.
 def test_known_network():
     result = column_rc.analyse(case("good.spice"))
     assert result.bitline_ohm == pytest.approx(310.0)
     assert result.bitline_cell == "wl0"
+    assert result.trunk_ohm == pytest.approx(11.0)
     assert result.storage_ohm == pytest.approx(350.0)
     assert result.storage_net == "xcell0_q"
     assert result.resistors == 9
