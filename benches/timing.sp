@@ -158,9 +158,8 @@ if $number eq 9
   set pin = clk
   set source = clk_src
   set base = 4.0
-  set halvings = 7
-  set low = 1.0
-  set high = 3.56
+  set low = 2.72
+  set high = 4.0
 end
 if $number eq 10
   set shift = low_time

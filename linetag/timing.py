@@ -42,7 +42,9 @@ SEARCHES = [Search(1 + index, f"setup_{group}", f"open_{group}", GROUPS[group][0
 SEARCHES += [Search(5 + index, f"hold_{group}", f"close_{group}", GROUPS[group][0],
                     pattern.HOLD, -0.28, 1.0, 6)
              for index, group in enumerate(GROUPS)]
-SEARCHES += [Search(9, "clock_high", "high_time", "clk", pattern.HIGH_TIME, 1.0, 3.56, 7),
+# The wordline falls below 10% of VDD 3.27 ns after the edge at ss_cold, so the
+# high-time bracket sits below the nominal 4 ns.
+SEARCHES += [Search(9, "clock_high", "high_time", "clk", pattern.HIGH_TIME, 2.72, 4.0, 6),
              Search(10, "clock_low", "low_time", "clk", pattern.PERIOD - pattern.HIGH_TIME,
                     0.2, 2.76, 7)]
 

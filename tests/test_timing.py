@@ -172,9 +172,9 @@ def test_setup_takes_the_earlier_input_edge_in_both_orders():
 def test_clock_high_search_result():
     result = timing.outcome(case("clock_high.log"))
     assert result.search.name == "clock_high"
-    assert result.least == pytest.approx(2.90)
-    assert result.failing == pytest.approx(2.88)
-    assert result.pin_least == pytest.approx(2.90 + 0.12 - 0.15)
+    assert result.least == pytest.approx(3.78)
+    assert result.failing == pytest.approx(3.76)
+    assert result.pin_least == pytest.approx(3.78 + 0.12 - 0.15)
 
 
 @pytest.mark.parametrize("name, message", [
