@@ -95,9 +95,12 @@ The macro has the ports below.
 
 The inputs are held in latches that are transparent while CLK is low, so the
 address is decoded before the rising edge. The timing parameters are given
-below. Setup and hold are the window that the march bench gives every input
-at the macro's pins, with each input inverted outside the window, and no bit
-error was seen at any corner.
+below at the macro's pins. Setup, hold and the clock phases are the worst
+figures of the searches at the end of this section, and CLK-to-Q is given
+there against the load on Q. The macro benches give every input a wider
+window than the searched one, from 1.0 ns before to 0.6 ns after the edge at
+their sources, with each input inverted outside it, and no bit error was
+seen at any corner with that window.
 
 .. list-table::
    :header-rows: 1
@@ -112,13 +115,25 @@ error was seen at any corner.
      -
      - 125 MHz, 50% duty
    * - Setup of EN, WE, A, D before CLK rise
-     - 1.0 ns
+     - 0.320 ns
      -
-     - all corners
+     - A0 to A3 at ss_cold, the largest of the searches run
    * - Hold of EN, WE, A, D after CLK rise
-     - 0.6 ns
+     - 0.114 ns
      -
-     - all corners
+     - A0 to A3 at ss_cold, the largest of the searches run
+   * - CLK high
+     - 3.765 ns
+     -
+     - ss_cold, searched (ff_hot not run)
+   * - CLK low
+     - 0.655 ns
+     -
+     - ss_cold, searched (ff_hot not run)
+   * - CLK rise (50%) to a change of Q (50%)
+     - 1.108 ns
+     -
+     - ff_hot, 5 fF of wire, bounds the hold check of the next stage
    * - Access, CLK rise (50%) to Q (50%)
      -
      - 4.0 ns
@@ -134,7 +149,7 @@ SAE stays low, so Q keeps its last read value.
    CLK    ____/-------------------\___________________/------
    EN,A   ====|==XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX=====|==XXX
          |<-->|<>|
-         setup hold (1.0 ns, 0.6 ns)
+         setup hold (window of the benches, 1.0 ns and 0.6 ns)
    BDT    ------\________/------------------------------------
    WL     ________/---\_______________________________________
    SAE    _________/-------\__________________________________
@@ -247,6 +262,154 @@ the CI run of 6163fe2 (extracted array in the march).
      - 0.5 ns
      - 1.46 ns
      - ss_cold
+
+The last margin is from the decoder on its schematic. On the drawn core
+the wordline falls below 10% of VDD 3.24 to 3.27 ns after the CLK edge at
+ss_cold (timing bench, below), which leaves 0.77 ns before CLK falls with a
+4 ns high phase. The least CLK high time below follows from it.
+
+The setup, hold and clock-phase figures come from the timing bench, run by
+`make sheet-timing` outside CI, on the tree of commit ca6997b and, for the
+CLK high time, of a9ebd42, which moved its bracket. It simulates
+the extracted core (decoder and array) with the control from its schematic,
+as the macro benches do. Every input is driven through
+sky130_fd_sc_hd__buf_2 and CLK through sky130_fd_sc_hd__clkbuf_4, and each Q
+is loaded with the D pin of a sky130_fd_sc_hd__dfxtp_1 and 10 fF. The 10 to
+90% edges at the pins are 74 ps for an input and 81 ps for CLK at ss_cold,
+and 42 ps and 53 ps at ff_hot (clock-to-Q bench, below).
+
+A run writes a word and its inverse into rows 0 and 1, reads row 0 straight
+after the write of row 1, makes a write into row 0 with EN low, and reads
+row 1, so that every bit of Q flips. It passes when both words are on Q from
+0.7 to 0.5 ns before the next edge, no row but the addressed one fires in
+any cycle (and none with EN low), and every wordline is below 10% of VDD for
+the 0.5 ns before CLK falls at the pin. A setup search moves the opening of
+the window of one pin group in every cycle, and a hold search its closing,
+while every other pin keeps the benches' window. The groups are EN, WE, A0
+to A3 and D0 to D15, and each pin is inverted outside its window. A search
+first checks that the top of its bracket passes and the bottom fails, and
+then halves the bracket to 20 ps, six times for setup and hold (from -0.28
+to 1.0 ns at the sources) and the high time (2.72 to 4.0 ns), and seven
+times for the low time (0.2 to 2.76 ns). The figure is referred to the pins
+through the delays of the CLK driver and of the group's first driver,
+measured in the same run, and the worse of the input's rising and falling
+edge is taken. The tables give the least value that passed, with the
+greatest that failed in parentheses.
+
+The setup and hold of each pin group are given below, in ns at the pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Pins
+     - Setup, ss_cold
+     - Setup, ff_hot
+     - Hold, ss_cold
+     - Hold, ff_hot
+   * - EN
+     - 0.099 (0.079)
+     - -0.014 (-0.034)
+     - 0.099 (0.079)
+     - not run
+   * - WE
+     - 0.039 (0.019)
+     - not run
+     - 0.099 (0.079)
+     - not run
+   * - A0 to A3
+     - 0.320 (0.300)
+     - 0.073 (-0.247), stopped
+     - 0.114 (0.094)
+     - 0.069 (0.049)
+   * - D0 to D15
+     - 0.039 (0.019)
+     - not run
+     - 0.099 (0.079)
+     - not run
+
+Every search at ss_cold ran. At ff_hot the setup of EN and the hold of A0
+to A3 ran whole, and the setup of A0 to A3 was stopped after four of its
+eight steps, so its cell gives the bracket that those steps left (it passed
+at 0.073 ns and failed at -0.247 ns). The setup of WE and D0 to D15 and the
+hold of EN, WE and D0 to D15 were not run at ff_hot, nor were the clock
+phases. A step of the extracted core takes about 2 minutes on one core, so
+a search takes about 17 minutes, and the runs were held to three cores at
+once. Where both corners ran, ff_hot needs less than ss_cold. Every searched
+figure lies well inside the benches' window of 1.0 ns and 0.6 ns.
+
+The least CLK high and low times are given below, in ns at the CLK pin. In
+the high-time search the CLK fall moves and the period stays 8 ns. In the
+low-time search every low phase shortens alike, so the period is 4 ns plus
+the low time, and the input windows stay at the benches' 1.0 ns and 0.6 ns
+around each edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Phase
+     - ss_cold
+     - ff_hot
+   * - Least CLK high
+     - 3.765 (3.745)
+     - not run
+   * - Least CLK low
+     - 0.655 (0.635)
+     - not run
+
+At ss_cold both phases are set by the rule that every wordline is low 0.5
+ns before CLK falls. The wordline falls below 10% of VDD 3.24 to 3.27 ns
+after the edge, so CLK must stay high for 3.765 ns at the pin. The benches'
+clock is high for 4.045 ns at the pin, so a clock whose high phase is
+0.28 ns shorter than that fails the rule at ss_cold. With a shorter low
+phase the wordline of the following write falls later. With a low phase of
+0.68 ns at the sources it still stood at 0.37 V within the 0.5 ns before
+the fall, and at 0.52 ns reads and writes failed.
+
+CLK-to-Q against the load on Q is given below, from the clock-to-Q bench
+(`make sheet-clock-q`, tree of commit ca6997b, extracted core). Each Q
+carries the D pin of a sky130_fd_sc_hd__dfxtp_1 and the wire capacitance of
+the table. The bench writes a word and its inverse into rows 0 and 1 and
+reads rows 0, 1 and 0, and every bit of Q is timed rising and falling in the
+last two reads (32 edges at each load), from CLK at 50% to Q at 50%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Wire on Q (fF)
+     - Least, ss_cold
+     - Greatest, ss_cold
+     - Least, ff_hot
+     - Greatest, ff_hot
+   * - 5
+     - 2.099
+     - 2.143
+     - 1.108
+     - 1.131
+   * - 10
+     - 2.123
+     - 2.157
+     - 1.122
+     - 1.138
+   * - 20
+     - 2.167
+     - 2.181
+     - 1.145
+     - 1.155
+   * - 50
+     - 2.236
+     - 2.312
+     - 1.195
+     - 1.218
+
+The least CLK-to-Q, 1.108 ns at ff_hot with 5 fF, is the figure for the next
+stage's hold check. Q changes only in a read, and holds through writes and
+cycles with EN low. The greatest figure at 10 fF is 2.157 ns at ss_cold,
+later than the march's 2.012 ns in the parameter table, which comes from the
+CI run of 6163fe2 with the decoder on its schematic. The decoder is drawn
+and extracted here.
 
 5. Operating conditions
 =======================
@@ -490,6 +653,37 @@ offset RUN doc/plots/offset_spread.png`).
 
 .. image:: plots/offset_spread.png
 
+The input capacitance of each pin is given below, from the pin capacitance
+bench (`make sheet-pins`, tree of commit ca6997b, extracted core). An
+ideal 100 ps ramp swings one pin at a time, and the capacitance is the charge
+that it delivers from 0.1 ns before the edge to 1.4 ns after it, divided by
+VDD. CLK is low while the inputs swing, so their latches are transparent,
+and EN is low while CLK swings, so no access starts. Each of EN, WE, A0 and
+D0 drives the D input of one sky130_fd_sc_hd__dlxtn_1, and A1 to A3 and D1
+to D15 are the same circuit. CLK drives a sky130_fd_sc_hd__clkbuf_16. The
+control is not drawn, so the figures hold the kit cells' input charge and no
+wire.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Pin (fF)
+     - Rise, ss_cold
+     - Fall, ss_cold
+     - Rise, ff_hot
+     - Fall, ff_hot
+   * - CLK
+     - 6.18
+     - 6.20
+     - 7.38
+     - 7.41
+   * - EN, WE, A0 to A3, D0 to D15
+     - 1.22
+     - 1.21
+     - 1.43
+     - 1.43
+
 7. Supply current and standby leakage
 =====================================
 
@@ -527,30 +721,91 @@ cells and the sense amplifiers.
      - 0.004
      - 1%
 
-Standby leakage with the clock stopped is given below at ff_hot, the corner
-of the stretch row, from the leakage bench of the same CI run. The split
-into array and periphery comes from the one-cell leakage bench (`make
-leakage-split`, schematic cell, bitlines held by the precharge), which gives
-3.74 nA a cell.
+The energy of each kind of cycle at tt is given below, from the energy bench
+(`make sheet-energy`, tree of commit ca6997b, extracted core). It is the
+charge drawn from the macro's supply over one 8 ns period that starts 1.5 ns
+before the edge, times VDD, so it holds the cycle's own input change, its
+access, the clock fall and the restore. The inputs and CLK are driven as in
+section 4, from drivers with a supply of their own, and each Q is loaded
+with the D pin of a sky130_fd_sc_hd__dfxtp_1 and 10 fF, which the macro
+charges. An input changes only where the next cycle's value differs, at the
+opening of that cycle's window. A write counts where it flips every cell of
+its row, a read where it flips every bit of Q, and an idle cycle (EN low,
+clock running) where no input moves.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 40 20 20 20
 
-   * - Part
-     - Leakage (uA)
-     - Source
-   * - Whole macro
+   * - Cycle
+     - Energy (pJ)
+     - Current at 125 MHz (mA)
+     - Cycles averaged
+   * - Read
+     - 10.67
+     - 0.741
+     - 3
+   * - Write
+     - 6.09
+     - 0.423
+     - 2
+   * - Idle
+     - 0.76
+     - 0.053
+     - 4
+
+Writes and reads alternating would draw 0.582 mA by these figures, against
+the power bench's 0.608 mA on the extracted array, whose words and addresses
+differ. A read costs more than a write, because the 16 sense amplifiers, SAE
+(160 fF) and Q with its load switch only in a read.
+
+Standby current with the clock stopped is given below at the five corners,
+from the leakage bench, and the split into array and periphery from the
+one-cell leakage bench (schematic cell, bitlines held by the precharge), both
+run by `make sheet-standby` on the tree of commit ca6997b (extracted core).
+The array is 256 times the one-cell figure, and the periphery is the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Standby
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_hot
+   * - Whole macro (uA)
+     - 0.154
+     - 0.100
      - 7.78
-     - leakage bench, extracted array
-   * - 256 cells
-     - 0.96
-     - 256 times the one-cell figure
-   * - Periphery
+     - 0.292
+     - 2.96
+   * - One cell (nA)
+     - 0.022
+     - 0.009
+     - 3.74
+     - 0.066
+     - 4.67
+   * - 256 cells (uA)
+     - 0.006
+     - 0.002
+     - 0.956
+     - 0.017
+     - 1.20
+   * - Periphery (uA)
+     - 0.149
+     - 0.098
      - 6.82
-     - difference of the two
+     - 0.275
+     - 1.77
 
-The stretch goal of 2 uA is missed, by more than in release 0.4 (3.28 uA).
+The macro leaks most at ff_hot, the corner of the stretch row, and the
+figure there is the same as in the CI run of 6163fe2 on the extracted array.
+The cells are 12% of it at ff_hot and 40% at fs_hot, where the fs section's
+fast PMOS leaks most in the cell. The stretch goal of 2 uA is missed at
+ff_hot and met at the other four corners, and is missed by more than in
+release 0.4 (3.28 uA).
 One repaired sense amplifier takes 395 nA in standby at ff_hot against
 124 nA for the old one (schematic, one-amplifier transient, a design run
 not in CI), from its 3 um tail and the standard-threshold NOR, inverters and
@@ -573,8 +828,18 @@ Local interconnect and metal. SKY130 has titanium-nitride local interconnect
 inside a cell (the cross-coupling of the bitcell and the short straps of the
 periphery). Bitlines and supplies run on metal2 and wordlines and control
 lines on metal1. At sixteen rows the whole column, bitline included, is
-73.0 um long, and the bitline's wire resistance of a few tens of ohms is
-small next to the cell's access device, so no copper-like wiring is needed.
+73.0 um long. One extraction of the column with wire resistance (`make
+column-rc`, parasitics "rc", tree of commit 2e35aef) shows at most 16.9 ohm
+of wire along BL between its taps. Each tap adds a few hundred ohms of
+li1 and contacts (239 to 240 ohm at a cell, 342 ohm at the sense
+amplifier), so the top cell reaches the sense amplifier through 600 ohm in
+all. The largest resistance between two devices on a cell's storage node,
+which is drawn in li1, is 1.54 kohm. Both are small next to the access
+device, which passes 79 to 184 uA at a bitline near VDD (about 10 to 20
+kohm), and 600 ohm into the 25.8 fF of the bitline is a time constant of
+15 ps, so no copper-like wiring is needed. Every other figure of this
+datasheet is from extractions of capacitance only, which leave these
+resistances out.
 
 Sixteen rows instead of hundreds. A bitline of 16 cells carries 10.0 fF of
 extracted wiring plus the cells' junctions and the isolation device, 25.8 fF
@@ -682,8 +947,9 @@ low. The ports are given below.
      - Address and lowest bit of the first mismatching read
 
 EN, WE, A and D are launched on the falling edge of clk, so they change
-4 ns from either rising edge and meet the macro's 1.0 ns setup and 0.6 ns
-hold with about 3 ns to spare. The word read at one rising edge is compared
+4 ns from either rising edge and meet the benches' window of 1.0 ns setup
+and 0.6 ns hold, which holds the searched setup and hold of section 4, with
+about 3 ns to spare. The word read at one rising edge is compared
 in two steps. Its difference from the expected word is registered at the
 next rising edge, when Q has been valid for 4 ns at the worst corner, and the
 verdict is taken one edge later, because the slow corner leaves too little
@@ -1035,7 +1301,8 @@ doc/plots/model_agreement.png`.
 12. Open items
 ==============
 
-The items below are open, and signoff/pending lists each of them.
+The items below are open. signoff/pending lists each of them but the last,
+which is the datasheet's own.
 
 .. list-table::
    :header-rows: 1
@@ -1070,5 +1337,9 @@ The items below are open, and signoff/pending lists each of them.
      - It passes controllers that skip the final r0 compare, end the drain a
        cycle early, take an unknown Q as a match or misplace a decoder
        fault.
+   * - Datasheet searches at ff_hot
+     - The setup of WE and D0 to D15, the hold of EN, WE and D0 to D15 and
+       both clock phases were not searched at ff_hot, and the setup of A0 to
+       A3 there was stopped with a bracket of 0.32 ns (section 4).
 
 A replica-bitline self-timed sense enable is left to a later release.
