@@ -513,3 +513,15 @@ without a [[cell]] giving their SPICE. The decoder, the array and the column
 now have [[cell]] entries with their hand-written SPICE and no layout, so
 the core is extracted flat and the bench simulates its extraction; the next
 run met the row core_function on the extracted core at three corners.
+
+37. The four-cycle march overstated the least split
+===================================================
+
+The SAE chain was first sized in scratch runs of a four-cycle copy of the
+march, which gave a least split of 175 mV at ss_cold and 153 mV at fs_hot
+with the stage loads at 75% of an inv_2's gate. The whole march of the CI
+run of 806909d gave 123.3 mV at ss_cold and 141.2 mV at fs_hot with the same
+chain, because its latest wordline, on a row that the short copy never read,
+led SAE by only 142.6 ps at ss_cold against 174 ps. Whole marches at ss_cold
+and fs_hot with the loads at 85% gave 200.5 and 191.4 mV (scratch runs on
+the tree of 806909d), and the loads were set between, at 80%.

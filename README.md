@@ -40,138 +40,144 @@ skewed so that its rise leads the BDT fall.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-6163fe2 with an empty HOME, which ran `signoff run` on the three
+9b61902 with an empty HOME, which ran `signoff run` on the five
 configurations in signoff/. In the macro benches (march, power, leakage and
-the model bench's macro read) the array is the extraction of the drawn
-16x16 array, with the coupling between its columns. The column, threshold
-and tail benches simulate the extracted column alone. The control, decoder
-and kit cells are simulated from their schematics and SPICE, so signoff
-labels every macro figure "on the schematic", because not every cell is
-drawn. The cells.spice of every march, power and leakage run and of the
-model run at fs_hot was read in this run, and each holds "linetag_array,
-extracted by Magic" with its 10,131 capacitors. The model run also holds the
-extracted column (551 capacitors) for its column, sense and mismatch decks,
-and the threshold and tail runs hold only the extracted column.
+the model bench's macro read) the core, that is the drawn decoder abutted to
+the drawn 16x16 array, is simulated from its extraction. The control, its
+wiring to the core and the kit cells outside the core are simulated from
+their schematics and SPICE, so signoff labels every macro figure "on the
+schematic", because not every cell is drawn. The cells.spice of the tt
+march run was read in this run. It holds "linetag_core, extracted by Magic"
+as one flat subcircuit with 2,587 transistors (the decoder's kit cells
+flattened into it) and 10,941 capacitors, followed by the kit cells of the
+control and the schematics of linetag_wce_driver and linetag_sae_delay. The
+cells.spice of the model run at fs_hot holds the same core for the macro
+read, the extracted decoder alone (251 transistors, 791 capacitors) for the
+control deck, the extracted column (551 capacitors) for the column, sense
+and mismatch decks, and the extracted array (10,131 capacitors), which no
+deck of the model instantiates because the core is extracted flat. The
+column, threshold and tail benches simulate the extracted column alone, and
+the decoder bench the extracted decoder with a lumped array load.
 
-Each cell of the table below gives the release 0.4 figure first (extracted
-array, CI run of commit 9d5bc9c) and this release's figure second (extracted
-array with the repaired sense amplifier, this run). A dash marks a row that
-release 0.4 did not have at that corner.
+Each cell of the table below gives the figure of release 0.5 part 1 first
+(extracted array with the repaired sense amplifier, CI run of commit
+6163fe2) and this release's figure second (extracted core with the re-sized
+SAE chain, this run). A dash marks a row that part 1 did not have.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
 | March bit errors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Wordline pulses per enabled access (min, max) | 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 |
-| Read access, CLK pin to Q (ns) | 4.0 max | 1.518 / 1.335 | 2.391 / 2.012 | 1.176 / 1.049 | 1.858 / 1.620 | 1.867 / 1.670 |
-| Bitline split at SAE (mV) | 100 min | 578 / 397 | 622 / 395 | 604 / 409 | 593 / 384 | 351 / 243 |
-| WCE rise ahead of BDT fall (ps) | 150 min | 1032 / 1032 | 1013 / 1013 | 1040 / 1039 | 1021 / 1021 | 1078 / 1078 |
-| BDT fall ahead of the wordline rise (ps) | 100 min | 331 / 331 | 500 / 500 | 277 / 278 | 410 / 411 | 384 / 384 |
-| Sense threshold, signed split at which Q flips (mV) | -30 to 30 | 6.15 / 7.71 | 4.00 / 7.71 | 6.15 / 8.30 | 5.96 / 7.13 | 5.76 / 7.13 |
-| Losing output gate at 30 mV of split (% of VDD) | 25 max | - / 10.67 | - / 10.35 | - / 10.94 | - / 11.26 | - / 9.81 |
-| Tail on after isolation off, rising SAE (ps) | 0 min | 175 / 108 | 363 / 197 | 87 / 63 | - / 133 | - / 132 |
-| Tail off before isolation on, falling SAE (ps) | 0 min | - / 194 | - / 366 | - / 119 | - / 245 | - / 215 |
-| Tail enable or isolation gate high 1 ns after SAE falls | 0 | - / 0 | - / 0 | - / 0 | - / 0 | - / 0 |
-| Model against transistors, access (%) | 15 max | 0.69 / 1.00 | 1.30 / 0.19 | 0.06 / 1.19 | 0.66 / 0.54 | 0.44 / 0.24 |
+| Read access, CLK pin to Q (ns) | 4.0 max | 1.335 / 1.436 | 2.012 / 2.173 | 1.049 / 1.142 | 1.620 / 1.737 | 1.670 / 1.787 |
+| Bitline split at SAE (mV) | 100 min | 397 / 311 | 395 / 156 | 409 / 396 | 384 / 262 | 243 / 161 |
+| Wordline at 50% ahead of SAE at 50%, least (ps) | printed | - / 129 | - / 163 | - / 102 | - / 128 | - / 141 |
+| WCE rise ahead of BDT fall (ps) | 150 min | 1032 / 1033 | 1013 / 1014 | 1039 / 1036 | 1021 / 1022 | 1078 / 1078 |
+| BDT fall ahead of the wordline rise (ps) | 100 min | 331 / 449 | 500 / 730 | 278 / 359 | 411 / 569 | 384 / 529 |
+| Wordline low ahead of the BDT rise (ps) | 0 min | - / 405 | - / 758 | - / 285 | - / 517 | - / 417 |
+| Sense threshold, signed split at which Q flips (mV) | -30 to 30 | 7.71 / 7.71 | 7.71 / 7.71 | 8.30 / 8.30 | 7.13 / 7.13 | 7.13 / 7.13 |
+| Losing output gate at 30 mV of split (% of VDD) | 25 max | 10.67 / 10.67 | 10.35 / 10.35 | 10.94 / 10.94 | 11.26 / 11.26 | 9.81 / 9.81 |
+| Tail on after isolation off, rising SAE (ps) | 0 min | 108 / 108 | 197 / 197 | 63 / 63 | 133 / 133 | 132 / 132 |
+| Tail off before isolation on, falling SAE (ps) | 0 min | 194 / 194 | 366 / 366 | 119 / 119 | 245 / 245 | 215 / 215 |
+| Tail enable or isolation gate high 1 ns after SAE falls | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Model against transistors, access (%) | 15 max | 1.00 / 0.84 | 0.19 / 0.39 | 1.19 / 0.08 | 0.54 / 0.09 | 0.24 / 0.47 |
 | Read SNM, worst of 20 samples (mV), schematic | 100 min | 356 / 356 | 367 / 367 | 313 / 313 | 249 / 249 | 369 / 369 |
 | Column bench errors, extracted column | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 
-The release 0.4 tail row ran on the column alone at three corners, in
-signoff/linetag_column.toml, and moved to signoff/linetag.toml for all five.
-The losing-gate and falling-edge rows are new. On the sense amplifier of
-release 0.4 (commit 07cf3c1, extracted column, ff_hot, scratch runs of the
-threshold bench's circuit with the macro's SAE fall) the falling-edge figure
-read -137 ps and the losing gate 44% of VDD at +30 mV of split
-(doc/failures.rst, notes 24 and 25). The access stretch row of 3.0 ns reads
-the same figure as the access row and is met at every corner. The rows below
-are set at one or two corners, or come from the array and column
-configurations.
+The threshold, losing-gate, tail and SNM rows run on the extracted column or
+the schematic cells, which this release did not change, and read the same
+as in part 1. The access stretch row of 3.0 ns reads the same figure as the
+access row and is met at every corner. The rows below are set at one or two
+corners, or come from the other configurations.
 
-| Row | Limit | Release 0.4 | This run | Corner |
+| Row | Limit | Part 1 | This run | Corner |
 |---|---|---|---|---|
-| Sense amplifier offset sigma, 30 samples, schematic | 12 mV max | 6.93 mV | 7.78 mV | tt |
-| Sense amplifier offset sigma, 30 samples, schematic (own row) | 12 mV max | 6.58 and 7.10 mV | 7.12 and 7.88 mV | ss_cold, fs_hot |
-| Average supply current, writes and reads alternating | 0.9 mA max | 0.530 mA | 0.608 mA | tt |
-| Standby leakage (stretch) | 2 uA max | 3.28 uA, missed | 7.78 uA, missed | ff_hot |
+| Sense amplifier offset sigma, 30 samples, schematic | 12 mV max | 7.78 mV | 7.78 mV | tt |
+| Sense amplifier offset sigma, 30 samples, schematic (own row) | 12 mV max | 7.12 and 7.88 mV | 7.12 and 7.88 mV | ss_cold, fs_hot |
+| Average supply current, writes and reads alternating | 0.9 mA max | 0.608 mA | 0.637 mA | tt |
+| Standby leakage (stretch) | 2 uA max | 7.78 uA, missed | 7.78 uA, missed | ff_hot |
 | Array bench errors, extracted array alone (own row) | 0 | 0, 0, 0 | 0, 0, 0 | tt, ss_cold, ff_hot |
+| Decoder bench wrong rows, extracted decoder (own row) | 0 | - | 0, 0, 0 | tt, ss_cold, ff_hot |
+| Core bench errors, extracted core (own row) | 0 | - | 0, 0, 0 | tt, ss_cold, ff_hot |
+| Core area (own row) | 7,000 um2 max | - | 6,724.1 um2 | |
 | Self-test bench, wrong verdicts in 36 cases | 0 | 0 | 0 | Icarus |
 | Self-test reset test, unknown outputs | 0 | 0 | 0 | Icarus |
 | Controller setup slack at 125 MHz, worst of both corners | 0 ns min | 0.761 ns | 0.761 ns | ss_n40C_1v60 |
 | Controller hold slack, worst of both corners | 0 ns min | 0.122 ns | 0.122 ns | ff_n40C_1v95 |
 | Controller routing, DRC, antenna and electrical violations | 0 | 0 | 0 | |
 
-The array bench now drives BDT, WCE and SAE through the control's own last
-stages (buf_2, inv_8 and inv_16 for BDT, linetag_wce_driver for WCE, and
-buf_2, nand2_2 and inv_16 for SAE), with one timing for every corner. Its
-least split at SAE is 301, 123 and 377 mV at tt, ss_cold and ff_hot, with the
-wordline 140, 174 and 104 ps ahead of SAE (1098, 468 and 1582 mV through buf_8 and
-buf_4 in release 0.4). The bench's timing is its own, not the SAE chain's,
-and its row counts errors only, so its least split, 123 mV at ss_cold, is
-no split figure of the macro. Because linetag_wce_driver is not drawn, signoff
-fails the row array_function in the array's configuration as "no layout
-yet" beside its met schematic item, so the row stands in signoff/pending and
-that configuration reads SIGNOFF OPEN (doc/failures.rst, note 29). The
-decoder bench's rows hold at every corner with the same least figures as in
-release 0.4: no wrong row or stray edge, DEN 848 ps after predecode at
-ss_cold, BDT 186 ps ahead of the wordline and the wordline low 256 ps ahead
-of the BDT rise at ff_hot, and every wordline low 1.46 ns before the CLK
-fall at ss_cold.
+The decoder's rows in the macro's configuration, which simulate the
+extracted decoder with a lumped array load, hold at every corner: no wrong
+row or stray edge, DEN 430.7 ps after predecode at ss_cold, BDT 270.8 ps
+ahead of the wordline and the wordline low 289.8 ps ahead of the BDT rise at
+ff_hot, and every wordline low 0.79 ns before the CLK fall at ss_cold (DEN
+848 ps after predecode and the wordline low 1.46 ns before the CLK fall on
+the schematic decoder of part 1). The decoder's, the core's and the
+array's own rows are met with the control's linetag_wce_driver and
+linetag_sae_delay on their schematics, so signoff fails each as "no layout
+yet" beside its met schematic item, and each stands in signoff/pending and
+reads SIGNOFF OPEN in its configuration.
 
-Every binding row and every own row is met (the array's with the schematic WCE driver). The access fell by 0.13 to
-0.38 ns, most of it in the sense amplifier's output path. The least split
-fell by 108 to 227 mV. SAE no longer runs to isolation gates at both side
-edges of each column, so its wiring fell from 4.66 to 2.38 fF a column, and
-it rises sooner after the wordline (0.150 ns at tt and 0.274 ns at ss_cold,
-against 0.18 and 0.31 ns in release 0.4), with less split built. The
-smallest split, 243 mV at fs_hot, is 2.4 times the limit.
-The sense threshold lies at +7.1 to +8.3 mV at every corner. With six times
-the largest offset sigma (7.88 mV, fs_hot) it comes to 56 mV, under the
-100 mV limit of the split.
+Every binding row and every own row is met. The SAE chain now has three
+linetag_sae_delay stages, each loaded with 80% of an inv_2's gate, and the
+least split is 155.8 mV at ss_cold and 161.0 mV at fs_hot, against the
+design target of about 150 mV (243 mV at fs_hot and 395 mV at ss_cold in
+part 1). At ss_cold the latest wordline leads SAE by 163 ps. The BDT fall
+leads the wordline by 359 to 730 ps, and the wordline is low 285 to 758 ps
+before BDT rises. The sense threshold lies at +7.1 to +8.3 mV at every
+corner. With six times the largest offset sigma (7.88 mV, fs_hot) it comes
+to 56 mV, so the least split is 2.8 times what the sense amplifier needs.
 
 ### 2.1 Where the access goes
 
 The march splits its slowest read into the CLK rise at the pin to the BDT
 fall, the BDT fall to the wordline at 50%, the wordline to SAE, and SAE to
-the last Q transition (linetag/march.py, from the march's own edges, this
-run). Release 0.4's figures at tt and ss_cold are from a clean-clone CI run
-of commit 07cf3c1 on another machine of the same kind; its other corners
-were not broken down.
+the last Q transition (linetag/march.py, from the march's own edges). The
+table gives part 1 (CI run of 6163fe2) and this run at each corner.
 
 | Corner | CLK to BDT (ns) | BDT to wordline (ns) | Wordline to SAE (ns) | SAE to Q (ns) | Access (ns) |
 |---|---|---|---|---|---|
-| tt, release 0.4 | 0.36 | 0.33 | 0.18 | 0.66 | 1.52 |
-| tt | 0.342 | 0.341 | 0.150 | 0.502 | 1.335 |
-| ss_cold, release 0.4 | 0.53 | 0.50 | 0.31 | 1.06 | 2.41 |
-| ss_cold | 0.511 | 0.503 | 0.274 | 0.724 | 2.012 |
-| ff_hot | 0.282 | 0.283 | 0.103 | 0.382 | 1.049 |
-| sf_hot | 0.410 | 0.422 | 0.168 | 0.620 | 1.620 |
-| fs_hot | 0.443 | 0.396 | 0.180 | 0.651 | 1.670 |
+| tt, part 1 | 0.342 | 0.341 | 0.150 | 0.502 | 1.335 |
+| tt | 0.343 | 0.458 | 0.129 | 0.506 | 1.436 |
+| ss_cold, part 1 | 0.511 | 0.503 | 0.274 | 0.724 | 2.012 |
+| ss_cold | 0.512 | 0.744 | 0.190 | 0.727 | 2.173 |
+| ff_hot, part 1 | 0.282 | 0.283 | 0.103 | 0.382 | 1.049 |
+| ff_hot | 0.283 | 0.364 | 0.102 | 0.394 | 1.142 |
+| sf_hot, part 1 | 0.410 | 0.422 | 0.168 | 0.620 | 1.620 |
+| sf_hot | 0.412 | 0.583 | 0.128 | 0.614 | 1.737 |
+| fs_hot, part 1 | 0.443 | 0.396 | 0.180 | 0.651 | 1.670 |
+| fs_hot | 0.444 | 0.545 | 0.141 | 0.658 | 1.787 |
 
-SAE to Q fell by 0.34 ns at ss_cold and 0.16 ns at tt. It is still 0.724 ns
-at ss_cold against the aim of 0.5 ns, and stands in signoff/pending
-(sense_q_aim): the tail waits for the isolation gate, and the enable NAND
-waits for SAE's slow edge into 16 columns, which the SAE chain's re-size
-with the drawn decoder is to sharpen. In the tail bench, whose SAE comes
-from the control's last stages with the load of 15 more amplifiers, SAE to
-Q is 458, 688, 344, 567 and 593 ps at the five corners.
+The drawn decoder moved the wordline 0.08 to 0.24 ns later after the BDT
+fall, because DEN, the predecode lines and doneb carry two to five times
+the wire that the schematic estimated (section 3.1), and the SAE chain's
+third stage put SAE back behind it. The access grew by 0.09 to 0.16 ns and
+is 2.173 ns at ss_cold, against the aim of 1.8 ns for this release, which
+is not met and stands in signoff/pending (access_aim_ss_cold). The front
+end cannot start the wordline sooner, because the predecode settles
+0.444 ns after the clock edge at ss_cold with the address at the setup
+limit and DEN must follow it by 300 ps (430.7 ps in the decoder bench), and
+SAE to Q, 0.727 ns at ss_cold against an aim of 0.5 ns
+(signoff/pending, sense_q_aim), did not move, because the chain still ends
+in the same inv_16 into 16 columns.
 
 ### 2.2 The model
 
 The model bench gives the figures below, against the slowest timed edge of
-its own short read of the extracted array. The datasheet (doc/datasheet.rst,
-section 11) gives the model's equations. Each cell gives release 0.4 first
-(CI run of 9d5bc9c) and this run second.
+its own short read of the extracted core. The datasheet (doc/datasheet.rst,
+section 11) gives the model's equations. Each cell gives part 1 first (CI
+run of 6163fe2, extracted array) and this run second.
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| Model access (ns) | 1.523 / 1.320 | 2.413 / 2.011 | 1.169 / 1.058 | 1.861 / 1.603 | 1.869 / 1.662 |
-| Extracted short read, slowest edge (ns) | 1.513 / 1.333 | 2.382 / 2.007 | 1.170 / 1.046 | 1.849 / 1.612 | 1.861 / 1.666 |
-| Model split at SAE (mV) | 430 / 332 | 614 / 369 | 423 / 326 | 422 / 330 | 284 / 223 |
-| Extracted short read, split at SAE (mV) | 613 / 420 | 663 / 428 | 620 / 418 | 631 / 413 | 378 / 264 |
-| Offset sigma of 16 draws (mV), extracted sense amplifier | 4.03 / 4.77 | 7.28 / 6.59 | 3.62 / 4.93 | 3.85 / 4.81 | 4.02 / 4.74 |
+| Model access (ns) | 1.320 / 1.422 | 2.011 / 2.176 | 1.058 / 1.140 | 1.603 / 1.732 | 1.662 / 1.791 |
+| Extracted short read, slowest edge (ns) | 1.333 / 1.434 | 2.007 / 2.167 | 1.046 / 1.139 | 1.612 / 1.734 | 1.666 / 1.782 |
+| Model split at SAE (mV) | 332 / 262 | 369 / 139 | 326 / 284 | 330 / 202 | 223 / 150 |
+| Extracted short read, split at SAE (mV) | 420 / 323 | 428 / 181 | 418 / 398 | 413 / 274 | 264 / 174 |
+| Offset sigma of 16 draws (mV), extracted sense amplifier | 4.77 / 4.77 | 6.59 / 6.59 | 4.93 / 4.93 | 4.81 / 4.81 | 4.74 / 4.74 |
 
-The model's split lies 7 to 20% below the march's (signoff/pending,
+The model's split lies 14 to 29% below the short read's (signoff/pending,
 model_split_agreement). The plot below is one read of the tt march of this
-run (extracted array, written by `python3 -m linetag.plot_read
+run (extracted core, written by `python3 -m linetag.plot_read
 build/signoff/linetag/spec/march/tt/march.raw doc/plots/read_cycle_tt.png`,
 or by `make plots` with the datasheet's other plots).
 
@@ -355,7 +361,7 @@ decoder to the array's left edge with each wordline driver on its row's
 wordline, bridges the foot's nwell to the array's periphery well, and labels
 the core's ports with the names of spice/linetag_core.spice.
 
-In the CI run of commit 806909d both configurations give zero DRC errors in
+In the CI runs of commits 806909d and 9b61902 both configurations give zero DRC errors in
 Magic's full rules and the kit's KLayout deck and an LVS match, and each
 reads SIGNOFF OPEN only because its bench drives the block through the
 undrawn linetag_wce_driver and linetag_sae_delay (section 7). The rowgate
@@ -441,7 +447,7 @@ Two commands do all of the set-up, from a clone with nothing beside it:
 
 | Command | What it does |
 |---|---|
-| `make sim` | Netlists the schematics, draws the column and the array, makes the Python venv and runs the march at tt, printing its figures |
+| `make sim` | Netlists the schematics, draws the column, the array, the decoder and the core, makes the Python venv and runs the march at tt, printing its figures |
 | `make test` | Runs pytest, then `signoff run` on every configuration in signoff/ |
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. The targets
@@ -454,7 +460,8 @@ below are not part of CI.
 | `make flow` | Takes the controller through the OpenROAD flow |
 | `make bist-timing RUN=...` | Writes the macro model's access into tb/linetag_macro_timing.svh from a signoff run of the model bench at the five corners |
 | `make plots RUN=...` | Draws the datasheet plots in doc/plots from a whole signoff run (default build/signoff/linetag/spec) |
-| `make layout-plot` | Draws the layout plots of the column and the array |
+| `make layout-plot` | Draws the layout plots of the column, the array and the core |
+| `make array-load` | Runs the array-load bench at tt, which gives the decoder bench's lumped loads |
 | `make power-split` | Runs the supply bench with one supply for each block at tt |
 | `make leakage-split` | Runs the one-cell leakage bench at ff_hot |
 | `make stimulus` | Writes the PWL sources of the macro benches again |
@@ -475,45 +482,52 @@ this kind of machine (8 cores, 24 GB), timed by /usr/bin/time, with the
 wall and CPU time of each configuration as `make signoff` prints them. CPU
 is user plus system time.
 
-| Run | Jobs | linetag.toml | linetag_array.toml | linetag_column.toml | Whole run | Largest resident set |
-|---|---|---|---|---|---|---|
-| Release 0.4, commit 9d5bc9c | 7 | not recorded | not recorded | not recorded | 26.4 min, 161.5 CPU-min | 2.7 GB |
-| Release 0.4, commit 07cf3c1, another machine of this kind | 7 | not recorded | not run | not run | 59.7 min, 377 CPU-min, failed at the model bench's time-out | not recorded |
-| Commit 0b2d20c | 6 | 36.1 min, 206.3 CPU-min | 3.4 min, 9.5 CPU-min | not run | 40.0 min, 216.5 CPU-min, failed at the array's row | 2.7 GB |
-| Commit 6163fe2 | 4 | 59.9 min, 226.7 CPU-min | 3.2 min, 8.9 CPU-min | 0.5 min, 1.6 CPU-min | 64.3 min, 237.8 CPU-min | 2.7 GB |
-| Commit 65fb2c5 | 6 | 32.5 min, 185.7 CPU-min | 2.8 min, 8.1 CPU-min | 0.6 min, 1.6 CPU-min | 36.5 min, 196.1 CPU-min | 2.7 GB |
+| Run | Jobs | linetag.toml | linetag_array.toml | linetag_column.toml | linetag_core.toml | linetag_rowdec.toml | Whole run | Largest resident set |
+|---|---|---|---|---|---|---|---|---|
+| Release 0.4, commit 9d5bc9c | 7 | not recorded | not recorded | not recorded | - | - | 26.4 min, 161.5 CPU-min | 2.7 GB |
+| Release 0.4, commit 07cf3c1, another machine of this kind | 7 | not recorded | not run | not run | - | - | 59.7 min, 377 CPU-min, failed at the model bench's time-out | not recorded |
+| Commit 0b2d20c | 6 | 36.1 min, 206.3 CPU-min | 3.4 min, 9.5 CPU-min | not run | - | - | 40.0 min, 216.5 CPU-min, failed at the array's row | 2.7 GB |
+| Commit 6163fe2 | 4 | 59.9 min, 226.7 CPU-min | 3.2 min, 8.9 CPU-min | 0.5 min, 1.6 CPU-min | - | - | 64.3 min, 237.8 CPU-min | 2.7 GB |
+| Commit 65fb2c5 | 6 | 32.5 min, 185.7 CPU-min | 2.8 min, 8.1 CPU-min | 0.6 min, 1.6 CPU-min | - | - | 36.5 min, 196.1 CPU-min | 2.7 GB |
+| Commit 806909d, extracted core | 6 | 32.5 min, 186.3 CPU-min | 2.6 min, 7.5 CPU-min | 0.4 min, 1.1 CPU-min | 2.1 min, 6.1 CPU-min | 1.3 min, 3.6 CPU-min | 39.4 min, 205.3 CPU-min | 2.8 GB |
+| Commit 9b61902, other runs beside it | 2 | 92.8 min, 181.3 CPU-min | 4.2 min, 6.5 CPU-min | 0.6 min, 0.9 CPU-min | 3.4 min, 5.2 CPU-min | 1.7 min, 2.6 CPU-min | 103.2 min, 197.1 CPU-min | 2.8 GB |
 
 In the run of 0b2d20c a supply-split run of 4.7 minutes went beside the
 first minutes of CI, and the array's configuration failed (doc/failures.rst,
-note 29), so the column's did not run. The run of 65fb2c5, with six jobs
-again and the same figures as that of 6163fe2, is the last: it took 36.5
-minutes and 196.1 CPU-minutes and gave SIGNOFF PASS, OPEN and PASS for the
-macro, the array and the column. No run met the aim of 30 minutes, and only
-the last kept within 200 CPU-minutes, by 2%, so signoff/pending keeps the
-CPU time open (ci_cpu_budget). The same benches took longer in the run of
-6163fe2 with four jobs than in the others with six (each march 25 to 28
-minutes against 22 to 24 and 20 to 22), so four jobs saved no CPU time
-here, and the jobs are held to six again. The CPU time of one deck varies from run to run
-on this kind of machine: one threshold deck took 98 s alone at one hour and
-88 s at another, and 142 to 195 s with five more runs beside it (scratch
-runs).
+note 29), so the column's did not run. The run of 65fb2c5 took 36.5 minutes
+and 196.1 CPU-minutes. The run of 806909d, the first with the extracted core
+in the macro benches and the decoder's and core's configurations, took 39.4
+minutes and 205.3 CPU-minutes, 2.6% over the 200 allowed, and gave SIGNOFF
+PASS for the macro and the column and OPEN for the array, the core and the
+decoder. The run of 9b61902 started while other simulations held most of
+the memory, so the Makefile chose two jobs, and it ran as on a 2-core
+machine: 103.2 minutes and 197.1 CPU-minutes, within the 120 minutes
+allowed on 2 cores, with the same verdicts. No run met the aim of 30
+minutes, and the CPU time stays open in signoff/pending (ci_cpu_budget).
+The same benches took longer in the run of 6163fe2 with four jobs than in
+the others with six (each march 25 to 28 minutes against 22 to 24 and 20 to
+22), so four jobs saved no CPU time here, and the jobs are held to six. The
+CPU time of one deck varies from run to run on this kind of machine: one
+threshold deck took 98 s alone at one hour and 88 s at another, and 142 to
+195 s with five more runs beside it (scratch runs).
 
 The longest run of each bench side by side is given below, from the file
-times of the run folders, with its limit in signoff/linetag.toml, which is at
-least three times the longest of the three.
+times of the run folders, with its limit in its configuration, which is at
+least three times the longest.
 
-| Bench | 0b2d20c, 6 jobs (min) | 6163fe2, 4 jobs (min) | 65fb2c5, 6 jobs (min) | Limit (min) |
-|---|---|---|---|---|
-| march | 24.4 | 27.5 | 22.3 | 90 |
-| power | 5.9 | 7.9 | 5.6 | 30 |
-| model | 7.7 | 7.5 | 6.5 | 30 |
-| leakage | 4.7 | 5.7 | 4.3 | 20 |
-| threshold | 3.3 | 3.4 | 2.2 | 30 |
-| flow | 1.8 | 2.1 | 1.7 | 15 |
-| decoder | 0.9 | 0.7 | 0.8 | 30 |
-| sense_tail | 0.8 | 0.6 | 0.5 | 30 |
-| column | 0.4 | 0.4 | 0.4 | 30 |
-| offset, one sample | 0.2 | 0.2 | 0.2 | 30 |
+| Bench | 0b2d20c, 6 jobs (min) | 6163fe2, 4 jobs (min) | 65fb2c5, 6 jobs (min) | 9b61902, 2 jobs (min) | Limit (min) |
+|---|---|---|---|---|---|
+| march | 24.4 | 27.5 | 22.3 | 23.0 | 90 |
+| power | 5.9 | 7.9 | 5.6 | 6.8 | 30 |
+| model | 7.7 | 7.5 | 6.5 | 6.2 | 30 |
+| leakage | 4.7 | 5.7 | 4.3 | 4.5 | 20 |
+| threshold | 3.3 | 3.4 | 2.2 | 2.5 | 30 |
+| flow | 1.8 | 2.1 | 1.7 | 1.5 | 15 |
+| decoder | 0.9 | 0.7 | 0.8 | 0.9 | 30 |
+| sense_tail | 0.8 | 0.6 | 0.5 | 0.5 | 30 |
+| column | 0.4 | 0.4 | 0.4 | 0.3 | 30 |
+| offset, one sample | 0.2 | 0.2 | 0.2 | 0.1 | 30 |
+| core (linetag_core.toml) | - | - | - | 1.7 | 10 |
 
 On a machine 2.5 times slower a march would take about 69 minutes, within
 its 90. A machine with 2 cores runs two jobs. With two more beside it, a
@@ -545,19 +559,19 @@ in 3 GB parts and six, so that the runs at once fit in 20 GB.
 ## 7. Open items
 
 signoff/pending lists what is not met or not built. Every binding row and
-every own row of the specification is met on the extracted array; the
-array's own row is met with the control's WCE driver on its schematic. The
-standby leakage misses its stretch goal by more than before (7.78 uA at
-ff_hot against 2 uA), because the repaired sense amplifier leaks 395 nA in
-standby against 124 nA. SAE to Q at ss_cold is 0.72 ns against the aim of
-0.5 ns. The control and the row decoder are not drawn, so the array's row
-stands open until the WCE driver is drawn, and the march has not been run
-at the flow's corners. The clean-clone CI run takes more than its 200
-CPU-minutes (section 6). The reviews of releases 0.3 and 0.4 found
-faults that later releases repair, and pending lists them: the SAE chain is
-still sized for the schematic decoder, the model's split lies below the
-march, the model treats frozen mismatch as drawn again on every read, and
-the self-test bench passes four kinds of broken controller.
+every own row of the specification is met on the extracted core; the
+array's, the decoder's and the core's own rows are met with the control's
+WCE driver and SAE delay stages on their schematics. The standby leakage
+misses its stretch goal (7.78 uA at ff_hot against 2 uA), because the
+repaired sense amplifier leaks 395 nA in standby. The access at ss_cold is
+2.173 ns against this release's aim of 1.8 ns, and SAE to Q there is
+0.727 ns against the aim of 0.5 ns. The control is not drawn, and the march
+has not been run at the flow's corners. The clean-clone CI run takes more
+than its 200 CPU-minutes (section 6). The reviews of releases 0.3 and 0.4
+found faults that later releases repair, and pending lists them: the
+model's split lies below the transistors', the model treats frozen mismatch
+as drawn again on every read, and the self-test bench passes four kinds of
+broken controller.
 doc/datasheet.rst is the datasheet of the macro and its controller.
 doc/design_review.rst keeps the review of the plan and of the earlier
 releases with the test or run that covers each finding, the runs made
