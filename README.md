@@ -434,10 +434,13 @@ and D on the falling clock edge so that they meet the macro's setup and hold
 with about 3 ns to spare, and compares Q one cycle after each read. It
 reports done, pass and the address and lowest bit of the first failing read.
 tb/ holds its Icarus benches around a behavioural model of the macro, whose
-Q delay is the read model's slowest access (2413 ps at ss_cold, model, CI
-run of 9d5bc9c, written by `make bist-timing`), and
-flow/run_flow.py takes it through the stock OpenROAD flow for
-sky130_fd_sc_hd. After routing it has 433 standard cells (fill, decap and
+Q delay is the datasheet's greatest access of 4.0 ns. The model can stick,
+slow or flip a bit, alias or double a decoded word, and blank a single read,
+and the bench expects the word and bit of each first failure, the cycle
+count at done and a pass that stays put after it. flow/run_flow.py takes
+the controller through the stock OpenROAD flow for sky130_fd_sc_hd and then
+runs the same bench on the routed netlist with the kit's functional cell
+models. After routing it has 433 standard cells (fill, decap and
 taps left out) in 4,243 um2, on a die of 96.1 x 96.1 um (CI run of commit
 4b108c7, the same in that of 9d5bc9c). The datasheet, section 9, describes it.
 
@@ -458,7 +461,6 @@ below are not part of CI.
 | `make model` | Runs the model bench at tt |
 | `make bist` | Runs the controller's Icarus benches |
 | `make flow` | Takes the controller through the OpenROAD flow |
-| `make bist-timing RUN=...` | Writes the macro model's access into tb/linetag_macro_timing.svh from a signoff run of the model bench at the five corners |
 | `make plots RUN=...` | Draws the datasheet plots in doc/plots from a whole signoff run (default build/signoff/linetag/spec) |
 | `make layout-plot` | Draws the layout plots of the column, the array and the core |
 | `make array-load` | Runs the array-load bench at tt, which gives the decoder bench's lumped loads |
