@@ -137,7 +137,7 @@ seen at any corner with that window.
    * - Access, CLK rise (50%) to Q (50%)
      -
      - 4.0 ns
-     - every corner; 2.012 ns at ss_cold, extracted array (CI run of 6163fe2)
+     - every corner; 2.173 ns at ss_cold, extracted core (CI run of 8576ffa)
 
 A read cycle is drawn below. A write is the same, except that WCE is low,
 the write driver pulls one bitline to ground while the wordline is high, and
@@ -162,7 +162,7 @@ that the SAE fall is not to scale. Q changes only in a read and keeps its
 value otherwise.
 
 The plot below is a read of row 1 in the march at tt on the extracted
-array, from the CI run of commit 6163fe2. It is drawn by `python3 -m
+core, from the CI run of commit 8576ffa. It is drawn by `python3 -m
 linetag.plot_read RUN/march/tt/march.raw doc/plots/read_cycle_tt.png`,
 where RUN is the spec folder of that run, and `make plots RUN=...` draws it
 with the other plots of this datasheet. The bitline that is not discharged
@@ -171,11 +171,12 @@ floats up to 63 mV above VDD between the wordline rise and the BDT rise.
 .. image:: plots/read_cycle_tt.png
 
 The internal edges below are from the decoder bench of the CI run of commit
-6163fe2 (control and decoder on the schematic, with the extracted wiring
-of the array as their load), in ns after the clock edge at the pin. SAE now
-carries 160 fF (7.7 fF of input charge and 2.32 fF of extracted wire a
-column, against 185 fF before the sense amplifier was drawn again) and rises
-11 to 21 ps earlier than in the run of commit 4b108c7.
+8576ffa (the decoder extracted from its layout, the control on its
+schematic, and the array as a lumped load from its extraction), in ns after
+the clock edge at the pin. The drawn decoder's wiring (26.8 fF on DEN and
+11 to 15 fF on each predecode line) makes the wordline rise 0.12 to 0.24 ns
+later than on the schematic decoder of release 0.5 part 1, and the third
+SAE delay stage keeps SAE behind it.
 
 .. list-table::
    :header-rows: 1
@@ -189,50 +190,51 @@ column, against 185 fF before the sense amplifier was drawn again) and rises
      - fs_hot
    * - Internal clock (clki)
      - 0.134
-     - 0.210
+     - 0.211
      - 0.109
-     - 0.159
-     - 0.165
+     - 0.160
+     - 0.166
    * - BDT fall
-     - 0.336
-     - 0.517
-     - 0.269
-     - 0.403
-     - 0.437
+     - 0.341
+     - 0.523
+     - 0.273
+     - 0.409
+     - 0.443
    * - DEN rise
-     - 0.437
-     - 0.678
-     - 0.352
-     - 0.530
-     - 0.541
+     - 0.556
+     - 0.875
+     - 0.441
+     - 0.676
+     - 0.681
    * - Wordline rise
-     - 0.670
-     - 1.042
-     - 0.547
-     - 0.827
-     - 0.827
+     - 0.786
+     - 1.277
+     - 0.626
+     - 0.976
+     - 0.966
    * - SAE rise
-     - 0.849
-     - 1.343
-     - 0.678
-     - 1.031
-     - 1.041
+     - 0.921
+     - 1.457
+     - 0.734
+     - 1.118
+     - 1.130
    * - Wordline low
-     - 1.588
-     - 2.505
-     - 1.280
-     - 1.945
-     - 1.936
+     - 1.948
+     - 3.176
+     - 1.531
+     - 2.396
+     - 2.359
    * - BDT rise
-     - 2.031
-     - 3.298
-     - 1.600
-     - 2.500
-     - 2.412
+     - 2.429
+     - 4.037
+     - 1.879
+     - 3.002
+     - 2.875
 
 Every access fires exactly one wordline, once. The margins that the edges
 must keep are given below, each as the least value over the five corners in
-the CI run of 6163fe2 (extracted array in the march).
+the CI run of 8576ffa (extracted core in the march, extracted decoder in the
+decoder bench).
 
 .. list-table::
    :header-rows: 1
@@ -244,26 +246,26 @@ the CI run of 6163fe2 (extracted array in the march).
      - Corner
    * - DEN rise after predecode settles
      - 300 ps
-     - 848 ps
+     - 431 ps
      - ss_cold
    * - WCE rise ahead of BDT fall (extracted march)
      - 150 ps
-     - 1013 ps
+     - 1014 ps
      - ss_cold
    * - BDT fall ahead of the wordline rise (extracted march)
      - 100 ps
-     - 278 ps
+     - 359 ps
      - ff_hot
    * - Wordline low ahead of BDT rise
      - 0 ps
-     - 256 ps
+     - 285 ps
      - ff_hot
    * - Wordline and DEN low ahead of CLK fall
      - 0.5 ns
-     - 1.46 ns
+     - 0.79 ns
      - ss_cold
 
-The last margin is from the decoder on its schematic. On the drawn core
+The last margin is from the decoder bench. On the drawn core
 the wordline falls below 10% of VDD 3.24 to 3.27 ns after the CLK edge at
 ss_cold (timing bench, below), which leaves 0.77 ns before CLK falls with a
 4 ns high phase. The least CLK high time below follows from it.
@@ -407,9 +409,8 @@ last two reads (32 edges at each load), from CLK at 50% to Q at 50%.
 The least CLK-to-Q, 1.108 ns at ff_hot with 5 fF, is the figure for the next
 stage's hold check. Q changes only in a read, and holds through writes and
 cycles with EN low. The greatest figure at 10 fF is 2.157 ns at ss_cold,
-later than the march's 2.012 ns in the parameter table, which comes from the
-CI run of 6163fe2 with the decoder on its schematic. The decoder is drawn
-and extracted here.
+against the march's 2.173 ns in the parameter table (CI run of 8576ffa),
+whose Q carries the same load.
 
 5. Operating conditions
 =======================
@@ -480,14 +481,14 @@ section sf makes the NMOS fast and the PMOS slow, and fs the reverse.
 =============================
 
 The figures below come from three kinds of run, each named in the table.
-"Extracted" figures are from the CI run of commit 6163fe2 (`signoff run`
+"Extracted" figures are from the CI run of commit 8576ffa (`signoff run`
 at the five locked corners), in which the macro holds the extraction of the
-drawn 16x16 array and the control, decoder and kit cells are simulated
-from their schematics and SPICE. "Schematic" figures of the whole macro are
+drawn core (decoder and 16x16 array) and the control and its kit cells are
+simulated from their schematics and SPICE. "Schematic" figures of the whole macro are
 from the CI run of commit 3a860cc (release 0.1, estimated wire loads, with
 the sense amplifier of that release), and the cell and sense-amplifier rows
-are on the schematic in the CI run of 6163fe2. "Model" figures are printed
-by the model bench in the CI run of 6163fe2 (section 11). The access and split rows are measured on every read
+are on the schematic in the same run. "Model" figures are printed by the
+model bench in the same run (section 11). The access and split rows are measured on every read
 of the march, which writes and reads a checkerboard and its inverse with no
 bit error at any corner.
 
@@ -511,18 +512,18 @@ bit error at any corner.
      - 1.543
    * - Access (ns), extracted
      - 4.0 max
-     - 1.335
-     - 2.012
-     - 1.049
-     - 1.620
-     - 1.670
+     - 1.436
+     - 2.173
+     - 1.142
+     - 1.737
+     - 1.787
    * - Access (ns), model
      -
-     - 1.320
-     - 2.010
-     - 1.058
-     - 1.603
-     - 1.662
+     - 1.418
+     - 2.169
+     - 1.131
+     - 1.724
+     - 1.777
    * - Bitline split at SAE (mV), schematic
      - 100 min
      - 1213
@@ -532,18 +533,18 @@ bit error at any corner.
      - 750
    * - Bitline split at SAE (mV), extracted
      - 100 min
-     - 397
-     - 395
-     - 409
-     - 384
-     - 243
+     - 311
+     - 156
+     - 396
+     - 262
+     - 161
    * - Bitline split at SAE (mV), model
      -
-     - 332
-     - 368
-     - 326
-     - 330
-     - 223
+     - 324
+     - 183
+     - 365
+     - 272
+     - 174
    * - Sense threshold, split at which Q flips (mV), extracted column
      - -30 to 30
      - 7.71
@@ -622,22 +623,19 @@ bit error at any corner.
      - 24.4
      - 28.1
 
-The extracted split is about a third of the schematic one of release 0.1,
-because release 0.2 delayed DEN by two more inverters, so the wordline rises
-later while SAE does not, because the extracted wordline carries more wire
-than was estimated, and because SAE, with less wire on it since the sense
-amplifier was drawn again, rises 30 and 36 ps sooner after the wordline at
-tt and ss_cold. The
-smallest split, 243 mV at fs_hot, is 2.4 times the limit. The sense
-threshold plus six times the largest offset sigma (7.88 mV at fs_hot) is
-56 mV, within the 100 mV limit of the split. The model's split lies 7 to 20%
-below the march's, for reasons given in section 11, while its access agrees
-within 1.2%. SAE to Q is 0.724 ns at ss_cold against the aim of 0.5 ns
-(section 12).
+The extracted split is a fraction of the schematic one of release 0.1,
+because DEN is delayed behind the BDT fall, the drawn decoder and wordlines
+carry more wire than was estimated, and the SAE chain is sized for a least
+split near 150 mV. The smallest split, 155.8 mV at ss_cold, is 1.56 times
+the limit. The sense threshold plus six times the largest offset sigma
+(7.88 mV at fs_hot) is 56 mV, within the 100 mV limit of the split. The
+model's split agrees with its own short read of the extracted core within
+8.3%, and its access within 1.2%. SAE to Q is 0.727 ns at ss_cold against
+the aim of 0.5 ns (section 12).
 
 The plot below gives the access and the split of the extracted march at
-every corner (`python3 -m linetag.plot_datasheet corners RUN
-doc/plots/access_split_corners.png`).
+every corner in the CI run of 8576ffa (`python3 -m linetag.plot_datasheet
+corners RUN doc/plots/access_split_corners.png`).
 
 .. image:: plots/access_split_corners.png
 
@@ -688,8 +686,9 @@ wire.
 =====================================
 
 The average supply current with writes and reads alternating at 125 MHz is
-0.608 mA at tt on the extracted array (power bench, CI run of commit
-6163fe2), against a limit of 0.9 mA. The supply bench with one supply for
+0.637 mA at tt on the extracted core (power bench, CI run of commit
+8576ffa; 0.608 mA on the extracted array with the schematic decoder, CI run
+of 6163fe2), against a limit of 0.9 mA. The supply bench with one supply for
 each block (`make power-split`, tt, commit 0b2d20c, schematic leaf cells
 with the wires that cross the array lumped from its extraction) divides it
 as below. Its sum is 0.528 mA, because it leaves out the wiring inside the
@@ -801,7 +800,8 @@ The array is 256 times the one-cell figure, and the periphery is the rest.
      - 1.77
 
 The macro leaks most at ff_hot, the corner of the stretch row, and the
-figure there is the same as in the CI run of 6163fe2 on the extracted array.
+figure there, 7.78 uA, is the same in the CI run of 8576ffa on the extracted
+core as in that of 6163fe2 on the extracted array.
 The cells are 12% of it at ff_hot and 40% at fs_hot, where the fs section's
 fast PMOS leaks most in the cell. The stretch goal of 2 uA is missed at
 ff_hot and met at the other four corners, and is missed by more than in
@@ -821,7 +821,8 @@ copper and some tungsten local interconnect, and ran at a 2 GHz cycle with
 430 ps of access over hundreds of rows and 120 bit-select circuits on one
 WCE driver. linetag keeps its four timing ideas and changes the rest, for
 the reasons below. The figures in this section are from the CI run of commit
-6163fe2, each marked schematic, extracted or model.
+6163fe2 (extracted array, schematic decoder) unless named, each marked
+schematic, extracted or model.
 
 Local interconnect and metal. SKY130 has titanium-nitride local interconnect
 (li1) under five levels of aluminium. li1 is resistive, so it is used only
@@ -1076,8 +1077,9 @@ cases and the reset test are held by rows flow_netlist_bench and
 flow_netlist_reset.
 
 The results of the CI run of commit 4b108c7 are given below. The CI runs of
-9d5bc9c and 6163fe2 and a run of commit 26422f6 (signoff sim) gave the
-same, and the last also gave the netlist figures.
+9d5bc9c and 6163fe2 gave the same, and a run of commit 26422f6 (signoff sim)
+and the CI run of 8576ffa gave the same with the 47 cases of release 0.6 and
+the netlist figures.
 
 .. list-table::
    :header-rows: 1

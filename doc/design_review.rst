@@ -20,8 +20,9 @@ schematic and layout script, the threshold, tail and array benches and the
 CI run's cells.spice, with a copy of the threshold bench run at ff_hot on the
 extracted column) added rows 31 to 38. Drawing the decoder and the core
 added rows 39 to 43, found in their DRC, LVS and extraction and in runs of
-the march on the extracted core. Rows 24, 28, 29, 30, 37, 38 and 41 are
-open and stand in signoff/pending. Each
+the march on the extracted core. The repair of the model, the self-test
+bench and the datasheet in release 0.6 added rows 44 to 50. Rows 24, 37,
+38, 41, 46 and 48 are open and stand in signoff/pending. Each
 row gives the failing case, its severity, the fix taken and the test or run
 that covers it. Section 4 lists the planted faults with the figure that
 each moves. A run named "signoff run" is the whole sign-off that CI runs,
@@ -329,15 +330,20 @@ The table below lists every finding with its cover.
      - serious
      - The start level of the bitline and the coupling of the wordline and
        SAE edges go into the model, with an own row on the split.
-     - Not yet covered. signoff/pending, model_split_agreement. In the CI
-       run of 9d5bc9c the model splits 1 to 30% below the march.
+     - Row model_split_agreement (at most 15%, five corners), against the
+       model bench's own short read of the extracted core, with the
+       couplings read from the core's extraction (doc/failures.rst, note
+       40).
    * - 29
      - The model's failure rate treats the frozen mismatch of a die as drawn
        again on every read.
      - serious
      - Yields of a bit, word and macro from the draws with their bounds, and
        a per-read rate from the sense amplifier's noise.
-     - Not yet covered. signoff/pending, model_failure_rate.
+     - The model bench's yields of a bit, a word and the macro at the
+       chi-squared 95% upper bound of sigma from 16 draws, and its per-read
+       rate from the .noise estimate, at five corners (doc/datasheet.rst,
+       section 11).
    * - 30
      - The self-test bench passes controllers that skip the final r0
        compare, end the drain a cycle early, take an unknown Q as a match or
@@ -345,7 +351,9 @@ The table below lists every finding with its cover.
      - serious
      - Read-flip faults, pass and cycle count checked at done, an unknown-Q
        case and the expected failing word and bit.
-     - Not yet covered. signoff/pending, bist_bench_mutants.
+     - Row bist_bench with the planted faults bist_final_read_unchecked,
+       bist_drain_one_short, bist_unknown_read_matches and
+       bist_decoder_target_misspelt (section 4).
    * - 31
      - The tail is still on when the isolation pair conducts again at the
        SAE fall. At ff_hot on the extracted column the latch pulled BLB from
@@ -483,6 +491,75 @@ The table below lists every finding with its cover.
        every enabled access.
      - Row march_wordline_before_bdt (at least 0 ps, five corners, on the
        extracted core).
+   * - 44
+     - The split that the offset requires was the first point of the sense
+       delay table (180 to 366 mV at four corners), not a limit found from
+       the offset, and a split below it turned into a later access, although
+       the inverter chain fires SAE at a fixed time.
+     - serious
+     - The split needed is the offset mean plus 6.0 sigma (one bit in
+       1e9), and a split below it counts as a failing read.
+     - Unit tests of the required split and the failing read in
+       tests/test_model.py, and the model bench's printed split needed
+       (37 to 47 mV at five corners).
+   * - 45
+     - The decoder's doneb stripe couples 1.18 fF into column 0's BL in the
+       extracted core, so column 0 gives the least split (about 22 mV more
+       droop on the high side than the other columns at tt).
+     - minor
+     - Modelled in the read model; no shield is drawn. The march's split
+       is the least over every column, so it holds the coupled column.
+     - Rows bitline_split and model_split_agreement.
+   * - 46
+     - A weak cell (every access device drawn 0.6 um long) moves the
+       model's access by +59 ps and the macro's by +14 ps at tt, while both
+       splits move by about -250 mV (4.2% apart), so the model's access
+       does not track a perturbation.
+     - serious
+     - None yet. Two attempts indexed the sense-delay table by the split 50
+       and 100 ps after SAE and did not close the gap.
+     - make model-perturb, recorded in doc/datasheet.rst, section 11.
+       signoff/pending, model_weak_cell_access.
+   * - 47
+     - The macro model of the self-test bench took the read model's access
+       as its Q delay, a figure that no verdict depends on because Q is
+       compared 8 ns after the read, and the routed controller was never
+       simulated.
+     - minor
+     - The model takes the datasheet's 4.0 ns, and the flow runs the same
+       bench on the routed netlist with the kit's functional cell models.
+     - Rows flow_netlist_bench and flow_netlist_reset. The unknown-Q case is
+       not run on the routed netlist, because the gate models carry the
+       unknown into pass and fail_addr, and the flow prints a note saying
+       so.
+   * - 48
+     - The datasheet's setup of 1.0 ns and hold of 0.6 ns at every corner
+       were the benches' window and had never been searched.
+     - minor
+     - Setup and hold searched on the extracted core at ss_cold and
+       ff_hot (make sheet-timing).
+     - doc/datasheet.rst, section 4. The ff_hot searches are not complete
+       (signoff/pending, sheet_ff_hot_searches).
+   * - 49
+     - On the drawn core the wordline falls below 10% of VDD 3.27 ns after
+       the clock edge at ss_cold, so a CLK high phase 0.28 ns shorter than
+       the benches' breaks the rule that every wordline is low 0.5 ns
+       before CLK falls (1.46 ns of margin on the schematic decoder, 0.79 ns
+       now).
+     - serious
+     - The datasheet gives the least CLK high time, 3.765 ns at ss_cold. A
+       faster wordline reset is left to a later release.
+     - Row decoder_low_before_clock_fall, and the clock-phase search of
+       make sheet-timing.
+   * - 50
+     - The datasheet claimed a bitline resistance of a few tens of ohms.
+       One resistance-aware extraction of the column gives 600 ohm from the
+       farthest cell to the sense amplifier, almost all in the li1 and
+       contact taps.
+     - minor
+     - The paragraph is written from the extraction (about 15 ps into the
+       bitline's 25.8 fF).
+     - make column-rc.
 
 3. Runs outside CI
 ==================
@@ -658,7 +735,31 @@ row says otherwise.
        keeper reads L=0.15 in the layout against L=0.5 in the schematic
        (CI run of 806909d, fault check of the decoder's configuration).
      - LVS of linetag_rowgate and linetag_rowdec
+   * - bist_final_read_unchecked
+     - The controller never compares the reads of its final r0 element.
+     - Self-test bench wrong verdicts: 0, then 2 of 47 (the read-flip
+       cases on reads 385 and 400 pass). On the routed netlist: 0, then 2
+       (a direct run of flow/run_flow.py on a patched copy).
+     - Row bist_bench
+   * - bist_drain_one_short
+     - The drain after the last operation starts one cycle short, so done
+       rises before the last compare reaches the result.
+     - Self-test bench wrong verdicts: 0, then 47 of 47 (done at edge 802
+       against 803, and a fault on read 400 reads pass 1 on that edge).
+     - Row bist_bench
+   * - bist_unknown_read_matches
+     - The controller's compare takes an unknown Q as a match.
+     - Self-test bench wrong verdicts: 0, then 1 (the blank read 170
+       passes).
+     - Row bist_bench
+   * - bist_decoder_target_misspelt
+     - The bench passes a decoder fault's target word under a misspelt
+       plusarg, so the fault lands on word 0.
+     - Self-test bench wrong verdicts: 0, then 2 (the alias and double
+       cases fail first at the wrong word).
+     - Row bist_bench
    * - bist_descending_off_by_one
      - The first descending element of the controller walks upward.
-     - Self-test bench wrong verdicts: 0, 36 of 36.
+     - Self-test bench wrong verdicts: 0, 36 of 36 (47 of 47 with the
+       bench of release 0.6).
      - Row bist_bench

@@ -525,3 +525,62 @@ chain, because its latest wordline, on a row that the short copy never read,
 led SAE by only 142.6 ps at ss_cold against 174 ps. Whole marches at ss_cold
 and fs_hot with the loads at 85% gave 200.5 and 191.4 mV (scratch runs on
 the tree of 806909d), and the loads were set between, at 80%.
+
+38. The self-test model counted its blank read as late
+======================================================
+
+The first read-unknown case of the self-test bench reported one late read
+beside its expected failure, because the macro model timed every read's Q
+against the access and the blanked read never settled. The model now leaves
+the faulty read out of its timing check when the fault blanks it.
+
+39. Result changes counted once per idle edge
+=============================================
+
+The first check that pass and the failing address stay put after done
+counted every idle edge whose result differed from the one taken at done,
+so one change after done read as 8. It now counts transitions, and one
+change reads 1.
+
+40. The model's split lay 13 to 30% below the transistors
+=========================================================
+
+With the re-sized SAE chain the model bench's split was 139 to 284 mV
+against 174 to 398 mV in its own short read of the extracted core. The
+bitline capacitance had been read from a slow ramp at 50 uA (about 30 fF
+near VDD at tt against 25 fF at the cell's own current), the wordline load
+was averaged over 1 ns instead of its 0.15 ns rise, and the start level and
+the couplings were missing. A first repair with the start level, the
+couplings and the capacitance at the cell's current missed the new row by
+0.8% at tt (15.76%). Taking the wordline load over its rise as well brought
+every corner within 1.95 to 7.11% in model bench runs at five corners with
+the SAE stage loads of 806909d, and within 0.19 to 8.26% in the CI run of
+8576ffa with the loads at 80%.
+
+41. Floating bitlines in the noise deck
+=======================================
+
+The first noise deck left the bitlines floating with BDT low, and leakage
+alone took them to 1.41 V at tt before the analysis, so the operating point
+was not a read's. The deck now holds them with BDT high, and its input
+source carries the `ac 1` that ngspice's noise analysis needs.
+
+42. ngspice read "0 -1" as one expression
+==========================================
+
+The first timing deck built its expected rows with `compose rows values 0 1
+0 -1 1`, which gave four values, because ngspice reads "0 -1" as a
+subtraction. The codes are now never negative (16 for no row, 2 for no
+read). The same deck's `write timing_step$step.raw` failed with "no such
+variable", because ngspice takes `step.raw` as the name, and now writes
+`{$step}`.
+
+43. The least CLK high time lay above the first bracket
+=======================================================
+
+The first search of the least CLK high time at ss_cold set its upper bound
+at 3.56 ns, which failed with 4 errors. On the drawn core the wordline falls
+below 10% of VDD 3.24 to 3.27 ns after the clock edge, later than the
+schematic decoder's, and the rule of 0.5 ns before the CLK fall then needs
+a high phase of about 3.77 ns. The bracket was moved to 2.72 to 4.0 ns, and
+the search found 3.765 ns.

@@ -162,24 +162,41 @@ in the same inv_16 into 16 columns.
 
 ### 2.2 The model
 
-The model bench gives the figures below, against the slowest timed edge of
-its own short read of the extracted core. The datasheet (doc/datasheet.rst,
-section 11) gives the model's equations. Each cell gives part 1 first (CI
-run of 6163fe2, extracted array) and this run second.
+The model bench gives the figures below, against the slowest timed edge and
+the least split of its own short read of the extracted core. The datasheet
+(doc/datasheet.rst, section 11) gives the model's equations. Each cell
+gives the model of release 0.5 first (CI run of 9b61902) and the repaired
+model of release 0.6 second (CI run of 8576ffa, whose macro benches gave
+the same figures as that of 9b61902 in every row of section 2 but the
+model's).
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| Model access (ns) | 1.320 / 1.422 | 2.011 / 2.176 | 1.058 / 1.140 | 1.603 / 1.732 | 1.662 / 1.791 |
-| Extracted short read, slowest edge (ns) | 1.333 / 1.434 | 2.007 / 2.167 | 1.046 / 1.139 | 1.612 / 1.734 | 1.666 / 1.782 |
-| Model split at SAE (mV) | 332 / 262 | 369 / 139 | 326 / 284 | 330 / 202 | 223 / 150 |
-| Extracted short read, split at SAE (mV) | 420 / 323 | 428 / 181 | 418 / 398 | 413 / 274 | 264 / 174 |
+| Model access (ns) | 1.422 / 1.418 | 2.176 / 2.169 | 1.140 / 1.131 | 1.732 / 1.724 | 1.791 / 1.777 |
+| Extracted short read, slowest edge (ns) | 1.434 / 1.434 | 2.167 / 2.167 | 1.139 / 1.139 | 1.734 / 1.734 | 1.782 / 1.782 |
+| Model split at SAE (mV) | 262 / 324 | 139 / 183 | 284 / 365 | 202 / 272 | 150 / 174 |
+| Extracted short read, split at SAE (mV) | 323 / 323 | 181 / 181 | 398 / 398 | 274 / 274 | 174 / 174 |
+| Split error (%), row model_split_agreement, 15 max | - / 0.41 | - / 1.30 | - / 8.26 | - / 0.68 | - / 0.19 |
+| Split needed, offset mean plus 6.0 sigma (mV) | - / 37.9 | - / 46.8 | - / 39.5 | - / 37.2 | - / 37.0 |
 | Offset sigma of 16 draws (mV), extracted sense amplifier | 4.77 / 4.77 | 6.59 / 6.59 | 4.93 / 4.93 | 4.81 / 4.81 | 4.74 / 4.74 |
+| Macro yield at the 95% upper bound of sigma (%) | - / 100.000000 | - / 99.999957 | - / 100.000000 | - / 100.000000 | - / 99.999943 |
+| Sense amplifier input noise, .noise estimate (uV) | - / 633 | - / 553 | - / 693 | - / 691 | - / 684 |
 
-The model's split lies 14 to 29% below the short read's (signoff/pending,
-model_split_agreement). The plot below is one read of the tt march of this
-run (extracted core, written by `python3 -m linetag.plot_read
-build/signoff/linetag/spec/march/tt/march.raw doc/plots/read_cycle_tt.png`,
-or by `make plots` with the datasheet's other plots).
+The repaired model starts each bitline at the level that the column run
+shows at the wordline rise, and adds the coupling of the wordline, SAE, the
+done line and the neighbouring bitlines with capacitances read from the
+core's extraction. Mismatch is frozen in a die, so the model gives the
+yield of a bit, a word and the 256-bit macro from its 16 draws at the
+chi-squared 95% upper bound of sigma, and a per-read failure rate from the
+sense amplifier's noise, which is an estimate (doc/datasheet.rst, section
+11). A weak cell (`make model-perturb`, every access device drawn 0.6 um
+long) moves the model's split and the macro's alike (-244.4 and -255.1 mV
+at tt, 4.2% apart) but not its access (+59.3 against +14.3 ps), which
+stands in signoff/pending (model_weak_cell_access). The plot below is one
+read of the tt march of the CI run of 9b61902 (extracted core, written by
+`python3 -m linetag.plot_read build/signoff/linetag/spec/march/tt/march.raw
+doc/plots/read_cycle_tt.png`, or by `make plots` with the datasheet's other
+plots).
 
 ![Read of row 1 at tt](doc/plots/read_cycle_tt.png)
 
@@ -242,6 +259,32 @@ share, and the clock buffer (clkbuf_16 into the estimated 60 fF of the
 internal clock) and the 22 input latches toggle on every cycle, whether the
 macro is accessed or not. The bitline restore is the second, and it scales
 with the swing that a read leaves on the bitlines (section 2.3).
+
+### 2.5 Interface
+
+The datasheet's interface figures come from make targets outside CI, each
+run once on the extracted core with the control from its schematic, inputs
+driven through buf_2 and CLK through clkbuf_4, and each Q loaded with a
+dfxtp_1 D pin and 10 fF unless the table sweeps it (doc/datasheet.rst,
+sections 4, 6 and 7, which name each run's commit).
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| Setup of A0 to A3, searched (ns) | 0.320 | 0.073 at most, search stopped |
+| Hold of A0 to A3, searched (ns) | 0.114 | 0.069 |
+| Setup and hold of EN, WE and D, searched (ns) | 0.099 at most | partly run |
+| Least CLK high time (ns) | 3.765 | not run |
+| Least CLK low time (ns) | 0.655 | not run |
+| CLK to Q, 5 fF to 50 fF on Q (ns) | 2.099 to 2.312 | 1.108 to 1.218 |
+| Input capacitance of CLK, other inputs (fF) | 6.2, 1.2 | 7.4, 1.4 |
+
+At tt a read takes 10.67 pJ, a write 6.09 pJ and an idle clock cycle
+0.76 pJ. The macro's standby current is 0.154, 0.100, 7.78, 0.292 and
+2.96 uA at tt, ss_cold, ff_hot, sf_hot and fs_hot, and the 256 cells take
+0.96 uA of the 7.78 uA at ff_hot. The benches keep their window of 1.0 ns
+setup and 0.6 ns hold, which every searched figure lies inside. The ff_hot
+searches that were not run stand in signoff/pending
+(sheet_ff_hot_searches).
 
 ## 3. Layout
 
@@ -434,8 +477,9 @@ and D on the falling clock edge so that they meet the macro's setup and hold
 with about 3 ns to spare, and compares Q one cycle after each read. It
 reports done, pass and the address and lowest bit of the first failing read.
 tb/ holds its Icarus benches around a behavioural model of the macro, whose
-Q delay is the datasheet's greatest access of 4.0 ns. The model can stick,
-slow or flip a bit, alias or double a decoded word, and blank a single read,
+Q delay is the datasheet's greatest access of 4.0 ns. The model can stick a
+bit, stop one of its transitions, couple two bits, alias, double or drop a
+decoded word, and flip or blank a single read,
 and the bench expects the word and bit of each first failure, the cycle
 count at done and a pass that stays put after it. flow/run_flow.py takes
 the controller through the stock OpenROAD flow for sky130_fd_sc_hd and then
@@ -461,6 +505,8 @@ below are not part of CI.
 | `make model` | Runs the model bench at tt |
 | `make bist` | Runs the controller's Icarus benches |
 | `make flow` | Takes the controller through the OpenROAD flow |
+| `make model-perturb` | Runs the model bench at tt, then again with every access device drawn 0.6 um long, and prints both shifts |
+| `make datasheet-runs` | Runs the datasheet's searches and sweeps: `sheet-timing` (setup, hold and clock phases), `sheet-clock-q` (CLK-to-Q against Q load), `sheet-pins` (input capacitance), `sheet-energy` (energy per cycle), `sheet-standby` (standby and leakage split at five corners) and `column-rc` (one resistance-aware extraction of the column) |
 | `make plots RUN=...` | Draws the datasheet plots in doc/plots from a whole signoff run (default build/signoff/linetag/spec) |
 | `make layout-plot` | Draws the layout plots of the column, the array and the core |
 | `make array-load` | Runs the array-load bench at tt, which gives the decoder bench's lumped loads |
@@ -493,6 +539,7 @@ is user plus system time.
 | Commit 65fb2c5 | 6 | 32.5 min, 185.7 CPU-min | 2.8 min, 8.1 CPU-min | 0.6 min, 1.6 CPU-min | - | - | 36.5 min, 196.1 CPU-min | 2.7 GB |
 | Commit 806909d, extracted core | 6 | 32.5 min, 186.3 CPU-min | 2.6 min, 7.5 CPU-min | 0.4 min, 1.1 CPU-min | 2.1 min, 6.1 CPU-min | 1.3 min, 3.6 CPU-min | 39.4 min, 205.3 CPU-min | 2.8 GB |
 | Commit 9b61902, other runs beside it | 2 | 92.8 min, 181.3 CPU-min | 4.2 min, 6.5 CPU-min | 0.6 min, 0.9 CPU-min | 3.4 min, 5.2 CPU-min | 1.7 min, 2.6 CPU-min | 103.2 min, 197.1 CPU-min | 2.8 GB |
+| Commit 8576ffa, release 0.6 | 6 | 32.8 min, 179.4 CPU-min | 2.6 min, 7.4 CPU-min | 0.4 min, 1.1 CPU-min | 2.1 min, 6.0 CPU-min | 0.9 min, 2.4 CPU-min | 39.2 min, 196.9 CPU-min | 2.8 GB |
 
 In the run of 0b2d20c a supply-split run of 4.7 minutes went beside the
 first minutes of CI, and the array's configuration failed (doc/failures.rst,
@@ -504,8 +551,14 @@ PASS for the macro and the column and OPEN for the array, the core and the
 decoder. The run of 9b61902 started while other simulations held most of
 the memory, so the Makefile chose two jobs, and it ran as on a 2-core
 machine: 103.2 minutes and 197.1 CPU-minutes, within the 120 minutes
-allowed on 2 cores, with the same verdicts. No run met the aim of 30
-minutes, and the CPU time stays open in signoff/pending (ci_cpu_budget).
+allowed on 2 cores, with the same verdicts. The run of 8576ffa, which adds
+the repaired model and self-test bench, the routed-netlist bench and four
+planted faults, took 39.2 minutes and 196.9 CPU-minutes on 8 cores, within
+the 200 allowed, and gave the same verdicts. On 2 cores it would take about
+100 minutes, as the run of 9b61902 did with 197.1 CPU-minutes. No run met
+the aim of 30 minutes, and the CPU time stays open in signoff/pending
+(ci_cpu_budget), because three of the last five runs with four or six jobs exceeded
+it.
 The same benches took longer in the run of 6163fe2 with four jobs than in
 the others with six (each march 25 to 28 minutes against 22 to 24 and 20 to
 22), so four jobs saved no CPU time here, and the jobs are held to six. The
@@ -517,19 +570,19 @@ The longest run of each bench side by side is given below, from the file
 times of the run folders, with its limit in its configuration, which is at
 least three times the longest.
 
-| Bench | 0b2d20c, 6 jobs (min) | 6163fe2, 4 jobs (min) | 65fb2c5, 6 jobs (min) | 9b61902, 2 jobs (min) | Limit (min) |
-|---|---|---|---|---|---|
-| march | 24.4 | 27.5 | 22.3 | 23.0 | 90 |
-| power | 5.9 | 7.9 | 5.6 | 6.8 | 30 |
-| model | 7.7 | 7.5 | 6.5 | 6.2 | 30 |
-| leakage | 4.7 | 5.7 | 4.3 | 4.5 | 20 |
-| threshold | 3.3 | 3.4 | 2.2 | 2.5 | 30 |
-| flow | 1.8 | 2.1 | 1.7 | 1.5 | 15 |
-| decoder | 0.9 | 0.7 | 0.8 | 0.9 | 30 |
-| sense_tail | 0.8 | 0.6 | 0.5 | 0.5 | 30 |
-| column | 0.4 | 0.4 | 0.4 | 0.3 | 30 |
-| offset, one sample | 0.2 | 0.2 | 0.2 | 0.1 | 30 |
-| core (linetag_core.toml) | - | - | - | 1.7 | 10 |
+| Bench | 0b2d20c, 6 jobs (min) | 6163fe2, 4 jobs (min) | 65fb2c5, 6 jobs (min) | 9b61902, 2 jobs (min) | 8576ffa, 6 jobs (min) | Limit (min) |
+|---|---|---|---|---|---|---|
+| march | 24.4 | 27.5 | 22.3 | 23.0 | 21.7 | 90 |
+| power | 5.9 | 7.9 | 5.6 | 6.8 | 5.8 | 30 |
+| model | 7.7 | 7.5 | 6.5 | 6.2 | 6.4 | 30 |
+| leakage | 4.7 | 5.7 | 4.3 | 4.5 | 4.4 | 20 |
+| threshold | 3.3 | 3.4 | 2.2 | 2.5 | 2.4 | 30 |
+| flow | 1.8 | 2.1 | 1.7 | 1.5 | 1.5 | 15 |
+| decoder | 0.9 | 0.7 | 0.8 | 0.9 | 0.9 | 30 |
+| sense_tail | 0.8 | 0.6 | 0.5 | 0.5 | 0.5 | 30 |
+| column | 0.4 | 0.4 | 0.4 | 0.3 | 0.3 | 30 |
+| offset, one sample | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 30 |
+| core (linetag_core.toml) | - | - | - | 1.7 | 1.9 | 10 |
 
 On a machine 2.5 times slower a march would take about 69 minutes, within
 its 90. A machine with 2 cores runs two jobs. With two more beside it, a
@@ -566,14 +619,13 @@ array's, the decoder's and the core's own rows are met with the control's
 WCE driver and SAE delay stages on their schematics. The standby leakage
 misses its stretch goal (7.78 uA at ff_hot against 2 uA), because the
 repaired sense amplifier leaks 395 nA in standby. The access at ss_cold is
-2.173 ns against this release's aim of 1.8 ns, and SAE to Q there is
+2.173 ns against the aim of 1.8 ns, and SAE to Q there is
 0.727 ns against the aim of 0.5 ns. The control is not drawn, and the march
 has not been run at the flow's corners. The clean-clone CI run takes more
-than its 200 CPU-minutes (section 6). The reviews of releases 0.3 and 0.4
-found faults that later releases repair, and pending lists them: the
-model's split lies below the transistors', the model treats frozen mismatch
-as drawn again on every read, and the self-test bench passes four kinds of
-broken controller.
+than its 200 CPU-minutes on 8 cores (section 6). The model's access does not
+track a weak cell, the datasheet's searches at ff_hot are not complete, and
+the locked text of the two slack rows names one corner each, while their
+figures are the worst of both corners.
 doc/datasheet.rst is the datasheet of the macro and its controller.
 doc/design_review.rst keeps the review of the plan and of the earlier
 releases with the test or run that covers each finding, the runs made
