@@ -277,8 +277,8 @@ xdec al0 al1 al2 al3 enl clki
 * ------------------------------------------------------------------------------
 * Input charge of the extracted array over one edge, divided by the supply,
 * with every other line at its standby level (make array-load, signoff sim of
-* the array at tt with the extraction of this release's array: 34.3, 104.5,
-* 52.8 and 114.7 fF). Data: one write-driver input of 5.0 fF and 10 fF of
+* the extracted array at tt on the tree of commit f7da14e: 34.3, 104.5, 52.8
+* and 114.7 fF). Data: one write-driver input of 5.0 fF and 10 fF of
 * wire to the control.
 .param c_wordline = 34f
 .param c_bdt      = 105f

@@ -132,7 +132,8 @@ C {devices/lab_pin.sym} 540 170 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {Wordline pull-up for 32 access gates of 0.42/0.15
 and 21.2 to 21.9 fF of wire (signoff extract of the
-array at 3e9b4df), about 39 fF in all. hvt, off in standby.} 500 250 0 0 0.2 0.2 {}
+array at 3e9b4df), about 39 fF in all, with 2.1 fF more
+in the decoder (CI run of 8576ffa). hvt, off in standby.} 500 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=M7
 L=0.15
 W=1.50
