@@ -95,12 +95,12 @@ The macro has the ports below.
 
 The inputs are held in latches that are transparent while CLK is low, so the
 address is decoded before the rising edge. The timing parameters are given
-below at the macro's pins. Setup, hold and the clock phases are the worst
-figures of the searches at the end of this section, and CLK-to-Q is given
-there against the load on Q. The macro benches give every input a wider
-window than the searched one, from 1.0 ns before to 0.6 ns after the edge at
-their sources, with each input inverted outside it, and no bit error was
-seen at any corner with that window.
+below at the macro's pins. Setup, hold and the least CLK high time are the
+worst figures of the searches at the end of this section, and CLK-to-Q is
+given there against the load on Q. The macro benches give every input a
+wider window than the searched one, from 1.0 ns before to 0.6 ns after the
+edge at their sources, with each input inverted outside it, and no bit error
+was seen at any corner with that window.
 
 .. list-table::
    :header-rows: 1
@@ -117,17 +117,15 @@ seen at any corner with that window.
    * - Setup of EN, WE, A, D before CLK rise
      - 0.320 ns
      -
-     - A0 to A3 at ss_cold, the largest of the searches run
+     - A0 to A3 at ss_cold, the largest of the searches run, with the input
+       held 0.6 ns after the rise
    * - Hold of EN, WE, A, D after CLK rise
      - 0.114 ns
      -
-     - A0 to A3 at ss_cold, the largest of the searches run
+     - A0 to A3 at ss_cold, the largest of the searches run, with the input
+       set up 1.0 ns before the rise
    * - CLK high
      - 3.765 ns
-     -
-     - ss_cold, searched (ff_hot not run)
-   * - CLK low
-     - 0.655 ns
      -
      - ss_cold, searched (ff_hot not run)
    * - CLK rise (50%) to a change of Q (50%)
@@ -138,6 +136,10 @@ seen at any corner with that window.
      -
      - 4.0 ns
      - every corner; 2.173 ns at ss_cold, extracted core (CI run of 8576ffa)
+
+The least setup and the least hold do not hold together. An input valid
+only from 0.320 ns before to 0.114 ns after the rise fails at ss_cold,
+where the EN latch is left near mid-supply and no wordline fires.
 
 A read cycle is drawn below. A write is the same, except that WCE is low,
 the write driver pulls one bitline to ground while the wordline is high, and
@@ -274,7 +276,9 @@ The setup, hold and clock-phase figures come from the timing bench, run by
 `make sheet-timing` outside CI, on the tree of commit ca6997b and, for the
 CLK high time, of a9ebd42, which moved its bracket. It simulates
 the extracted core (decoder and array) with the control from its schematic,
-as the macro benches do. Every input is driven through
+as the macro benches do. The control's kit cells are simulated from the
+kit's SPICE, which has no junction areas or cell wiring, so the control's
+delays are shorter than the drawn cells give. Every input is driven through
 sky130_fd_sc_hd__buf_2 and CLK through sky130_fd_sc_hd__clkbuf_4, and each Q
 is loaded with the D pin of a sky130_fd_sc_hd__dfxtp_1 and 10 fF. The 10 to
 90% edges at the pins are 74 ps for an input and 81 ps for CLK at ss_cold,
@@ -330,6 +334,10 @@ The setup and hold of each pin group are given below, in ns at the pins.
      - 0.099 (0.079)
      - not run
 
+These searches judge function alone. With WE set up 0.039 ns the WCE rise
+leads the BDT fall by less than the specification's 150 ps at ss_cold, so
+every pin keeps the setup and hold of the parameter table.
+
 Every search at ss_cold ran. At ff_hot the setup of EN and the hold of A0
 to A3 ran whole, and the setup of A0 to A3 was stopped after four of its
 eight steps, so its cell gives the bracket that those steps left (it passed
@@ -340,11 +348,9 @@ a search takes about 17 minutes, and the runs were held to three cores at
 once. Where both corners ran, ff_hot needs less than ss_cold. Every searched
 figure lies well inside the benches' window of 1.0 ns and 0.6 ns.
 
-The least CLK high and low times are given below, in ns at the CLK pin. In
-the high-time search the CLK fall moves and the period stays 8 ns. In the
-low-time search every low phase shortens alike, so the period is 4 ns plus
-the low time, and the input windows stay at the benches' 1.0 ns and 0.6 ns
-around each edge.
+The least CLK high time is given below, in ns at the CLK pin. In its search
+the CLK fall moves, the period stays 8 ns, and the input windows stay at the
+benches' 1.0 ns and 0.6 ns around each edge.
 
 .. list-table::
    :header-rows: 1
@@ -356,25 +362,27 @@ around each edge.
    * - Least CLK high
      - 3.765 (3.745)
      - not run
-   * - Least CLK low
-     - 0.655 (0.635)
-     - not run
 
-At ss_cold both phases are set by the rule that every wordline is low 0.5
+At ss_cold the high time is set by the rule that every wordline is low 0.5
 ns before CLK falls. The wordline falls below 10% of VDD 3.24 to 3.27 ns
 after the edge, so CLK must stay high for 3.765 ns at the pin. The benches'
 clock is high for 4.045 ns at the pin, so a clock whose high phase is
-0.28 ns shorter than that fails the rule at ss_cold. With a shorter low
-phase the wordline of the following write falls later. With a low phase of
-0.68 ns at the sources it still stood at 0.37 V within the 0.5 ns before
-the fall, and at 0.52 ns reads and writes failed.
+0.28 ns shorter than that fails the rule at ss_cold.
+
+The low-time search, which shortens every low phase alike, passed 0.655 ns
+at ss_cold with the control's kit cells on the kit's SPICE. A read straight
+after a read fails at ss_cold with CLK low for 0.655 ns when those cells
+carry their extracted layouts, so no least low time is given, and CLK keeps
+its 50% duty.
 
 CLK-to-Q against the load on Q is given below, from the clock-to-Q bench
 (`make sheet-clock-q`, tree of commit ca6997b, extracted core). Each Q
 carries the D pin of a sky130_fd_sc_hd__dfxtp_1 and the wire capacitance of
 the table. The bench writes a word and its inverse into rows 0 and 1 and
 reads rows 0, 1 and 0, and every bit of Q is timed rising and falling in the
-last two reads (32 edges at each load), from CLK at 50% to Q at 50%.
+last two reads (32 edges at each load), from CLK at 50% to Q at 50%. Every
+input is set up 1.0 ns before the edge. An address set up later reaches the
+decoder later, and Q then comes later than the table gives.
 
 .. list-table::
    :header-rows: 1

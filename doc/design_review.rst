@@ -560,6 +560,13 @@ The table below lists every finding with its cover.
      - The paragraph is written from the extraction (about 15 ps into the
        bitline's 25.8 fF).
      - make column-rc.
+   * - 51
+     - The least setup and hold failed together at ss_cold, the searched WE
+       setup cut the WCE lead below 150 ps, and 0.655 ns of CLK low failed
+       back-to-back reads.
+     - serious
+     - Conditions added, CLK low withdrawn.
+     - doc/datasheet.rst, section 4.
 
 3. Runs outside CI
 ==================

@@ -274,17 +274,21 @@ sections 4, 6 and 7, which name each run's commit).
 | Hold of A0 to A3, searched (ns) | 0.114 | 0.069 |
 | Setup and hold of EN, WE and D, searched (ns) | 0.099 at most | partly run |
 | Least CLK high time (ns) | 3.765 | not run |
-| Least CLK low time (ns) | 0.655 | not run |
-| CLK to Q, 5 fF to 50 fF on Q (ns) | 2.099 to 2.312 | 1.108 to 1.218 |
+| CLK to Q, 5 fF to 50 fF on Q, inputs set up 1.0 ns (ns) | 2.099 to 2.312 | 1.108 to 1.218 |
 | Input capacitance of CLK, other inputs (fF) | 6.2, 1.2 | 7.4, 1.4 |
 
 At tt a read takes 10.67 pJ, a write 6.09 pJ and an idle clock cycle
 0.76 pJ. The macro's standby current is 0.154, 0.100, 7.78, 0.292 and
 2.96 uA at tt, ss_cold, ff_hot, sf_hot and fs_hot, and the 256 cells take
 0.96 uA of the 7.78 uA at ff_hot. The benches keep their window of 1.0 ns
-setup and 0.6 ns hold, which every searched figure lies inside. The ff_hot
-searches that were not run stand in signoff/pending
-(sheet_ff_hot_searches).
+setup and 0.6 ns hold, which every searched figure lies inside. Each setup
+is searched with the input held 0.6 ns and each hold with it set up 1.0 ns,
+and the least setup and the least hold fail together at ss_cold. The
+searches of EN, WE and D judge function alone, so every pin keeps the
+setup and hold of A0 to A3. No least CLK low time is given, because a read
+straight after a read fails at ss_cold with a short low phase, and CLK
+keeps its 50% duty. The ff_hot searches that were not run stand in
+signoff/pending (sheet_ff_hot_searches).
 
 ## 3. Layout
 
