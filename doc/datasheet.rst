@@ -139,7 +139,8 @@ was seen at any corner with that window.
 
 The least setup and the least hold do not hold together. An input valid
 only from 0.320 ns before to 0.114 ns after the rise fails at ss_cold,
-where the EN latch is left near mid-supply and no wordline fires.
+where the EN latch is left near mid-supply and no wordline fires
+(whole-macro run, below).
 
 A read cycle is drawn below. A write is the same, except that WCE is low,
 the write driver pulls one bitline to ground while the wordline is high, and
@@ -283,6 +284,14 @@ sky130_fd_sc_hd__buf_2 and CLK through sky130_fd_sc_hd__clkbuf_4, and each Q
 is loaded with the D pin of a sky130_fd_sc_hd__dfxtp_1 and 10 fF. The 10 to
 90% edges at the pins are 74 ps for an input and 81 ps for CLK at ss_cold,
 and 42 ps and 53 ps at ff_hot (clock-to-Q bench, below).
+
+The failures that this section gives for the least setup and hold together,
+the WE setup, the CLK low time and a late address come from runs of the
+whole macro at 125 MHz, made outside the make targets, whose deck is not
+kept in the tree. They drive and load the macro as the timing bench does
+and add a last read of row 0 to its sequence. The core is extracted, and
+the control's kit cells are extracted from the kit's own cell layouts, so
+they carry their junction areas and cell wiring.
 
 A run writes a word and its inverse into rows 0 and 1, reads row 0 straight
 after the write of row 1, makes a write into row 0 with EN low, and reads

@@ -283,12 +283,13 @@ At tt a read takes 10.67 pJ, a write 6.09 pJ and an idle clock cycle
 0.96 uA of the 7.78 uA at ff_hot. The benches keep their window of 1.0 ns
 setup and 0.6 ns hold, which every searched figure lies inside. Each setup
 is searched with the input held 0.6 ns and each hold with it set up 1.0 ns,
-and the least setup and the least hold fail together at ss_cold. The
-searches of EN, WE and D judge function alone, so every pin keeps the
-setup and hold of A0 to A3. No least CLK low time is given, because a read
-straight after a read fails at ss_cold with a short low phase, and CLK
-keeps its 50% duty. The ff_hot searches that were not run stand in
-signoff/pending (sheet_ff_hot_searches).
+and the least setup and the least hold fail together at ss_cold (a
+whole-macro run with the core and the control's kit cells extracted,
+datasheet section 4). The searches of EN, WE and D judge function alone,
+so every pin keeps the setup and hold of A0 to A3. No least CLK low time is
+given, because a read straight after a read fails at ss_cold with a short
+low phase in the same run, and CLK keeps its 50% duty. The ff_hot searches
+that were not run stand in signoff/pending (sheet_ff_hot_searches).
 
 ## 3. Layout
 
